@@ -1,0 +1,32 @@
+# cintone build
+
+IVERILOG   ?= iverilog
+BUILD      ?= build
+START_CODE ?= 31
+START_STEP ?= 16
+
+RTL = rtl/cal_fsm.sv
+
+# Name a build with other start parameters after them, so it never
+# replaces the default build that the benches load.
+ifeq ($(START_CODE)_$(START_STEP),31_16)
+OUT ?= $(BUILD)/rtl/cal_fsm.vvp
+else
+OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
+endif
+
+.PHONY: all rtl clean
+
+all: rtl
+
+# Compile the FSM for ngspice d_cosim (ivlng)
+rtl: $(OUT)
+
+$(OUT): $(RTL) Makefile
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s cal_fsm \
+	    -P cal_fsm.START_CODE=$(START_CODE) -P cal_fsm.START_STEP=$(START_STEP) \
+	    -o $@ $(RTL)
+
+clean:
+	rm -rf $(BUILD)/rtl

@@ -1,0 +1,152 @@
+"""cintone testbench fixture and ngspice runner for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import MeasureError  # noqa: E402
+
+TOP_LEVELS = ["spice/cintone.spice", "spice/osc_core.spice"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left a result out."""
+
+
+def corner():
+    """The corner that signoff set in the environment."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", ""),
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def circuit(code_source, extra=""):
+    """cintone with its specified source impedances and load.
+
+    code_source is the netlist that drives code0..code4, sel, sample and latch
+    (fixed levels, or the calibration logic in d_cosim). Parameters: vc, en0
+    and ten (enable level at the start, enable time), vthl, vthh.
+    """
+    return f"""
+* supplies and references, through their specified source impedances
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 1
+vvc vcs 0 {{vc}}
+rvc vcs vc 1k
+vvcb vcbs 0 {{vdd-vc}}
+rvcb vcbs vcb 1k
+ibias 0 ibias 10u
+rbias ibias 0 10meg
+vthl vthls 0 {{vthl}}
+rthl vthls vthl 1k
+vthh vthhs 0 {{vthh}}
+rthh vthhs vthh 1k
+
+* enable, 1 ns edge through 50 Ohm (en0 = 1 starts enabled)
+ven ens 0 pwl(0 {{en0*vdd}} {{ten}} {{en0*vdd}} {{ten+1n}} {{vdd}})
+ren ens en 50
+
+{code_source}
+
+xdut vdd 0 vc vcb ibias vthl vthh en code0 code1 code2 code3 code4 sel sample latch out cmp cintone
+
+* output load
+cload out 0 10p
+rload out 0 100k
+{extra}
+"""
+
+
+def fixed_codes():
+    """Code pins held by parameters c0..c4 (0 or 1), comparator idle, through 50 Ohm."""
+    lines = ["* code held, comparator idle"]
+    for bit in range(5):
+        lines.append(f"vcode{bit} cs{bit} 0 {{c{bit}*vdd}}")
+        lines.append(f"rcode{bit} cs{bit} code{bit} 50")
+    lines.append("vidle idles 0 0")
+    for pin in ("sel", "sample", "latch"):
+        lines.append(f"r{pin} idles {pin} 50")
+    return "\n".join(lines)
+
+
+def code_params(code):
+    """Parameter values c0..c4 for a code."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} outside 0 to 31")
+    return {f"c{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def deck(title, body, control, params):
+    """A whole deck with the corner's models and cells."""
+    env = corner()
+    includes = "\n".join(f".include {os.path.join(ROOT, path)}" for path in TOP_LEVELS)
+    parameters = " ".join(f"{name}={value}" for name, value in params.items())
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+{includes}
+.param {parameters}
+{body}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def run(name, text):
+    """Run one deck in the run folder; return its log, or raise on any failure."""
+    env = corner()
+    path = os.path.join(env["dir"], name + ".sp")
+    log = os.path.join(env["dir"], name + ".log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"{name}: running ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=env["dir"],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    fatal = [line for line in output.splitlines()
+             if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
+             and "warning" not in line.lower()]
+    if fatal:
+        raise SimulationError(f"{name}: {fatal[0].strip()} (see {log})")
+    return output
+
+
+def measured(output, name):
+    """A meas or print result 'name = value' from an ngspice log."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.M)
+    if not match:
+        raise SimulationError(f"{name} missing from the ngspice output")
+    return float(match.group(1))
+
+
+def fail(message):
+    """Stop the bench with a message; signoff counts the run as failed."""
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def guarded(main):
+    """Run a bench's main, turning measurement and simulation errors into a failed run."""
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        fail(str(error))

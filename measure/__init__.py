@@ -1,0 +1,31 @@
+"""cintone measurements."""
+
+from .waveform import (
+    Linearity,
+    MeasureError,
+    frequency,
+    growth_rate,
+    linearity,
+    load,
+    peaks,
+    settle_time,
+    thd,
+    worst_abs_error,
+    worst_max,
+    worst_min,
+)
+
+__all__ = [
+    "Linearity",
+    "MeasureError",
+    "frequency",
+    "growth_rate",
+    "linearity",
+    "load",
+    "peaks",
+    "settle_time",
+    "thd",
+    "worst_abs_error",
+    "worst_max",
+    "worst_min",
+]

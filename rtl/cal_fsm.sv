@@ -1,0 +1,329 @@
+// Amplitude calibration FSM
+
+`timescale 1ns / 1ps
+
+module cal_fsm #(
+    parameter int START_CODE = 31,
+    parameter int START_STEP = 16,
+    parameter int T_START    = 40,
+    parameter int T_SETTLE   = 60,
+    parameter int T_RECOVER  = 30,
+    // Give up on start-up after this many cycles of VTHL checks. Start-up to
+    // 50 mV is specified within 50 us, so 200 us leaves a wide margin and the
+    // longest search still ends well inside 2 ms.
+    parameter int T_TIMEOUT  = 200,
+    // Readings above VTHH in a row before tracking steps the code down, so a
+    // single noisy decision never moves the code.
+    parameter int HIGH_COUNT = 4
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       sel,
+    output logic       sample,
+    output logic       latch,
+    output logic       done,
+    output logic       fail
+);
+
+    localparam int T_MAX = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
+    localparam int TW = $clog2(T_MAX + 1);
+    localparam int HW = $clog2(HIGH_COUNT + 1);
+
+    typedef enum logic [3:0] {
+        START,       // wait for the oscillation to build at the starting code
+        RISE,        // VTHL checks until the amplitude is above VTHL
+        START_HIGH,  // VTHH check of the starting code
+        TRY,         // pick the next trial code
+        SETTLE,      // VTHL checks while the trial settles
+        JUDGE,       // VTHH check at the end of the trial
+        RECOVER,     // wait after a trial was restored to best
+        TRACK_LOW,   // tracking, VTHL check
+        TRACK_HIGH,  // tracking, VTHH check
+        HOLD_UP,     // wait after a step up
+        HOLD_DOWN    // wait after a step down, with VTHL checks
+    } state_t;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETUP,
+        SAMPLE,
+        GAP,
+        LATCH
+    } phase_t;
+
+    // Synchronise the release of reset
+    // EN is asynchronous to CLK, so it clears the FSM at once but the FSM
+    // leaves reset two clock edges after EN rises.
+    logic [1:0] en_sync;
+    logic       run_n;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en)
+            en_sync <= 2'b00;
+        else
+            en_sync <= {en_sync[0], 1'b1};
+
+    assign run_n = en_sync[1];
+
+    state_t        state, state_d;
+    phase_t        phase, phase_d;
+    logic [TW-1:0] timer, timer_d;
+    logic [4:0]    code_d, best, best_d, step, step_d;
+    logic [4:0]    floor_code, floor_code_d;
+    logic          floor_valid, floor_valid_d;
+    logic          stepped_down, stepped_down_d;
+    logic [HW-1:0] high_count, high_count_d;
+    logic          sel_d, done_d, fail_d;
+    logic          request, request_sel;
+    logic          ready, lower_ok;
+
+    // Comparator decision is valid at the edge where latch falls
+    assign ready = (phase == LATCH);
+
+    // Tracking never steps down onto a code at or below the floor
+    assign lower_ok = (code != 5'd0)
+                      && (!floor_valid || code > floor_code + 5'd1);
+
+    always_comb begin
+        state_d        = state;
+        timer_d        = (timer != '0) ? timer - 1'b1 : timer;
+        code_d         = code;
+        best_d         = best;
+        step_d         = step;
+        floor_code_d   = floor_code;
+        floor_valid_d  = floor_valid;
+        stepped_down_d = stepped_down;
+        high_count_d   = high_count;
+        sel_d          = sel;
+        done_d         = done;
+        fail_d         = fail;
+        request        = 1'b0;
+        request_sel    = 1'b0;
+
+        // Advance a running comparison
+        case (phase)
+            SETUP:   phase_d = SAMPLE;
+            SAMPLE:  phase_d = GAP;
+            GAP:     phase_d = LATCH;
+            default: phase_d = IDLE;
+        endcase
+
+        case (state)
+            START:
+                if (timer == '0) begin
+                    state_d = RISE;
+                    timer_d = TW'(T_TIMEOUT - 1);
+                    request = 1'b1;
+                end
+
+            RISE:
+                if (ready) begin
+                    if (cmp) begin
+                        state_d     = START_HIGH;
+                        request     = 1'b1;
+                        request_sel = 1'b1;
+                    end else if (timer == '0) begin
+                        state_d = TRACK_LOW;
+                        done_d  = 1'b1;
+                        fail_d  = 1'b1;
+                        request = 1'b1;
+                    end else begin
+                        request = 1'b1;
+                    end
+                end
+
+            START_HIGH:
+                if (ready) begin
+                    if (cmp) begin
+                        state_d = TRY;
+                        best_d  = code;
+                        step_d  = 5'(START_STEP);
+                    end else begin
+                        state_d = TRACK_LOW;
+                        done_d  = 1'b1;
+                        request = 1'b1;
+                    end
+                end
+
+            TRY:
+                if (step == 5'd0) begin
+                    state_d = TRACK_LOW;
+                    code_d  = best;
+                    done_d  = 1'b1;
+                    fail_d  = 1'b1;
+                    request = 1'b1;
+                end else if (step > best) begin
+                    step_d = step >> 1;
+                end else begin
+                    state_d = SETTLE;
+                    code_d  = best - step;
+                    timer_d = TW'(T_SETTLE - 1);
+                    request = 1'b1;
+                end
+
+            SETTLE:
+                if (ready) begin
+                    if (!cmp) begin
+                        state_d       = RECOVER;
+                        code_d        = best;
+                        floor_code_d  = code;
+                        floor_valid_d = 1'b1;
+                        timer_d       = TW'(T_RECOVER - 1);
+                    end else if (timer == '0) begin
+                        state_d     = JUDGE;
+                        request     = 1'b1;
+                        request_sel = 1'b1;
+                    end else begin
+                        request = 1'b1;
+                    end
+                end
+
+            JUDGE:
+                if (ready) begin
+                    if (cmp) begin
+                        state_d = TRY;
+                        best_d  = code;
+                        step_d  = step >> 1;
+                    end else begin
+                        state_d = TRACK_LOW;
+                        done_d  = 1'b1;
+                        request = 1'b1;
+                    end
+                end
+
+            RECOVER:
+                if (timer == '0) begin
+                    state_d = TRY;
+                    step_d  = step >> 1;
+                end
+
+            // A code a fraction below threshold decays so slowly that it can
+            // pass a trial or a step down and only fail much later, which
+            // would cycle for ever between it and the code above. A step up
+            // that undoes a tracking step down therefore makes the code
+            // below a floor until EN restarts the search. A step up from a
+            // code the search chose sets no floor, so the code can come back
+            // down after a dip in VC.
+            //
+            // FAIL follows the tracking: it clears on a reading inside the
+            // window and rises when the code cannot move the way the reading
+            // asks (below VTHL at code 31, above VTHH at the floor or code 0).
+            TRACK_LOW:
+                if (ready) begin
+                    if (cmp) begin
+                        state_d     = TRACK_HIGH;
+                        request     = 1'b1;
+                        request_sel = 1'b1;
+                    end else if (code != 5'd31) begin
+                        state_d        = HOLD_UP;
+                        code_d         = code + 5'd1;
+                        stepped_down_d = 1'b0;
+                        high_count_d   = '0;
+                        timer_d        = TW'(T_SETTLE - 1);
+                        if (stepped_down) begin
+                            floor_code_d  = code;
+                            floor_valid_d = 1'b1;
+                        end
+                    end else begin
+                        fail_d  = 1'b1;
+                        request = 1'b1;
+                    end
+                end
+
+            TRACK_HIGH:
+                if (ready) begin
+                    request = 1'b1;
+                    if (!cmp) begin
+                        state_d      = TRACK_LOW;
+                        high_count_d = '0;
+                        fail_d       = 1'b0;
+                    end else if (high_count == HW'(HIGH_COUNT - 1) && lower_ok) begin
+                        state_d        = HOLD_DOWN;
+                        code_d         = code - 5'd1;
+                        stepped_down_d = 1'b1;
+                        high_count_d   = '0;
+                        timer_d        = TW'(T_SETTLE - 1);
+                    end else begin
+                        state_d = TRACK_LOW;
+                        if (high_count != HW'(HIGH_COUNT - 1))
+                            high_count_d = high_count + 1'b1;
+                        else
+                            fail_d = 1'b1;
+                    end
+                end
+
+            HOLD_UP:
+                if (timer == '0) begin
+                    state_d = TRACK_LOW;
+                    request = 1'b1;
+                end
+
+            HOLD_DOWN:
+                if (ready) begin
+                    if (!cmp) begin
+                        state_d        = HOLD_UP;
+                        code_d         = code + 5'd1;
+                        floor_code_d   = code;
+                        floor_valid_d  = 1'b1;
+                        stepped_down_d = 1'b0;
+                        timer_d        = TW'(T_RECOVER - 1);
+                    end else begin
+                        request = 1'b1;
+                        if (timer == '0)
+                            state_d = TRACK_LOW;
+                    end
+                end
+
+            default:
+                state_d = START;
+        endcase
+
+        // Start a comparison, with one period of setup when sel changes
+        if (request) begin
+            if (sel == request_sel) begin
+                phase_d = SAMPLE;
+            end else begin
+                phase_d = SETUP;
+                sel_d   = request_sel;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            state        <= START;
+            phase        <= IDLE;
+            timer        <= TW'(T_START - 1);
+            code         <= 5'(START_CODE);
+            best         <= 5'(START_CODE);
+            step         <= 5'(START_STEP);
+            floor_code   <= 5'd0;
+            floor_valid  <= 1'b0;
+            stepped_down <= 1'b0;
+            high_count   <= '0;
+            sel          <= 1'b0;
+            sample       <= 1'b0;
+            latch        <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+        end else begin
+            state        <= state_d;
+            phase        <= phase_d;
+            timer        <= timer_d;
+            code         <= code_d;
+            best         <= best_d;
+            step         <= step_d;
+            floor_code   <= floor_code_d;
+            floor_valid  <= floor_valid_d;
+            stepped_down <= stepped_down_d;
+            high_count   <= high_count_d;
+            sel          <= sel_d;
+            sample       <= (phase_d == SAMPLE);
+            latch        <= (phase_d == LATCH);
+            done         <= done_d;
+            fail         <= fail_d;
+        end
+
+endmodule
