@@ -95,6 +95,7 @@ def deck(title, body, control, params):
     includes = "\n".join(f".include {os.path.join(ROOT, path)}" for path in TOP_LEVELS)
     parameters = " ".join(f"{name}={value}" for name, value in params.items())
     return f"""{title}
+.option method=gear
 .include {env['header']}
 .include {env['netlist']}
 {includes}

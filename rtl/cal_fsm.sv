@@ -27,7 +27,9 @@ module cal_fsm #(
     output logic       fail
 );
 
-    localparam int T_MAX = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
+    localparam int T_LONG = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
+    localparam int T_SHORT = (T_START > T_RECOVER) ? T_START : T_RECOVER;
+    localparam int T_MAX = (T_LONG > T_SHORT) ? T_LONG : T_SHORT;
     localparam int TW = $clog2(T_MAX + 1);
     localparam int HW = $clog2(HIGH_COUNT + 1);
 
@@ -54,8 +56,8 @@ module cal_fsm #(
     } phase_t;
 
     // Synchronise the release of reset
-    // EN is asynchronous to CLK, so it clears the FSM at once but the FSM
-    // leaves reset two clock edges after EN rises.
+    // EN is asynchronous to CLK. It clears the FSM at once, and the FSM
+    // leaves reset on the second clock edge after EN rises.
     logic [1:0] en_sync;
     logic       run_n;
 

@@ -17,13 +17,13 @@ xpb9 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xpr nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* buffer sample
+* buffer sample, minimum inverters
 xis1n sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis1p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xis2n sample_buf sample_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xis2p sample_buf sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* delay sample by a few ns with slow inverters and MIM loads
+* delay sample, L=2 inverters into 50 fF for 10 to 30 ns
 xid1n delay1 sample_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid1p delay1 sample_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -31,7 +31,8 @@ xid2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.12
 xid2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* hold sel while sample is low, so a sel change after sampling cannot move the threshold
+* latch sel while sample is low
+* The threshold is applied after sampling, and a sel change there must not move it.
 xselin sel sample_buf sel_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselip sel sample_b sel_keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xisel1n sel_b sel_keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,7 +42,7 @@ xisel2p sel_buf sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xselfn sel_buf sample_b sel_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselfp sel_buf sample_buf sel_keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* top switch phase, sample and its delayed copy, so the top plates close late and open first
+* top plate phase, closes late and opens first
 xnat1 top_b sample_buf nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnat2 nand_mid delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnat3 top_b sample_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -49,7 +50,7 @@ xnat4 top_b delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xitn top top_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xitp top top_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bottom plate phases, sample or its delayed copy, so the bottom plates move first and stay late
+* bottom plate phases, move first and return last
 xnor1 bottom_hold sample_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor2 bottom_hold delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor3 nor_mid sample_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -57,20 +58,23 @@ xnor4 bottom_hold delay2 nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.
 xibsn bottom_sample bottom_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xibsp bottom_sample bottom_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* buffer latch into the latch clock
+* buffer latch into the clock
 xil1n latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xil1p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xil2n clock latch_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xil2p clock latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold mux
+* threshold mux, minimum nfets below 0.1 V
 xmuxl vthl sel_b vth_sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmuxh vthh sel_buf vth_sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold the threshold locally, so the latch kickback sees the same bottom plate impedance on both sides
+* hold the threshold locally, 0.5 pF
+* It gives the threshold side the same bottom plate impedance as the vss side during the latch.
 xcth vth_sel vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * positive input, vpk sampled against vss
+* Minimum transmission gates settle 0.5 pF well within the 1 us sample. The
+* W=2 bottom switches hold the plates during the latch.
 xtgpn vpk top inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgpp vpk top_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp inp botp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
@@ -86,9 +90,10 @@ xcn inn botn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xswns botn bottom_sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnh botn bottom_hold vth_sel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strongarm latch
-* The tail is a 2 uA source under the clock switch, so the pair integrates for
-* several ns and its gate charge reaches the bottom plate switches slowly.
+* strongarm latch, lvt pair of W=2 L=0.5 for headroom at 0.7 V and for matching
+* Keep the tail a 2 uA source under the clock switch. The pair then integrates for
+* several ns, and its gate charge reaches the bottom plates through their switches
+* before the decision.
 xlts1 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlts2 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlt tail_switch clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,7 +108,7 @@ xlr2 outn clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xlr3 xp clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr4 xn clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* isolate the latch from the set-reset load, whose input load depends on its state
+* isolate the latch from the set-reset latch, whose input load depends on its state
 xibpn setp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xibpp setp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xibnn setn outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,7 +124,7 @@ xsr6 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xsr7 sr_mid2 setp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsr8 q_b q sr_mid2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* output driver, with a dummy on q to balance the latch
+* output driver, with a dummy on q
 xion cmp q_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiop cmp q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xidn q_dummy q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,7 +24,7 @@ xnt1b tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * second stage tail, 1 uA
 xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bleed reference, eight units in series for 125 nA
+* bleed reference, eight units in series for about 100 nA
 xpl0 nl ib bref1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl1 bref1 ib bref2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl2 bref2 ib bref3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,7 +52,7 @@ xpd2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xpx1 pa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpx2 pb pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* second stage pair
+* second stage pair, 0.5 uA a side
 xm3 qa pb tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 qb pa tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -62,15 +62,15 @@ xpd4 qb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xpx3 qa qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xpx4 qb qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* charge device, half the qa diode
+* charge device, half the qa diode, 0.5 uA at full drive
 xpc vpk qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold capacitor, about 2 pF
+* hold capacitor, 1.94 pF, droop about 4 mV/us with the bleed
 xch vpk vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * bleed, two units in series for 1/12 of the reference
 * The units match the diode because long nfets of unequal length carry
-* twice the current their ratio predicts in this kit.
+* twice the current their ratio predicts in this PDK.
 xnbl1 vpk nl bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbl2 bleed1 nl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,0 +1,205 @@
+"""Calibration of cintone at one corner: the whole circuit with the FSM in d_cosim."""
+
+import os
+import subprocess
+
+import numpy as np
+
+import fixture
+from measure import waveform
+
+ENABLE_S = 2e-6
+SEARCH_S = 800e-6
+PAST_DONE_S = 1e-3
+SETTLE_RUN_S = 250e-6
+TARGET_HZ = 1.5e6
+VTHL = 0.07
+VTHH = 0.10
+SWEEP_FROM_V = 1.15
+SWEEP_STEP_V = 0.025
+SWEEP_RUN_S = 40e-6
+SWEEP_KICK_S = 1e-6
+SWEEP_MEASURE_S = 15e-6
+SUSTAINED_V = 0.02
+SEARCHES = 3
+VC_GUESS = 1.53
+TARGET_TOLERANCE = 0.02
+
+FSM_IO = """
+* clock, 1 MHz with 1 ns edges through 50 Ohm
+vclk clks 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clks clk 50
+
+* calibration logic
+abridge_in [clk en cmp] [clk_d en_d cmp_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+afsm [clk_d en_d cmp_d] [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d] fsm
+.model fsm d_cosim simulation="ivlng" sim_args=["fsm.vvp"]
+abridge_out [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d]
++ [code4 code3 code2 code1 code0 sel sample latch done fail] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+"""
+
+
+def build_fsm(start_code, start_step):
+    """Compile the FSM with its start parameters into the run folder as fsm.vvp."""
+    env = fixture.corner()
+    target = os.path.join(env["dir"], "fsm.vvp")
+    if os.path.exists(target):
+        os.remove(target)
+    print(f"calib: building the FSM from code {start_code}, step {start_step}", flush=True)
+    subprocess.run(["make", "-s", "-C", fixture.ROOT, "rtl", f"START_CODE={start_code}",
+                    f"START_STEP={start_step}", f"OUT={target}"], check=True)
+
+
+def logic_run(name, vc, start_code, start_step, length):
+    """One run from enable with the FSM; returns the waveforms and the log."""
+    env = fixture.corner()
+    build_fsm(start_code, start_step)
+    params = {"vc": round(vc, 4), "en0": 0, "ten": ENABLE_S, "vthl": VTHL, "vthh": VTHH}
+    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
+tran 10n {length} 0 10n
+wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk)
+wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
+meas tran idd_avg avg i(vsup) from={length - 20e-6} to={length}
+"""
+    output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO), control, params))
+    t, (out, vcm, vpk) = waveform.load(os.path.join(env["dir"], f"{name}_out.txt"))
+    tl, logic = waveform.load(os.path.join(env["dir"], f"{name}_logic.txt"))
+    level = env["vdd"] / 2
+    bits = logic[2:] > level
+    code = sum(bits[bit].astype(int) << bit for bit in range(5))
+    return {"t": t, "signal": out - vcm, "reading": vpk - vcm, "tl": tl, "done": logic[0] > level,
+            "fail": logic[1] > level, "code": code, "idd": -fixture.measured(output, "idd_avg")}
+
+
+def done_time(run):
+    rising = np.nonzero(run["done"])[0]
+    if not len(rising):
+        return None
+    return float(run["tl"][rising[0]])
+
+
+def amplitude(run, t_from, t_to):
+    """Mean peak amplitude of OUT about its own mean in a window."""
+    t, signal = run["t"], run["signal"]
+    inside = (t >= t_from) & (t <= t_to)
+    centre = float(np.mean(signal[inside]))
+    t_peaks, peaks = waveform.peaks(t[inside], signal[inside], centre)
+    if len(peaks) < 3:
+        raise waveform.MeasureError(f"{len(peaks)} peaks between {t_from:g} and {t_to:g} s")
+    return float(np.mean(peaks)), centre
+
+
+def sweep(code, vdd):
+    """Frequency against VC with the code held, each point kicked from its operating point."""
+    env = fixture.corner()
+    points = np.round(np.arange(SWEEP_FROM_V, vdd + 1e-9, SWEEP_STEP_V), 4)
+    body = fixture.circuit(fixture.fixed_codes(), "ikick 0 xdut.y pulse(0 2u {kick} 1n 1n 50n 1)")
+    lines = ["save v(out) v(xdut.vcm)"]
+    for index, vc in enumerate(points):
+        lines += [f"alterparam vc = {vc}", "reset", f"tran 10n {SWEEP_RUN_S} 0 10n",
+                  f"wrdata sweep{index}.txt v(out) v(xdut.vcm)"]
+    params = {"vc": points[0], "en0": 1, "ten": 1e-9, "kick": SWEEP_KICK_S, "vthl": VTHL, "vthh": VTHH}
+    params.update(fixture.code_params(code))
+    fixture.run(f"sweep_{code}", fixture.deck(f"cintone sweep at code {code}", body, "\n".join(lines), params))
+    table = []
+    for index, vc in enumerate(points):
+        t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"sweep{index}.txt"))
+        signal = out - vcm
+        tail = t > SWEEP_RUN_S - SWEEP_MEASURE_S
+        swing = (signal[tail].max() - signal[tail].min()) / 2
+        if swing < SUSTAINED_V:
+            print(f"calib: VC {vc:.3f} V, no sustained oscillation ({swing * 1e3:.1f} mV)")
+            continue
+        f = waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
+        print(f"calib: VC {vc:.3f} V, {f / 1e6:.4f} MHz, {swing * 1e3:.1f} mV")
+        table.append((float(vc), f))
+    if len(table) < 3:
+        raise waveform.MeasureError(f"code {code}: only {len(table)} sweep points oscillate")
+    return np.array(table)
+
+
+def vc_for(table, target):
+    """VC for a frequency, by linear interpolation in the sweep."""
+    vc, f = table[:, 0], table[:, 1]
+    if not f.min() <= target <= f.max():
+        raise waveform.MeasureError(
+            f"{target / 1e6:.3f} MHz lies outside the sweep, {f.min() / 1e6:.3f} to {f.max() / 1e6:.3f} MHz")
+    order = np.argsort(f)
+    return float(np.interp(target, f[order], vc[order]))
+
+
+def main():
+    env = fixture.corner()
+    vdd = env["vdd"]
+
+    # Search, measure the law at the trimmed code, correct VC, search again until the code holds
+    vc = VC_GUESS
+    codes = []
+    final = None
+    for attempt in range(SEARCHES):
+        # Only a search that can be the last runs on for 1 ms past DONE
+        length = SEARCH_S if attempt == 0 else SEARCH_S + PAST_DONE_S
+        run = logic_run(f"search{attempt}", vc, 31, 16, length)
+        t_done = done_time(run)
+        if t_done is None:
+            raise waveform.MeasureError(f"search {attempt} at VC {vc:.3f} V never raised DONE")
+        code = int(run["code"][-1])
+        code_done = int(run["code"][np.searchsorted(run["tl"], t_done)])
+        print(f"calib: search {attempt} at VC {vc:.4f} V, DONE at {(t_done - ENABLE_S) * 1e6:.1f} us, "
+              f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}", flush=True)
+        codes.append(code)
+        table = sweep(code, vdd)
+        f_now = waveform.frequency(run["t"], run["signal"], length - 20e-6, length)
+        final = (run, vc, code, code_done, t_done, table, f_now, length)
+        if len(codes) > 1 and codes[-1] == codes[-2] and abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE:
+            break
+        vc = vc_for(table, TARGET_HZ)
+    run, vc, code, code_done, t_done, table, f_now, length = final
+    if len(codes) < 2 or codes[-1] != codes[-2]:
+        print(f"calib: the code did not hold over {SEARCHES} searches: {codes}")
+
+    # Figures of the final search
+    end_amplitude, offset = amplitude(run, length - 50e-6, length)
+    tail = run["t"] >= length - 50e-6
+    reading = float(np.mean(run["reading"][tail]))
+    thd = waveform.thd(run["t"], run["signal"], f_now, length - 15e-6, length)
+    print(f"search_us = {(t_done - ENABLE_S) * 1e6:.2f}")
+    print(f"search_amplitude_mv = {end_amplitude * 1e3:.2f}")
+    print(f"search_fail = {int(run['fail'][-1])}")
+    print(f"out_offset_mv = {offset * 1e3:.2f}")
+    print(f"reading_error_mv = {(reading - end_amplitude) * 1e3:.2f}")
+    print(f"code_done = {code_done}")
+    print(f"code_final = {code}")
+    print(f"vc_cal_v = {vc:.4f}")
+    print(f"f_cal_mhz = {f_now / 1e6:.4f}")
+    print(f"thd_pct = {thd:.3f}")
+    print(f"idd_ua = {run['idd'] * 1e6:.2f}")
+
+    # Tuning range and linearity with the code held
+    f_values = table[:, 1]
+    print(f"f_low_mhz = {f_values[np.argmin(table[:, 0])] / 1e6:.4f}")
+    print(f"f_high_mhz = {f_values[np.argmax(table[:, 0])] / 1e6:.4f}")
+    print(f"sweep_vc_low_v = {table[:, 0].min():.3f}")
+    fit = waveform.linearity(table[:, 0], f_values, 1.0e6, 2.0e6)
+    print(f"lin_err_pct = {fit.error_pct:.3f}")
+
+    # Start one code above the final code
+    settle = logic_run("settle", vc, min(code + 1, 31), 1, SETTLE_RUN_S)
+    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], 0.0)
+    after = t_peaks > ENABLE_S
+    t_peaks, peaks = t_peaks[after], peaks[after]
+    settled = waveform.settle_time(t_peaks, peaks, 0.05, 0.12)
+    if settled is None:
+        raise waveform.MeasureError(f"amplitude {peaks[-1] * 1e3:.1f} mV outside 50 to 120 mV at the end")
+    near = np.abs(t_peaks - (ENABLE_S + 100e-6)) <= 3e-6
+    if not near.any():
+        raise waveform.MeasureError("no peak within 3 us of 100 us after enable")
+    print(f"settle_us = {(settled - ENABLE_S) * 1e6:.2f}")
+    print(f"settle_amplitude_mv = {float(np.mean(peaks[near])) * 1e3:.2f}")
+    print(f"settle_code = {int(settle['code'][-1])}")
+
+
+if __name__ == "__main__":
+    fixture.guarded(main)
