@@ -15,7 +15,7 @@ else
 OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
 endif
 
-.PHONY: all rtl clean
+.PHONY: all rtl test table calib clean
 
 all: rtl
 
@@ -28,5 +28,17 @@ $(OUT): $(RTL) Makefile
 	    -P cal_fsm.START_CODE=$(START_CODE) -P cal_fsm.START_STEP=$(START_STEP) \
 	    -o $@ $(RTL)
 
+# Run the unit tests: measurement code and the FSM in Icarus
+test: rtl
+	python3 -m pytest -q tests
+
+# Record OUT amplitude, THD and frequency against code at tt
+table: rtl
+	python3 scripts/amplitude_table.py doc/amplitude_table_tt.csv
+
+# Calibrate at typical on transistors and print the figures
+calib: rtl
+	signoff sim signoff/cintone.toml calib --corner tt
+
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)/rtl $(BUILD)/table

@@ -13,16 +13,17 @@ SEARCH_S = 800e-6
 PAST_DONE_S = 1e-3
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
-VTHL = 0.07
-VTHH = 0.10
+VTHL = 0.065
+VTHH = 0.090
 SWEEP_FROM_V = 1.15
 SWEEP_STEP_V = 0.025
 SWEEP_RUN_S = 40e-6
-SWEEP_KICK_S = 1e-6
+SWEEP_KICK_A = 2e-6
+LAW_VC = (1.50, 1.58)
 SWEEP_MEASURE_S = 15e-6
 SUSTAINED_V = 0.02
+LAST_PEAK_S = 3e-6
 SEARCHES = 3
-VC_GUESS = 1.53
 TARGET_TOLERANCE = 0.02
 
 FSM_IO = """
@@ -33,10 +34,10 @@ rclk clks clk 50
 * calibration logic
 abridge_in [clk en cmp] [clk_d en_d cmp_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-afsm [clk_d en_d cmp_d] [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d] fsm
+afsm [clk_d en_d cmp_d] [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d clear_d] fsm
 .model fsm d_cosim simulation="ivlng" sim_args=["fsm.vvp"]
-abridge_out [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d]
-+ [code4 code3 code2 code1 code0 sel sample latch done fail] logic_out
+abridge_out [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done_d fail_d clear_d]
++ [code4 code3 code2 code1 code0 sel sample latch done fail clear] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 """
 
@@ -92,73 +93,86 @@ def amplitude(run, t_from, t_to):
 
 
 def sweep(code, vdd):
-    """Frequency against VC with the code held, each point kicked from its operating point."""
-    env = fixture.corner()
+    """Frequency and amplitude against VC with the code held, each point kicked from its operating point."""
     points = np.round(np.arange(SWEEP_FROM_V, vdd + 1e-9, SWEEP_STEP_V), 4)
-    body = fixture.circuit(fixture.fixed_codes(), "ikick 0 xdut.y pulse(0 2u {kick} 1n 1n 50n 1)")
-    lines = ["save v(out) v(xdut.vcm)"]
-    for index, vc in enumerate(points):
-        lines += [f"alterparam vc = {vc}", "reset", f"tran 10n {SWEEP_RUN_S} 0 10n",
-                  f"wrdata sweep{index}.txt v(out) v(xdut.vcm)"]
-    params = {"vc": points[0], "en0": 1, "ten": 1e-9, "kick": SWEEP_KICK_S, "vthl": VTHL, "vthh": VTHH}
-    params.update(fixture.code_params(code))
-    fixture.run(f"sweep_{code}", fixture.deck(f"cintone sweep at code {code}", body, "\n".join(lines), params))
+    runs = [{"vc": float(vc)} for vc in points]
+    records = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
     table = []
-    for index, vc in enumerate(points):
-        t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"sweep{index}.txt"))
-        signal = out - vcm
+    for vc, (t, signal) in zip(points, records):
         tail = t > SWEEP_RUN_S - SWEEP_MEASURE_S
         swing = (signal[tail].max() - signal[tail].min()) / 2
         if swing < SUSTAINED_V:
             print(f"calib: VC {vc:.3f} V, no sustained oscillation ({swing * 1e3:.1f} mV)")
             continue
-        f = waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
+        try:
+            f = waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
+        except waveform.MeasureError as error:
+            print(f"calib: VC {vc:.3f} V, below the sweep's frequency range ({error})")
+            continue
         print(f"calib: VC {vc:.3f} V, {f / 1e6:.4f} MHz, {swing * 1e3:.1f} mV")
-        table.append((float(vc), f))
+        table.append((float(vc), f, swing))
     if len(table) < 3:
         raise waveform.MeasureError(f"code {code}: only {len(table)} sweep points oscillate")
     return np.array(table)
 
 
-def vc_for(table, target):
-    """VC for a frequency, by linear interpolation in the sweep."""
-    vc, f = table[:, 0], table[:, 1]
+def law_estimate():
+    """VC for 1.5 MHz from two short runs at code 31."""
+    runs = [{"vc": vc} for vc in LAW_VC]
+    records = fixture.kicked("law", runs, fixture.code_params(31), SWEEP_RUN_S, SWEEP_KICK_A)
+    f1, f2 = (waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
+              for t, signal in records)
+    print(f"calib: code 31, {f1 / 1e6:.4f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.4f} MHz at {LAW_VC[1]} V")
+    if f2 <= f1:
+        raise waveform.MeasureError("frequency does not rise with VC at code 31")
+    return LAW_VC[0] + (TARGET_HZ - f1) * (LAW_VC[1] - LAW_VC[0]) / (f2 - f1)
+
+
+def at_frequency(table, column, target):
+    """A sweep column at a frequency, by linear interpolation."""
+    f = table[:, 1]
     if not f.min() <= target <= f.max():
         raise waveform.MeasureError(
             f"{target / 1e6:.3f} MHz lies outside the sweep, {f.min() / 1e6:.3f} to {f.max() / 1e6:.3f} MHz")
     order = np.argsort(f)
-    return float(np.interp(target, f[order], vc[order]))
+    return float(np.interp(target, f[order], table[order, column]))
+
+
+def vc_for(table, target):
+    """VC for a frequency, by linear interpolation in the sweep."""
+    return at_frequency(table, 0, target)
 
 
 def main():
     env = fixture.corner()
     vdd = env["vdd"]
 
-    # Search, measure the law at the trimmed code, correct VC, search again until the code holds
-    vc = VC_GUESS
+    # Estimate VC at code 31, search, sweep VC with the code held, and correct VC
+    # and search again until the frequency after the search is within 2%
+    vc = law_estimate()
     codes = []
-    final = None
+    length = SEARCH_S + PAST_DONE_S
     for attempt in range(SEARCHES):
-        # Only a search that can be the last runs on for 1 ms past DONE
-        length = SEARCH_S if attempt == 0 else SEARCH_S + PAST_DONE_S
         run = logic_run(f"search{attempt}", vc, 31, 16, length)
         t_done = done_time(run)
         if t_done is None:
             raise waveform.MeasureError(f"search {attempt} at VC {vc:.3f} V never raised DONE")
         code = int(run["code"][-1])
         code_done = int(run["code"][np.searchsorted(run["tl"], t_done)])
+        f_now = waveform.frequency(run["t"], run["signal"], length - 20e-6, length)
         print(f"calib: search {attempt} at VC {vc:.4f} V, DONE at {(t_done - ENABLE_S) * 1e6:.1f} us, "
-              f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}", flush=True)
+              f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
+              f"{f_now / 1e6:.4f} MHz", flush=True)
         codes.append(code)
         table = sweep(code, vdd)
-        f_now = waveform.frequency(run["t"], run["signal"], length - 20e-6, length)
-        final = (run, vc, code, code_done, t_done, table, f_now, length)
-        if len(codes) > 1 and codes[-1] == codes[-2] and abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE:
+        final = (run, vc, code, code_done, t_done, table, f_now)
+        on_target = abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE
+        if on_target and (attempt == 0 or codes[-1] == codes[-2]):
             break
         vc = vc_for(table, TARGET_HZ)
-    run, vc, code, code_done, t_done, table, f_now, length = final
-    if len(codes) < 2 or codes[-1] != codes[-2]:
-        print(f"calib: the code did not hold over {SEARCHES} searches: {codes}")
+    else:
+        print(f"calib: no search in {SEARCHES} ended within 2% of 1.5 MHz with its code held: codes {codes}")
+    run, vc, code, code_done, t_done, table, f_now = final
 
     # Figures of the final search
     end_amplitude, offset = amplitude(run, length - 50e-6, length)
@@ -185,20 +199,34 @@ def main():
     fit = waveform.linearity(table[:, 0], f_values, 1.0e6, 2.0e6)
     print(f"lin_err_pct = {fit.error_pct:.3f}")
 
+    # Amplitude at the ends of the band with the code trimmed at 1.5 MHz
+    for target, name in ((1.0e6, "amp_1mhz_mv"), (2.0e6, "amp_2mhz_mv")):
+        try:
+            print(f"{name} = {at_frequency(table, 2, target) * 1e3:.2f}")
+        except waveform.MeasureError as error:
+            print(f"calib: no {name}, {error}")
+
     # Start one code above the final code
     settle = logic_run("settle", vc, min(code + 1, 31), 1, SETTLE_RUN_S)
-    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], 0.0)
+    tail = settle["t"] >= SETTLE_RUN_S - 50e-6
+    centre = float(np.mean(settle["signal"][tail]))
+    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], centre)
     after = t_peaks > ENABLE_S
     t_peaks, peaks = t_peaks[after], peaks[after]
-    settled = waveform.settle_time(t_peaks, peaks, 0.05, 0.12)
-    if settled is None:
-        raise waveform.MeasureError(f"amplitude {peaks[-1] * 1e3:.1f} mV outside 50 to 120 mV at the end")
     near = np.abs(t_peaks - (ENABLE_S + 100e-6)) <= 3e-6
     if not near.any():
         raise waveform.MeasureError("no peak within 3 us of 100 us after enable")
-    print(f"settle_us = {(settled - ENABLE_S) * 1e6:.2f}")
     print(f"settle_amplitude_mv = {float(np.mean(peaks[near])) * 1e3:.2f}")
     print(f"settle_code = {int(settle['code'][-1])}")
+    settled = None
+    if t_peaks[-1] > SETTLE_RUN_S - LAST_PEAK_S:
+        settled = waveform.settle_time(t_peaks, peaks, 0.05, 0.12)
+    if settled is None:
+        # Report the record length after enable, a lower bound, so the row fails plainly
+        print(f"calib: the amplitude ends at {peaks[-1] * 1e3:.1f} mV, outside 50 to 120 mV; "
+              "the settling time printed is the record length after enable, a lower bound")
+        settled = SETTLE_RUN_S
+    print(f"settle_us = {(settled - ENABLE_S) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,15 @@ from measure import MeasureError  # noqa: E402
 
 TOP_LEVELS = ["spice/cintone.spice", "spice/osc_core.spice"]
 
+# ngspice reads these from .spiceinit in its working folder before the deck.
+# One thread a run, and the compatibility mode that the kit's models need.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left a result out."""
@@ -36,7 +45,7 @@ def corner():
 def circuit(code_source, extra=""):
     """cintone with its specified source impedances and load.
 
-    code_source is the netlist that drives code0..code4, sel, sample and latch
+    code_source is the netlist that drives code0..code4, sel, sample, latch and clear
     (fixed levels, or the calibration logic in d_cosim). Parameters: vc, en0
     and ten (enable level at the start, enable time), vthl, vthh.
     """
@@ -61,7 +70,7 @@ ren ens en 50
 
 {code_source}
 
-xdut vdd 0 vc vcb ibias vthl vthh en code0 code1 code2 code3 code4 sel sample latch out cmp cintone
+xdut vdd 0 vc vcb ibias vthl vthh en code0 code1 code2 code3 code4 sel sample latch clear out cmp cintone
 
 * output load
 cload out 0 10p
@@ -71,13 +80,13 @@ rload out 0 100k
 
 
 def fixed_codes():
-    """Code pins held by parameters c0..c4 (0 or 1), comparator idle, through 50 Ohm."""
+    """Code pins held by parameters c0..c4 (0 or 1), comparator and detector clear idle, through 50 Ohm."""
     lines = ["* code held, comparator idle"]
     for bit in range(5):
         lines.append(f"vcode{bit} cs{bit} 0 {{c{bit}*vdd}}")
         lines.append(f"rcode{bit} cs{bit} code{bit} 50")
     lines.append("vidle idles 0 0")
-    for pin in ("sel", "sample", "latch"):
+    for pin in ("sel", "sample", "latch", "clear"):
         lines.append(f"r{pin} idles {pin} 50")
     return "\n".join(lines)
 
@@ -115,6 +124,8 @@ def run(name, text):
     log = os.path.join(env["dir"], name + ".log")
     with open(path, "w") as handle:
         handle.write(text)
+    with open(os.path.join(env["dir"], ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     print(f"{name}: running ngspice", flush=True)
     result = subprocess.run(["ngspice", "-b", path], cwd=env["dir"],
                             capture_output=True, text=True)
@@ -137,6 +148,32 @@ def measured(output, name):
     if not match:
         raise SimulationError(f"{name} missing from the ngspice output")
     return float(match.group(1))
+
+
+def kicked(name, runs, params, length, kick_current, kick_time=1e-6):
+    """Runs that start enabled from the operating point and kick Y once.
+
+    Every run is in one ngspice process, so every run sees the same mismatch
+    draw. runs is a list of parameter dicts applied in turn. Returns a list of
+    (t, OUT - VCM).
+    """
+    from measure import waveform
+
+    env = corner()
+    body = circuit(fixed_codes(), f"ikick 0 xdut.y pulse(0 {kick_current} {{kick}} 1n 1n 50n 1)")
+    lines = ["save v(out) v(xdut.vcm)"]
+    for index, values in enumerate(runs):
+        lines += [f"alterparam {key} = {value}" for key, value in values.items()]
+        lines += ["reset", f"tran 10n {length} 0 10n", f"wrdata {name}{index}.txt v(out) v(xdut.vcm)"]
+    values = {"en0": 1, "ten": 1e-9, "kick": kick_time, "vthl": 0.065, "vthh": 0.09}
+    values.update(params)
+    values.update({key: value for key, value in runs[0].items() if key not in values})
+    run(name, deck(f"cintone {name}", body, "\n".join(lines), values))
+    records = []
+    for index in range(len(runs)):
+        t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"{name}{index}.txt"))
+        records.append((t, out - vcm))
+    return records
 
 
 def fail(message):

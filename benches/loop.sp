@@ -16,11 +16,10 @@ vhi hi 0 {vdd}
 
 * bias for the four amplifier instances below
 xbias1 ibias en ib_open0 ib_open31 ib_closed ib_follow vdd 0 bias
-xbias2 ibias2 en ib_vcm ib_vcmamp ib_spare2 ib_spare3 vdd 0 bias
+xbias2 ibias2 en ib_vcm ib_vcmamp ib_zout ib_spare3 vdd 0 bias
 ibias2 0 ibias2 10u
 rbias2 ibias2 0 10meg
 * idle loads on the spare outputs, as the receiving blocks' diodes
-xspare2 ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xspare3 ib_spare3 ib_spare3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * X buffer open at code 0
@@ -68,6 +67,13 @@ xr1c zc vcmdc vc vcb vcmdc vcr
 xr2c wc yl vc vcb vcmdc vcr
 cloadc wc 0 10p
 rloadc wc 0 100k
+
+* Z output resistance, Z held by a 1 V AC source at VCM
+xaz vcmdc xz xz zz2 wz2 wz2 ib_zout vdd 0 cfoa
+vzs zz2 0 dc {0.48*vdd} ac 1
+xbankz xz hi hi hi hi hi vdd 0 c3bank
+cloadz wz2 0 10p
+rloadz wz2 0 100k
 
 * VCM buffer open, loaded by both resistor bodies, R1 and the disable clamp
 xamp refv vfb vout ib_vcmamp vdd 0 vcm_amp
@@ -125,6 +131,8 @@ meas ac lagph_w find phhw at=1.5e6
 meas ac zv1 find vm(vz) at=1e6
 meas ac zv15 find vm(vz) at=1.5e6
 meas ac zv2 find vm(vz) at=2e6
+let gz = abs(real(i(vzs)))
+meas ac gz1 find gz at=1e6
 
 let pm_x0 = 180 + ph_x0
 let pm_x31 = 180 + ph_x31
@@ -138,8 +146,9 @@ let xbuffer_lag_ns = -lagph_x/360/1.5e6*1e9
 let follower_lag_ns = -lagph_w/360/1.5e6*1e9
 let lag_total_ns = xbuffer_lag_ns + follower_lag_ns
 let vcm_zout_ohm = zv2
+let z_rout_mohm = 1/gz1/1e6
 print xbuffer_pm_deg follower_pm_deg vcm_pm_deg
 print xbuffer_ugf_mhz follower_ugf_mhz vcm_ugf_mhz
-print xbuffer_lag_ns follower_lag_ns lag_total_ns vcm_zout_ohm
+print xbuffer_lag_ns follower_lag_ns lag_total_ns vcm_zout_ohm z_rout_mohm
 .endc
 .end

@@ -18,13 +18,13 @@ rthh vthhs vthh 1k
 ven ens 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ens en 50
 
-* code held at 31, comparator idle
+* code held at 31, comparator and detector clear idle
 vhi hi 0 {vdd}
 rhi hi codes 50
 vlo lo 0 0
 rlo lo idle 50
 
-xdut vdd 0 vc vcb ibias vthl vthh en codes codes codes codes codes idle idle idle out cmp cintone
+xdut vdd 0 vc vcb ibias vthl vthh en codes codes codes codes codes idle idle idle idle out cmp cintone
 
 * output load
 cload out 0 10p

@@ -1,48 +1,27 @@
 """Start-up threshold code at 1.0, 1.5 and 2.0 MHz from kicked short runs."""
 
-import os
-
 import numpy as np
 
 import fixture
 from measure import waveform
 
-KICK_S = 1e-6
+# 1 nA for 50 ns puts 10 uV on Y, so even fast-growing codes give several
+# peaks below 30 mV
+KICK_A = 1e-9
 RUN_S = 21e-6
 FIT_FROM_S = 1.5e-6
 LINEAR_V = 0.03
 LAW_VC = (1.50, 1.58)
 TARGETS_MHZ = (1.0, 1.5, 2.0)
-FIRST_CODES = (6, 26)
-
-
-def body():
-    # Kick Y with 0.5 fC (0.1 mV) once the circuit sits at its operating point
-    kick = "ikick 0 xdut.y pulse(0 10n {kick} 1n 1n 50n 1)"
-    return fixture.circuit(fixture.fixed_codes(), kick)
-
-
-def control(runs):
-    lines = ["save v(out) v(xdut.vcm)"]
-    for index, values in enumerate(runs):
-        for name, value in values.items():
-            lines.append(f"alterparam {name} = {value}")
-        lines += ["reset", f"tran 5n {RUN_S} 0 5n",
-                  f"wrdata kick{index}.txt v(out) v(xdut.vcm)"]
-    return "\n".join(lines)
+FIRST_CODES = (8, 20)
 
 
 def simulate(name, runs, growth_needed=True):
-    """One ngspice process for a list of runs, so every run sees the same mismatch draw."""
-    env = fixture.corner()
-    params = {"vc": LAW_VC[0], "en0": 1, "ten": 1e-9, "kick": KICK_S, "vthl": 0.07, "vthh": 0.1}
-    params.update(fixture.code_params(31))
-    fixture.run(name, fixture.deck(f"cintone {name}", body(), control(runs), params))
+    """Growth rate and frequency of each run, kicked from the operating point."""
+    records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(31)}, RUN_S, KICK_A)
     results = []
-    for index in range(len(runs)):
-        t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"kick{index}.txt"))
+    for index, (t, signal) in enumerate(records):
         # Take the peaks about the mean, since OUT sits a few mV off VCM
-        signal = out - vcm
         after = t > FIT_FROM_S
         signal = signal - np.mean(signal[after])
         t_peaks, amplitudes = waveform.peaks(t, signal, 0.0)

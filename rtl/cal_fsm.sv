@@ -24,7 +24,8 @@ module cal_fsm #(
     output logic       sample,
     output logic       latch,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic       clear
 );
 
     localparam int T_LONG = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
@@ -310,6 +311,7 @@ module cal_fsm #(
             latch        <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
+            clear        <= 1'b1;
         end else begin
             state        <= state_d;
             phase        <= phase_d;
@@ -326,6 +328,7 @@ module cal_fsm #(
             latch        <= (phase_d == LATCH);
             done         <= done_d;
             fail         <= fail_d;
+            clear        <= (state_d == START);
         end
 
 endmodule

@@ -1,6 +1,6 @@
 * cintone analog top
 
-.subckt cintone vdd vss vc vcb ibias vthl vthh en code0 code1 code2 code3 code4 sel sample latch out cmp
+.subckt cintone vdd vss vc vcb ibias vthl vthh en code0 code1 code2 code3 code4 sel sample latch clear out cmp
 
 * Every logic input meets the local inverters of its block first, so the
 * calibration logic drives small gates only.
@@ -15,7 +15,7 @@ xcaps y z vss osc_caps
 xbank x code0 code1 code2 code3 code4 vdd vss c3bank
 
 * amplitude detection
-xpeak out vpk ib_peak vdd vss peakdet
+xpeak out vpk clear vcm ib_peak vdd vss peakdet
 xcomp vpk vcm vthl vthh sel sample latch cmp ib_comp vdd vss comp
 
 * estimated wire loads, longer nets across the macro

@@ -1,5 +1,5 @@
 * Peak detector
-.subckt peakdet out vpk ib vdd vss
+.subckt peakdet out vpk clear vcm ib vdd vss
 
 * bias input, 10 uA in ten 1 uA units, lvt for headroom at 1.62 V
 xpb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,7 +74,19 @@ xch vpk vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xnbl1 vpk nl bleed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbl2 bleed1 nl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* clear, holds VPK at VCM while the logic waits for start-up
+* The start-up transient of the bias and the loop charges the hold capacitor to
+* near vdd, and the bleed would need 250 us to bring it back.
+xclrn clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclrp clear_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclrbn clear_b clear_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclrbp clear_b clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* L=0.5 keeps its off leakage far below the 8 nA bleed at ff_hot
+xclear vpk clear_b vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads
+cw_clear_n clear_n vss 1f
+cw_clear_b clear_b vss 1f
 cw_nb nb vss 3f
 cw_nl nl vss 3f
 cw_tail1 tail1 vss 2f

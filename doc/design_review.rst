@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of cintone was reviewed before design by working concrete cases through it at the worst corner. Each finding below names its failing case, its severity, the fix that was built (or the reason for none) and the test or run that covers it. A second review of the plan added cases S1 to S4, and the first transistor runs added D1 and D2. Figures name the run that made them: ``signoff sim signoff/cintone.toml BENCH --corner CORNER`` on the schematic, or ``make table``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A hard one-sided clip of a 6 uA class-A X stage sets the amplitude, leaving about 4% THD at the trimmed code and making the frequency depend on the code.
+     - high
+     - The X stage is class-A at 20 uA and never slews. A PMOS pair near weak inversion conveys the Z current and compresses it as tanh, so the amplitude rises smoothly with code. At typical, codes 9 to 31 give 21 to 118 mV with THD from 0.07 to 5.3% and the frequency stays within 1.9% (``make table``).
+     - calib.thd_pct at every corner; ``make table`` (doc/amplitude_table_tt.csv, typical only)
+   * - R2
+     - The window was set against the knee at X, but the detector reads OUT, 1.41 times larger; at ff_hot no code reads inside 70 to 100 mV.
+     - high
+     - The window is set at OUT from the amplitude table: VTHL = 65 mV and VTHH = 90 mV hold codes 14 to 19 at typical, six codes. Tables at ss_cold and ff_hot are not made yet, so the three-code rule is shown at typical only.
+     - calib.search_amplitude_mv and calib.settle_amplitude_mv at every corner; ``make table``
+   * - R3
+     - A lag budget of 30 ns bends the tuning law by 2.7% and leaves 2 MHz out of reach at ss_cold.
+     - high
+     - Both loops are compensated at their output node. The lag at 1.5 MHz with code 31 is 13.8 ns at typical (9.8 ns X buffer, 3.9 ns follower), still above the plan's 10 ns; a faster X stage brought 3.7% second harmonic and was not kept. Open.
+     - loop.xbuffer_lag_ns, loop.follower_lag_ns, loop.lag_total_ns; calib.f_high_mhz; calib.lin_err_pct
+   * - R4
+     - The start-up threshold drifts across the band through lag, VCM output impedance and Z output resistance, so the trimmed code stops oscillating in the VC sweep.
+     - high
+     - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. The threshold moves by 1.4 codes from 1.0 to 2.0 MHz at ss_cold, without mismatch. Z output resistance open.
+     - threshold.start_code_1mhz, start_code, start_code_2mhz; loop.z_rout_mohm; calib sweep with the code held
+   * - R5
+     - A trial a fraction of a code below threshold decays too slowly to be seen in T_SETTLE, so the search ends on a dead code.
+     - high
+     - After DONE the FSM keeps checking and steps the code up on a reading below VTHL, with a floor that stops a limit cycle.
+     - tests/test_fsm.py (cases slow_decay, limit_cycle and a sweep of 1411 thresholds); calib runs 1 ms past DONE
+   * - R6
+     - VC for 1.5 MHz found at code 31 is 15 to 18% off at the trimmed code.
+     - medium
+     - The calibration bench searches, sweeps VC with the code held, corrects VC and searches again until the code holds.
+     - calib.f_cal_mhz, calib.vc_cal_v
+   * - R7
+     - A VC range of 1.4 V to VDD misses 1.0 MHz at ff_hot.
+     - medium
+     - The calibration bench sweeps VC from 1.15 V to VDD in 25 mV steps.
+     - calib.f_low_mhz at every corner; the crossing ff, 70 C, 1.62 V is not run yet
+   * - S1
+     - The limiter compresses the conveyed current, so a given code fixes the current amplitude and OUT falls as 1/f across the band: 142 mV at 1.0 MHz for 95 mV at 1.5 MHz.
+     - high
+     - Confirmed at typical: with code 15 held, OUT is 126 mV at 1.03 MHz and 54 mV at 1.94 MHz. A replica resistor as the limiter's sense load made the compression follow the voltage, but it also made the small-signal copy ratio follow 1/f, which moves the threshold by a factor of two across the band, so it was not kept. Open: the limiter needs a sense gain and a tail current that both follow the tuning.
+     - calib.amp_1mhz_mv and calib.amp_2mhz_mv, rows band_amplitude_low and band_amplitude_high of the project's configuration
+   * - S2
+     - After DONE the code can only rise, so one dip of VC below the band leaves the code at 31 for good.
+     - high
+     - Tracking waits T_SETTLE after every step, steps down after four readings in a row above VTHH, and a step up from a code the search chose sets no floor. A transistor run with the FSM active through a VC dip and back is not built yet.
+     - tests/test_fsm.py (case vc_dip: code 15 before, 17 during, 15 after)
+   * - S3
+     - The FSM judges VPK - VCM, which carries the DC offset of OUT and the detector and comparator errors; a 1.5 uA Z offset gives 32 mV at OUT and a seed that reads 75 mV really has 43 mV.
+     - high
+     - Not built yet: the seeds bench and the model that must take each seed's offsets. The calibration bench prints the OUT offset and the reading error at each corner without mismatch.
+     - calib.out_offset_mv and calib.reading_error_mv; the seeds bench is on the pending list
+   * - S4
+     - The search never judges its starting code, so only code 31 in the window gives a false FAIL, and a slow start-up rejects the first trial.
+     - high
+     - The FSM waits at the starting code until the amplitude is above VTHL, with a 200 us timeout that ends in FAIL, and finishes with DONE at once if the starting code is inside the window.
+     - tests/test_fsm.py (cases top_code and dead)
+   * - D1
+     - The start-up transient charges the peak detector to 880 mV above VCM, and its bleed needs 250 us to come back, so the search read every trial above VTHH and ended at code 7 with FAIL at typical.
+     - high
+     - The FSM holds a CLEAR output high in reset and during T_START, and the detector holds VPK at VCM while it is high.
+     - calib.search_fail and calib.code_done at every corner
+   * - D2
+     - The Z current is conveyed by the limiter pair alone, so the small-signal copy ratio follows the pair's transconductance against the sense gain. The start-up threshold moves by about 7% of C3 between typical and each extreme corner.
+     - medium
+     - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and near code 14 at ss_cold.
+     - threshold.start_code at ss_cold with 40 seeds; calib.code_final at every corner

@@ -1,0 +1,317 @@
+// Calibration FSM testbench
+
+`timescale 1ns / 1ps
+
+// Behavioural oscillator, ideal peak detector and latched comparator
+module plant (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [4:0] code,
+    input  logic       sel,
+    input  logic       sample,
+    input  logic       latch,
+    output logic       cmp
+);
+    real vthl = 0.070;
+    real vthh = 0.100;
+    real threshold = 12.3;    // start-up threshold code
+    real shift = 0.0;         // threshold shift, models a dip in VC
+    real base = 0.055;        // amplitude one code above threshold, minus slope
+    real slope = 0.012;       // V per code above threshold
+    real tau_code = 8000.0;   // ns: growth or decay time constant times codes
+    real amplitude = 1e-4;
+    logic decision = 1'b0;
+
+    function automatic real target(input real c);
+        return base + slope * (c - threshold - shift);
+    endfunction
+
+    // Integrate the envelope every 100 ns
+    // Above threshold the envelope grows logistically to its target, below
+    // it decays exponentially with a time constant tau_code / distance.
+    always #100 begin : integrate
+        real distance, rate;
+        distance = code - threshold - shift;
+        rate = distance / tau_code;
+        if (!en)
+            amplitude = 1e-4;
+        else if (distance > 0.0)
+            amplitude = amplitude + 100.0 * rate * amplitude
+                                   * (1.0 - amplitude / target(code));
+        else
+            amplitude = amplitude + 100.0 * rate * amplitude;
+        if (amplitude < 1e-6)
+            amplitude = 1e-6;
+    end
+
+    // Decide at the end of the sample phase
+    always @(posedge clk)
+        if (sample)
+            decision <= (amplitude > (sel ? vthh : vthl));
+
+    // Drive cmp only around the latch phase, X elsewhere
+    initial cmp = 1'bx;
+    always @(posedge latch) cmp <= #50 decision;
+    always @(negedge latch) cmp <= #100 1'bx;
+endmodule
+
+module tb;
+    parameter int START_CODE = 31;
+    parameter int START_STEP = 16;
+
+    localparam real PERIOD = 1000.0;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       cmp;
+    logic [4:0] code;
+    logic       sel, sample, latch, done, fail, clear;
+
+    int failures = 0;
+    int done_code, done_fail;
+    int checks = 0;
+    int unknown_outputs = 0;
+    int protocol_errors = 0;
+    bit reset_seen = 1'b0;
+
+    cal_fsm #(.START_CODE(START_CODE), .START_STEP(START_STEP)) dut (
+        .clk, .en, .cmp, .code, .sel, .sample, .latch, .done, .fail, .clear
+    );
+
+    plant model (.clk, .en, .code, .sel, .sample, .latch, .cmp);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Check outputs for X and the comparator protocol in mid-period
+    logic [2:0] sel_history, sample_history, latch_history;
+    initial begin
+        sel_history = '0;
+        sample_history = '0;
+        latch_history = '0;
+    end
+
+    always @(negedge clk) begin
+        if (!en) begin
+            reset_seen = 1'b1;
+            sel_history = '0;
+            sample_history = '0;
+            latch_history = '0;
+        end
+        if (reset_seen && (^{code, sel, sample, latch, done, fail, clear} === 1'bx))
+            unknown_outputs++;
+        if (en) begin
+            if (sample && latch)
+                protocol_errors++;
+            if (latch) begin
+                // gap one period ago, sample two ago, sel steady since the
+                // period before the sample
+                if (!(sample_history[1] && !sample_history[0] && !latch_history[0]
+                      && !latch_history[1]))
+                    protocol_errors++;
+                if (sel_history != {3{sel}})
+                    protocol_errors++;
+            end
+            if (sample_history[1] && !latch)
+                protocol_errors++;
+            sel_history = {sel_history[1:0], sel};
+            sample_history = {sample_history[1:0], sample};
+            latch_history = {latch_history[1:0], latch};
+        end
+    end
+
+    // Count code changes for the limit-cycle check
+    int code_changes = 0;
+    always @(code) code_changes++;
+
+    task automatic check(input string name, input bit ok, input string detail);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("  FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Pulse EN low and raise it again
+    task automatic restart();
+        en = 1'b0;
+        repeat (5) @(posedge clk);
+        #(PERIOD / 3);
+        en = 1'b1;
+    endtask
+
+    // Wait for DONE, bounded by a cycle count
+    task automatic wait_done(input int limit, output int cycles);
+        cycles = 0;
+        while (!done && cycles < limit) begin
+            @(posedge clk);
+            cycles++;
+        end
+    endtask
+
+    function automatic bit in_window();
+        return model.amplitude > model.vthl && model.amplitude <= model.vthh;
+    endfunction
+
+    // Search from EN, then track for a while; report the end state
+    task automatic search(input real threshold, input int track_cycles,
+                          output int done_cycles, output int late_changes);
+        int cycles;
+        model.threshold = threshold;
+        model.shift = 0.0;
+        restart();
+        wait_done(3000, cycles);
+        done_cycles = cycles;
+        done_code = code;
+        done_fail = fail;
+        repeat (track_cycles - 1000) @(posedge clk);
+        late_changes = code_changes;
+        repeat (1000) @(posedge clk);
+        late_changes = code_changes - late_changes;
+    endtask
+
+    int done_cycles, late_changes, cycles, first_trial;
+    int final_code, sweep_runs, sweep_bad, sweep_fail_flag, sweep_slowest;
+    int sweep_done_fail = 0, sweep_tracked = 0;
+    real threshold;
+    string text;
+
+    initial begin
+        #(PERIOD * 3.25);
+
+        if ($test$plusargs("one_above")) begin
+            // Start one code above the final code found at this threshold
+            $display("case one_above: START_CODE %0d START_STEP %0d",
+                     START_CODE, START_STEP);
+            model.threshold = 11.8;
+            restart();
+            first_trial = -1;
+            cycles = 0;
+            while (!done && cycles < 3000) begin
+                @(posedge clk);
+                cycles++;
+                if (first_trial < 0 && code != START_CODE)
+                    first_trial = code;
+            end
+            repeat (1000) @(posedge clk);
+            $display("  first trial %0d, DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV",
+                     first_trial, cycles, code, fail, model.amplitude * 1e3);
+            check("one_above", first_trial == START_CODE - 1 && done && !fail
+                  && code == START_CODE - 1 && in_window(),
+                  "did not end on the code below START_CODE");
+        end else begin
+            // Normal search
+            search(11.8, 2000, done_cycles, late_changes);
+            $display("case normal (threshold 11.8): DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
+                     done_cycles, code, fail, model.amplitude * 1e3, late_changes);
+            check("normal", done && !fail && in_window() && late_changes == 0
+                  && done_cycles < 2000, "not in the window");
+            final_code = code;
+
+            // Second EN pulse restarts the search
+            en = 1'b0;
+            @(negedge clk);
+            check("reset", code == START_CODE && !done && !fail && !sample && !latch,
+                  "outputs not at their reset values while EN is low");
+            search(11.8, 2000, done_cycles, late_changes);
+            $display("case restart: DONE after %0d us, code %0d, fail %0d",
+                     done_cycles, code, fail);
+            check("restart", done && !fail && code == final_code, "second search differs");
+
+            // Threshold just below a trial code
+            search(15.08, 2000, done_cycles, late_changes);
+            $display("case slow_decay (threshold 15.08): DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
+                     done_cycles, code, fail, model.amplitude * 1e3, late_changes);
+            $display("  at DONE: code %0d, fail %0d", done_code, done_fail);
+            check("slow_decay", done && code > 15.08 && in_window() && late_changes == 0,
+                  "not oscillating in the window");
+
+            // Only the top code lies in the window
+            search(29.0, 1500, done_cycles, late_changes);
+            $display("case top_code (threshold 29.0): DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV",
+                     done_cycles, code, fail, model.amplitude * 1e3);
+            check("top_code", done && !fail && code == 31 && in_window(), "not DONE at code 31");
+
+            // Dip in VC after DONE: threshold up by 3 codes for 400 us
+            search(11.8, 1000, done_cycles, late_changes);
+            final_code = code;
+            model.shift = 3.0;
+            repeat (400) @(posedge clk);
+            $display("case vc_dip: code %0d before the dip, %0d at its end",
+                     final_code, code);
+            model.shift = 0.0;
+            repeat (2000) @(posedge clk);
+            $display("  code %0d 2 ms after the dip, fail %0d, amplitude %.1f mV",
+                     code, fail, model.amplitude * 1e3);
+            check("vc_dip", done && !fail && in_window(),
+                  "code left high after the dip");
+
+            // No oscillation at all
+            search(40.0, 1000, done_cycles, late_changes);
+            $display("case dead (threshold 40): DONE after %0d us, code %0d, fail %0d",
+                     done_cycles, code, fail);
+            check("dead", done && fail && code == 31 && done_cycles < 300,
+                  "no FAIL after the start-up timeout");
+
+            // No code inside the window: 50 mV per code
+            model.base = 0.105;
+            model.slope = 0.050;
+            search(13.9, 2000, done_cycles, late_changes);
+            $display("case no_window (110 mV at code 14, threshold 13.9): DONE after %0d us, code %0d, fail %0d, late changes %0d",
+                     done_cycles, code, fail, late_changes);
+            check("no_window", done && fail && code == 14 && late_changes == 0,
+                  "no FAIL or still stepping");
+            model.base = 0.055;
+            model.slope = 0.012;
+
+            // Dead code below a code far above VTHH: no limit cycle
+            model.base = 0.105;
+            model.slope = 0.050;
+            search(13.02, 3000, done_cycles, late_changes);
+            $display("case limit_cycle (154 mV at code 14, threshold 13.02): DONE after %0d us at code %0d, code %0d at the end, fail %0d, code changes in the last 1 ms %0d",
+                     done_cycles, done_code, code, fail, late_changes);
+            check("limit_cycle", done && fail && code == 14 && late_changes == 0,
+                  "code still cycling");
+            model.base = 0.055;
+            model.slope = 0.012;
+
+            // Thresholds from 1.5 to 29.7 in steps of 0.02 code
+            sweep_runs = 0;
+            sweep_bad = 0;
+            sweep_fail_flag = 0;
+            sweep_slowest = 0;
+            for (int i = 0; i <= 1410; i++) begin
+                threshold = 1.5 + 0.02 * i;
+                search(threshold, 2000, done_cycles, late_changes);
+                sweep_runs++;
+                if (done_cycles > sweep_slowest)
+                    sweep_slowest = done_cycles;
+                if (fail)
+                    sweep_fail_flag++;
+                if (done_fail)
+                    sweep_done_fail++;
+                if (done_code != code)
+                    sweep_tracked++;
+                if (!(done && code > threshold && in_window() && late_changes == 0)) begin
+                    sweep_bad++;
+                    if (sweep_bad <= 5)
+                        $display("  sweep threshold %.2f: code %0d fail %0d amplitude %.1f mV late changes %0d",
+                                 threshold, code, fail, model.amplitude * 1e3, late_changes);
+                end
+            end
+            $display("case sweep: %0d thresholds, %0d not oscillating in the window 2 ms after DONE, %0d with FAIL, slowest DONE %0d us",
+                     sweep_runs, sweep_bad, sweep_fail_flag, sweep_slowest);
+            $display("  %0d with FAIL at DONE, %0d ended on another code than at DONE",
+                     sweep_done_fail, sweep_tracked);
+            check("sweep", sweep_bad == 0 && sweep_fail_flag == 0 && sweep_slowest < 2000,
+                  "some thresholds did not calibrate");
+        end
+
+        $display("unknown outputs after reset: %0d", unknown_outputs);
+        $display("protocol errors: %0d", protocol_errors);
+        check("unknown", unknown_outputs == 0, "X on an output");
+        check("protocol", protocol_errors == 0, "comparator protocol broken");
+        $display("fsm.failures = %0d", failures);
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+endmodule
