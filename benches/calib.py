@@ -53,7 +53,7 @@ def build_fsm(start_code, start_step):
                     f"START_STEP={start_step}", f"OUT={target}"], check=True)
 
 
-def logic_run(name, vc, start_code, start_step, length):
+def logic_run(name, vc, start_code, start_step, length, vc_wave=None):
     """One run from enable with the FSM; returns the waveforms and the log."""
     env = fixture.corner()
     build_fsm(start_code, start_step)
@@ -64,7 +64,7 @@ wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk)
 wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 meas tran idd_avg avg i(vsup) from={length - 20e-6} to={length}
 """
-    output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO), control, params))
+    output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO, vc_wave=vc_wave), control, params))
     t, (out, vcm, vpk) = waveform.load(os.path.join(env["dir"], f"{name}_out.txt"))
     tl, logic = waveform.load(os.path.join(env["dir"], f"{name}_logic.txt"))
     level = env["vdd"] / 2
@@ -210,7 +210,8 @@ def main():
     settle = logic_run("settle", vc, min(code + 1, 31), 1, SETTLE_RUN_S)
     tail = settle["t"] >= SETTLE_RUN_S - 50e-6
     centre = float(np.mean(settle["signal"][tail]))
-    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], centre)
+    # A hysteresis keeps a comparator kick near a zero crossing from counting as a cycle
+    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], centre, hysteresis=0.1)
     after = t_peaks > ENABLE_S
     t_peaks, peaks = t_peaks[after], peaks[after]
     near = np.abs(t_peaks - (ENABLE_S + 100e-6)) <= 3e-6

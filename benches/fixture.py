@@ -42,20 +42,26 @@ def corner():
     }
 
 
-def circuit(code_source, extra=""):
+def circuit(code_source, extra="", vc_wave=None):
     """cintone with its specified source impedances and load.
 
     code_source is the netlist that drives code0..code4, sel, sample, latch and clear
     (fixed levels, or the calibration logic in d_cosim). Parameters: vc, en0
-    and ten (enable level at the start, enable time), vthl, vthh.
+    and ten (enable level at the start, enable time), vthl, vthh. vc_wave, a
+    list of (time, volts), replaces the fixed VC with a piecewise-linear one.
     """
+    if vc_wave:
+        points = " ".join(f"{t:.9g} {v:.6g}" for t, v in vc_wave)
+        complement = " ".join(f"{t:.9g} {{vdd-{v:.6g}}}" for t, v in vc_wave)
+        vc_lines = f"vvc vcs 0 pwl({points})\nvvcb vcbs 0 pwl({complement})"
+    else:
+        vc_lines = "vvc vcs 0 {vc}\nvvcb vcbs 0 {vdd-vc}"
     return f"""
 * supplies and references, through their specified source impedances
 vsup vsup 0 {{vdd}}
 rsup vsup vdd 1
-vvc vcs 0 {{vc}}
+{vc_lines}
 rvc vcs vc 1k
-vvcb vcbs 0 {{vdd-vc}}
 rvcb vcbs vcb 1k
 ibias 0 ibias 10u
 rbias ibias 0 10meg

@@ -81,12 +81,15 @@ xclrn clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xclrp clear_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclrbn clear_b clear_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclrbp clear_b clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* L=0.5 keeps its off leakage far below the 8 nA bleed at ff_hot
-xclear vpk clear_b vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two long devices, about 300 kOhm, so that VCM never sees the hold capacitor
+* switched in or out (a 1 W/L switch made VCM ring by 300 mV at release).
+xclear vpk clear_b clearmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear2 clearmid clear_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 cw_clear_n clear_n vss 1f
 cw_clear_b clear_b vss 1f
+cw_clearmid clearmid vss 1f
 cw_nb nb vss 3f
 cw_nl nl vss 3f
 cw_tail1 tail1 vss 2f
