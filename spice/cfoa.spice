@@ -64,12 +64,13 @@ xout xn g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xsense pd g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsensed pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* limiter reference, the same pair of devices on the gate of the X stage filtered
-* over about 6 us, so the pair rests balanced at every corner
+* limiter reference, the same pair of devices on the gate of the X stage, filtered
+* over about 1.5 us, so the pair rests balanced at every corner
 xref pr gf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrefd pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* gate filter, ten long nmos in triode (about 1.5 MOhm) into 4 pF
+* gate filter, ten long nmos in triode (about 1.5 MOhm) into 1 pF; a longer
+* time constant delays the start-up, because the pair rests unbalanced until gf settles
 xfilt0 g vdd gf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfilt1 gf1 vdd gf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfilt2 gf2 vdd gf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -80,7 +81,7 @@ xfilt6 gf6 vdd gf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1
 xfilt7 gf7 vdd gf8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfilt8 gf8 vdd gf9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfilt9 gf9 vdd gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcfilt gf vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcfilt gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Z copy, a pmos pair near weak inversion whose tanh conveys the whole X current
 * and compresses it, which sets the amplitude softly
