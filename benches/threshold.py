@@ -21,9 +21,10 @@ def simulate(name, runs, growth_needed=True):
     records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(31)}, RUN_S, KICK_A)
     results = []
     for index, (t, signal) in enumerate(records):
-        # Take the peaks about the mean, since OUT sits a few mV off VCM
-        after = t > FIT_FROM_S
-        signal = signal - np.mean(signal[after])
+        # Take the peaks about the operating point before the kick, since OUT
+        # sits a few mV off VCM
+        rest = (t > 0.2e-6) & (t < 0.9e-6)
+        signal = signal - np.mean(signal[rest])
         t_peaks, amplitudes = waveform.peaks(t, signal, 0.0)
         use = (t_peaks > FIT_FROM_S) & (amplitudes < LINEAR_V) & (amplitudes > 0)
         if use.sum() >= 3:

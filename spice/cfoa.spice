@@ -51,9 +51,9 @@ xld2 g d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * gain setting, 250 kOhm; the stage gain is gm R / 2 with the mirror, about 19
 xrl g d1 vss sky130_fd_pr__res_high_po w=0.35 l=269
 
-* X stage, 20 uA class-A, never slews at 2 MHz with 150 mV at X, cascoded
-* W=64 rather than 60 makes up for the lower drain voltage of the cascoded source,
-* so g rests at d1 and the pair carries no offset
+* X stage, 20 uA class-A, never slews at 2 MHz with 150 mV at X
+* cascoded like the Z copy, so both see the same drain voltages and copy exactly
+* W=64 rather than 60 makes up for the lower drain voltage of the cascoded sources
 xsrc xp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xxcp x pcas xp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xxcn x ncas xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,35 +64,19 @@ xout xn g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xsense pd g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsensed pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* limiter reference, the same pair of devices on the gate of the X stage, filtered
-* over about 1.5 us, so the pair rests balanced at every corner
-xref pr gf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* limiter reference, the same pair of devices on d1, which carries the DC of g
+* W=0.55 makes up for g sitting 15 mV above d1 (drain-induced barrier lowering of the X stage)
+xref pr d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xrefd pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* gate filter, ten long nmos in triode (about 1.5 MOhm) into 1 pF; a longer
-* time constant delays the start-up, because the pair rests unbalanced until gf settles
-xfilt0 g vdd gf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt1 gf1 vdd gf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt2 gf2 vdd gf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt3 gf3 vdd gf4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt4 gf4 vdd gf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt5 gf5 vdd gf6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt6 gf6 vdd gf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt7 gf7 vdd gf8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt8 gf8 vdd gf9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfilt9 gf9 vdd gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcfilt gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Z copy, a pmos pair near weak inversion whose tanh conveys the whole X current
 * and compresses it, which sets the amplitude softly
-xltail ltail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xlim1 lm pd ltail ltail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xltail ltail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xlim1 vss pd ltail ltail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xlim2 z pr ltail ltail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* Z sink, the other half of the pair mirrored, so the Z current is balanced at
-* rest whatever the tail and the pair output is doubled
-xlmd lm lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzsink zc lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Z sink, 10 uA against the idle half of the pair, cascoded for over 10 MOhm at Z
+xzsink zc nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzcn z ncas zc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
@@ -103,10 +87,8 @@ cw_xp xp vss 3f
 cw_xn xn vss 3f
 cw_zc zc vss 3f
 cw_ltail ltail vss 2f
-cw_lm lm vss 2f
 cw_pd pd vss 2f
 cw_pr pr vss 2f
-cw_gf gf vss 2f
 
 .ends cfoa_xstage
 
