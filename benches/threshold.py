@@ -29,7 +29,7 @@ def simulate(name, runs, growth_needed=True):
         use = (t_peaks > FIT_FROM_S) & (amplitudes < LINEAR_V) & (amplitudes > 0)
         if use.sum() >= 3:
             rate = waveform.growth_rate(t_peaks[use], amplitudes[use])
-            f = waveform.frequency(t, signal, FIT_FROM_S, t_peaks[use][-1])
+            f = waveform.frequency(t, signal, FIT_FROM_S, RUN_S)
         elif growth_needed:
             raise waveform.MeasureError(f"{name} run {index}: {use.sum()} peaks in the linear range")
         else:

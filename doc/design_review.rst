@@ -20,7 +20,7 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - R2
      - The window was set against the knee at X, but the detector reads OUT, 1.41 times larger; at ff_hot no code reads inside 70 to 100 mV.
      - high
-     - The window is set at OUT from the amplitude table: VTHL = 65 mV and VTHH = 90 mV hold codes 14 to 19 at typical, six codes. Tables at ss_cold and ff_hot are not made yet, so the three-code rule is shown at typical only.
+     - The window is set at OUT from the amplitude table: VTHL = 65 mV and VTHH = 90 mV hold codes 14 to 19 at typical, six codes. Tables at ss_cold and ff_hot are not made yet, so the three-code rule is shown at typical only. The searches end at codes 15, 23 and 11 at tt, ss_cold and ff_hot with 75.8, 77.5 and 92.7 mV.
      - calib.search_amplitude_mv and calib.settle_amplitude_mv at every corner; ``make table``
    * - R3
      - A lag budget of 30 ns bends the tuning law by 2.7% and leaves 2 MHz out of reach at ss_cold.
@@ -30,7 +30,7 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - R4
      - The start-up threshold drifts across the band through lag, VCM output impedance and Z output resistance, so the trimmed code stops oscillating in the VC sweep.
      - high
-     - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. The threshold moves by 1.4 codes from 1.0 to 2.0 MHz at ss_cold, without mismatch. Z output resistance open.
+     - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. For two mismatch seeds at ss_cold the threshold moves by 1.3 and 2.3 codes from 1.0 to 2.0 MHz, highest at 1.0 MHz. Z output resistance open.
      - threshold.start_code_1mhz, start_code, start_code_2mhz; loop.z_rout_mohm; calib sweep with the code held
    * - R5
      - A trial a fraction of a code below threshold decays too slowly to be seen in T_SETTLE, so the search ends on a dead code.
@@ -50,17 +50,17 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - S1
      - The limiter compresses the conveyed current, so a given code fixes the current amplitude and OUT falls as 1/f across the band: 142 mV at 1.0 MHz for 95 mV at 1.5 MHz.
      - high
-     - Confirmed at typical: with code 15 held, OUT is 126 mV at 1.03 MHz and 54 mV at 1.94 MHz. A replica resistor as the limiter's sense load made the compression follow the voltage, but it also made the small-signal copy ratio follow 1/f, which moves the threshold by a factor of two across the band, so it was not kept. Open: the limiter needs a sense gain and a tail current that both follow the tuning.
-     - calib.amp_1mhz_mv and calib.amp_2mhz_mv, rows band_amplitude_low and band_amplitude_high of the project's configuration
+     - Confirmed: with the trimmed code held, OUT is 132, 128 and 160 mV at 1.0 MHz and 51, 51 and 62 mV at 2.0 MHz at tt, ss_cold and ff_hot. A replica resistor as the limiter's sense load made the compression follow the voltage, but it also made the small-signal copy ratio follow 1/f, so it was not kept. With the FSM tracking after DONE, the amplitude stays inside 50 to 120 mV: 92, 52 and 101 mV at 1.0 MHz and 65, 54 and 81 mV at 2.0 MHz. The margin at ss_cold is small, and at ff_hot FAIL rises at 1.0 MHz because tracking reaches its floor.
+     - band bench, rows band_amplitude_low and band_amplitude_high of the project's configuration; calib.amp_1mhz_mv and calib.amp_2mhz_mv with the code held
    * - S2
      - After DONE the code can only rise, so one dip of VC below the band leaves the code at 31 for good.
      - high
-     - Tracking waits T_SETTLE after every step, steps down after four readings in a row above VTHH, and a step up from a code the search chose sets no floor. A transistor run with the FSM active through a VC dip and back is not built yet.
-     - tests/test_fsm.py (case vc_dip: code 15 before, 17 during, 15 after)
+     - Tracking waits T_SETTLE after every step, steps down after four readings in a row above VTHH, and a step up from a code the search chose sets no floor. The band bench tunes to 1.0 and 2.0 MHz and back with the FSM active; back at 1.5 MHz the code is 17, 25 and 12 against 15, 23 and 11 before, inside the window, and no dip to VC = 1.15 V is run yet.
+     - tests/test_fsm.py (case vc_dip); band.code_start and band.code_return
    * - S3
      - The FSM judges VPK - VCM, which carries the DC offset of OUT and the detector and comparator errors; a 1.5 uA Z offset gives 32 mV at OUT and a seed that reads 75 mV really has 43 mV.
      - high
-     - Not built yet: the seeds bench and the model that must take each seed's offsets. The calibration bench prints the OUT offset and the reading error at each corner without mismatch.
+     - Not built yet: the seeds bench and the model that must take each seed's offsets. Without mismatch the detector and comparator read 2.1, 0.4 and 15.5 mV below the true amplitude at tt, ss_cold and ff_hot, mostly from the OUT offset of -2.7, 0.4 and -17.2 mV; the ff_hot figure alone is past the plan's 10 mV.
      - calib.out_offset_mv and calib.reading_error_mv; the seeds bench is on the pending list
    * - S4
      - The search never judges its starting code, so only code 31 in the window gives a false FAIL, and a slow start-up rejects the first trial.
@@ -72,8 +72,13 @@ The plan of cintone was reviewed before design by working concrete cases through
      - high
      - The FSM holds a CLEAR output high in reset and during T_START, and the detector holds VPK at VCM while it is high.
      - calib.search_fail and calib.code_done at every corner
+   * - D3
+     - The limiter pair rests unbalanced at ff_hot by the equivalent of 1.75 uA of X current, because the gate of the X stage sits above its replica there. OUT carries 3.1% second harmonic and sits 17 mV below VCM, and THD after calibration is 3.28%.
+     - high
+     - Open. Three references were tried and not kept (doc/notes/cfoa-limiter-reference.md); the row stands in signoff/pending with its best figure.
+     - calib.thd_pct and calib.out_offset_mv at ff_hot
    * - D2
      - The Z current is conveyed by the limiter pair alone, so the small-signal copy ratio follows the pair's transconductance against the sense gain. The start-up threshold moves by about 7% of C3 between typical and each extreme corner.
      - medium
-     - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and near code 14 at ss_cold.
+     - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and at codes 9 and 15 for two seeds at ss_cold. A reference that balanced the pair better moved the threshold over 30 codes between ss_cold and ff_hot and was not kept.
      - threshold.start_code at ss_cold with 40 seeds; calib.code_final at every corner

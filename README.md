@@ -57,7 +57,30 @@ The Z current differs from the plan: a quarter copy of the X stage current is se
 
 Figures are from the schematic (transistors with junction areas and estimated wire loads). Each names the run that made it. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on this commit's schematic (threshold with 2 mismatch seeds; CI runs 40), and `make table`. The whole `signoff run` of CI reports the same benches.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| search_typical | 2000 us | 114.5 us | | | calib |
+| search_amplitude | 50 to 120 mV | 75.8 mV | 77.5 mV | 92.7 mV | calib |
+| settle_amplitude | 50 to 120 mV | 79.5 mV | 79.2 mV | 91.3 mV | calib |
+| settle_time | 100 us | 50.3 us | 1.6 us | 42.1 us | calib |
+| thd | 3% | 1.26% | 1.95% | 3.28% (missed) | calib |
+| thd_stretch | 1% (stretch) | 1.26% | | | calib |
+| tune_low | 1.0 MHz | 0.17 MHz | 0.25 MHz | 0.31 MHz | calib |
+| tune_high | 2.0 MHz | 2.90 MHz | 2.13 MHz | 3.45 MHz | calib |
+| linearity | 3% | 1.77% | (1.30%) | (3.63%) | calib |
+| linearity_stretch | 1% (stretch) | 1.77% | | | calib |
+| supply_current | 280 uA | 222.5 uA | | | calib |
+| band_amplitude_low (project) | 50 to 120 mV | 92.3 mV | 52.4 mV | 101.1 mV | band |
+| band_amplitude_high (project) | 50 to 120 mV | 65.3 mV | 54.1 mV | 80.7 mV | band |
+| threshold_range | codes 2 to 29 | | 9.1 and 14.9 | | threshold |
+| xbuffer_phase_margin | 45 deg | 62.6 deg | 61.1 deg | 65.6 deg | loop |
+| follower_phase_margin | 45 deg | 52.5 deg | 49.3 deg | 57.8 deg | loop |
+| vcm_phase_margin | 45 deg | 63.0 deg | 66.2 deg | 60.8 deg | loop |
+| startup | 50 us | 0.64 us | 0.45 us | 0.86 us | startup |
+
+The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and for the two seeds run at ss_cold the start-up threshold moves by 1.3 and 2.3 codes between 1.0 and 2.0 MHz. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
 
 ## Using cintone
 
