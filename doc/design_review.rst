@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of cintone was reviewed before design by working concrete cases through it at the worst corner. Each finding below names its failing case, its severity, the fix that was built (or the reason for none) and the test or run that covers it. A second review of the plan added cases S1 to S4, and the first transistor runs added D1 and D2. Figures name the run that made them: ``signoff sim signoff/cintone.toml BENCH --corner CORNER`` on the schematic, or ``make table``.
+The plan of cintone was reviewed before design by working concrete cases through it at the worst corner. Each finding below names its failing case, its severity, the fix that was built (or the reason for none) and the test or run that covers it. A second review of the plan added cases S1 to S4, and the first transistor runs added D1 to D3. Figures name the run that made them: ``signoff sim signoff/cintone.toml BENCH --corner CORNER`` on the schematic, or ``make table``.
 
 .. list-table::
    :header-rows: 1
@@ -72,12 +72,12 @@ The plan of cintone was reviewed before design by working concrete cases through
      - high
      - The FSM holds a CLEAR output high in reset and during T_START, and the detector holds VPK at VCM while it is high.
      - calib.search_fail and calib.code_done at every corner
-   * - D3
+   * - D2
      - The limiter pair rests unbalanced at ff_hot by the equivalent of 1.75 uA of X current, because the gate of the X stage sits above its replica there. OUT carries 3.1% second harmonic and sits 17 mV below VCM, and THD after calibration is 3.28%.
      - high
      - Open. Three references were tried and not kept (doc/notes/cfoa-limiter-reference.md); the row stands in signoff/pending with its best figure.
      - calib.thd_pct and calib.out_offset_mv at ff_hot
-   * - D2
+   * - D3
      - The Z current is conveyed by the limiter pair alone, so the small-signal copy ratio follows the pair's transconductance against the sense gain. The start-up threshold moves by about 7% of C3 between typical and each extreme corner.
      - medium
      - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and at codes 9 and 15 for two seeds at ss_cold. A reference that balanced the pair better moved the threshold over 30 codes between ss_cold and ff_hot and was not kept.
