@@ -13,8 +13,6 @@ SEARCH_S = 800e-6
 PAST_DONE_S = 1e-3
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
-VTHL = 0.065
-VTHH = 0.090
 SWEEP_FROM_V = 1.15
 SWEEP_STEP_V = 0.025
 SWEEP_RUN_S = 40e-6
@@ -57,7 +55,7 @@ def logic_run(name, vc, start_code, start_step, length, vc_wave=None):
     """One run from enable with the FSM; returns the waveforms and the log."""
     env = fixture.corner()
     build_fsm(start_code, start_step)
-    params = {"vc": round(vc, 4), "en0": 0, "ten": ENABLE_S, "vthl": VTHL, "vthh": VTHH}
+    params = {"vc": round(vc, 4), "en0": 0, "ten": ENABLE_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}
     control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 tran 10n {length} 0 10n
 wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk)

@@ -12,6 +12,10 @@ from measure import MeasureError  # noqa: E402
 
 TOP_LEVELS = ["spice/cintone.spice", "spice/osc_core.spice"]
 
+# Window references, set from the amplitude table at typical
+VTHL = 0.065
+VTHH = 0.090
+
 # ngspice reads these from .spiceinit in its working folder before the deck.
 # One thread a run, and the compatibility mode that the kit's models need.
 SPICEINIT = """set num_threads=1
@@ -171,7 +175,7 @@ def kicked(name, runs, params, length, kick_current, kick_time=1e-6):
     for index, values in enumerate(runs):
         lines += [f"alterparam {key} = {value}" for key, value in values.items()]
         lines += ["reset", f"tran 10n {length} 0 10n", f"wrdata {name}{index}.txt v(out) v(xdut.vcm)"]
-    values = {"en0": 1, "ten": 1e-9, "kick": kick_time, "vthl": 0.065, "vthh": 0.09}
+    values = {"en0": 1, "ten": 1e-9, "kick": kick_time, "vthl": VTHL, "vthh": VTHH}
     values.update(params)
     values.update({key: value for key, value in runs[0].items() if key not in values})
     run(name, deck(f"cintone {name}", body, "\n".join(lines), values))

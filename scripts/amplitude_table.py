@@ -16,13 +16,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import fixture  # noqa: E402
+from measure import waveform  # noqa: E402
+
 RUN_S = 120e-6
 MEASURE_S = 15e-6
 KICK_S = 1e-6
 VDD = 1.8
 VC_DEFAULT = 1.525
-VTHL = 0.065
-VTHH = 0.090
 
 
 def prepare(folder):
@@ -54,16 +55,13 @@ def main():
     folder = os.path.join(ROOT, "build", "table")
     prepare(folder)
 
-    import fixture
-    from measure import waveform
-
     # Simulate every code in one process
     body = fixture.circuit(fixture.fixed_codes(), "ikick 0 xdut.y pulse(0 2u {kick} 1n 1n 50n 1)")
     lines = ["save v(out) v(xdut.vcm)"]
     for code in range(32):
         lines += [f"alterparam {name} = {value}" for name, value in fixture.code_params(code).items()]
         lines += ["reset", f"tran 10n {RUN_S} 0 10n", f"wrdata code{code}.txt v(out) v(xdut.vcm)"]
-    params = {"vc": vc, "en0": 1, "ten": 1e-9, "kick": KICK_S, "vthl": VTHL, "vthh": VTHH}
+    params = {"vc": vc, "en0": 1, "ten": 1e-9, "kick": KICK_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}
     params.update(fixture.code_params(0))
     fixture.run("table", fixture.deck("cintone amplitude table", body, "\n".join(lines), params))
 
@@ -92,8 +90,8 @@ def main():
         handle.write("code,amplitude_mv,thd_pct,frequency_mhz\n")
         for code, amplitude, thd, f in rows:
             handle.write(f"{code},{amplitude:.2f},{thd:.3f},{f:.4f}\n")
-    inside = [code for code, amplitude, _, _ in rows if VTHL * 1e3 <= amplitude <= VTHH * 1e3]
-    print(f"table: codes inside {VTHL * 1e3:.0f} to {VTHH * 1e3:.0f} mV: {inside}")
+    inside = [code for code, amplitude, _, _ in rows if fixture.VTHL * 1e3 <= amplitude <= fixture.VTHH * 1e3]
+    print(f"table: codes inside {fixture.VTHL * 1e3:.0f} to {fixture.VTHH * 1e3:.0f} mV: {inside}")
 
 
 if __name__ == "__main__":
