@@ -5,11 +5,13 @@ import numpy as np
 import fixture
 from measure import waveform
 
-# 1 nA for 50 ns puts 10 uV on Y, so even fast-growing codes give several
-# peaks below 30 mV
-KICK_A = 1e-9
+# 10 nA for 50 ns puts 100 uV on Y: far enough above the solver's 1 uV voltage
+# tolerance for a decaying record, and low enough that fast-growing codes give
+# several peaks below 30 mV
+KICK_A = 1e-8
 RUN_S = 21e-6
-FIT_FROM_S = 1.5e-6
+# Fit from 3 us, once the faster loops that the kick also rings have died away
+FIT_FROM_S = 3e-6
 LINEAR_V = 0.03
 LAW_VC = (1.50, 1.58)
 TARGETS_MHZ = (1.0, 1.5, 2.0)
