@@ -30,7 +30,7 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - R4
      - The start-up threshold drifts across the band through lag, VCM output impedance and Z output resistance, so the trimmed code stops oscillating in the VC sweep.
      - high
-     - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. For two mismatch seeds at ss_cold the threshold moves by 1.3 and 2.3 codes from 1.0 to 2.0 MHz, highest at 1.0 MHz. Z output resistance open.
+     - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. At ss_cold the threshold moves by 0.8 to 3.7 codes from 1.0 to 2.0 MHz for 35 of 40 seeds (median 1.8), and the five others show no sensible estimate. Z output resistance open.
      - threshold.start_code_1mhz, start_code, start_code_2mhz; loop.z_rout_mohm; calib sweep with the code held
    * - R5
      - A trial a fraction of a code below threshold decays too slowly to be seen in T_SETTLE, so the search ends on a dead code.
@@ -80,5 +80,5 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - D3
      - The Z current is conveyed by the limiter pair alone, so the small-signal copy ratio follows the pair's transconductance against the sense gain. The start-up threshold moves by about 7% of C3 between typical and each extreme corner.
      - medium
-     - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and at codes 9 and 15 for two seeds at ss_cold. A reference that balanced the pair better moved the threshold over 30 codes between ss_cold and ff_hot and was not kept.
+     - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and at codes 7.9 to 23.7 for 36 of 40 seeds at ss_cold. Four seeds read outside the bank, and the row stands in signoff/pending. A reference that balanced the pair better moved the threshold over 30 codes between ss_cold and ff_hot and was not kept.
      - threshold.start_code at ss_cold with 40 seeds; calib.code_final at every corner

@@ -57,7 +57,7 @@ The Z current differs from the plan: a quarter copy of the X stage current is se
 
 Figures are from the schematic (transistors with junction areas and estimated wire loads). Each names the run that made it. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on this commit's schematic (threshold with 2 mismatch seeds; CI runs 40), and `make table`. The whole `signoff run` of CI reports the same benches.
+Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on the schematic, threshold with the 40 mismatch seeds of the row (`--samples 40`), and `make table`. `.ci/run` on a clean clone of commit 7ce8753, with an empty HOME, repeated the same benches with the same figures and ended in SIGNOFF OPEN after 20 min 54 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -74,13 +74,13 @@ Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on this
 | supply_current | 280 uA | 222.5 uA | | | calib |
 | band_amplitude_low (project) | 50 to 120 mV | 92.3 mV | 52.4 mV | 101.1 mV | band |
 | band_amplitude_high (project) | 50 to 120 mV | 65.3 mV | 54.1 mV | 80.7 mV | band |
-| threshold_range | codes 2 to 29 | | 9.1 and 14.9 | | threshold |
+| threshold_range | codes 2 to 29 | | 36 of 40 seeds 7.9 to 23.7; 4 outside, down to -10.7 and up to 50.1 (missed) | | threshold |
 | xbuffer_phase_margin | 45 deg | 62.6 deg | 61.1 deg | 65.6 deg | loop |
 | follower_phase_margin | 45 deg | 52.5 deg | 49.3 deg | 57.8 deg | loop |
 | vcm_phase_margin | 45 deg | 63.0 deg | 66.2 deg | 60.8 deg | loop |
 | startup | 50 us | 0.64 us | 0.45 us | 0.86 us | startup |
 
-The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and for the two seeds run at ss_cold the start-up threshold moves by 1.3 and 2.3 codes between 1.0 and 2.0 MHz. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
+The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and at ss_cold the start-up threshold moves by 0.8 to 3.7 codes between 1.0 and 2.0 MHz for 35 of the 40 seeds (median 1.8). tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
 
 ## Using cintone
 
