@@ -15,7 +15,7 @@ else
 OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
 endif
 
-.PHONY: all rtl test table calib clean
+.PHONY: all rtl test table calib comp clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ $(OUT): $(RTL) Makefile
 # Run the unit tests: measurement code and the FSM in Icarus
 test: rtl
 	python3 -m pytest -q tests
+
+# Write the comparator netlist from its source, filling in junction areas
+comp:
+	python3 scripts/fill_junctions.py scripts/comp.src > spice/comp.spice
 
 # Record OUT amplitude, THD and frequency against code at tt
 table: rtl

@@ -1,4 +1,5 @@
 * Latched comparator
+* Generated: spice/comp.spice is written from scripts/comp.src by scripts/fill_junctions.py (make comp); edit the source.
 .subckt comp vpk vcm vthl vthh sel sample latch cmp ib vdd vss
 
 * bias input, 10 uA in ten 1 uA units

@@ -106,7 +106,7 @@ make test
 | rtl/ | calibration FSM |
 | benches/ | testbenches: startup and loop are decks; calib and threshold are scripts that run ngspice |
 | measure/ | waveform measurements used by the benches |
-| scripts/ | the amplitude table generator |
+| scripts/ | the amplitude table generator, and the comparator source with the script that writes spice/comp.spice from it |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | design review, design notes and generated tables |
