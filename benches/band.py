@@ -14,14 +14,7 @@ TARGETS_HZ = (1.5e6, 1.0e6, 2.0e6, 1.5e6)
 
 def main():
     # Estimate VC for each frequency from two short runs at code 31
-    runs = [{"vc": vc} for vc in calib.LAW_VC]
-    records = fixture.kicked("law", runs, fixture.code_params(31), calib.SWEEP_RUN_S, calib.SWEEP_KICK_A)
-    f1, f2 = (waveform.frequency(t, signal, calib.SWEEP_RUN_S - calib.SWEEP_MEASURE_S, calib.SWEEP_RUN_S)
-              for t, signal in records)
-    if f2 <= f1:
-        raise waveform.MeasureError("frequency does not rise with VC at code 31")
-    slope = (f2 - f1) / (calib.LAW_VC[1] - calib.LAW_VC[0])
-    vcs = [calib.LAW_VC[0] + (target - f1) / slope for target in TARGETS_HZ]
+    vcs = calib.law_estimate(TARGETS_HZ)
 
     # Step VC through the band after the search, with the FSM tracking
     wave = [(0.0, vcs[0])]

@@ -114,8 +114,8 @@ def sweep(code, vdd):
     return np.array(table)
 
 
-def law_estimate():
-    """VC for 1.5 MHz from two short runs at code 31."""
+def law_estimate(targets=(TARGET_HZ,)):
+    """VC for each target frequency from two short runs at code 31."""
     runs = [{"vc": vc} for vc in LAW_VC]
     records = fixture.kicked("law", runs, fixture.code_params(31), SWEEP_RUN_S, SWEEP_KICK_A)
     f1, f2 = (waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
@@ -123,7 +123,7 @@ def law_estimate():
     print(f"calib: code 31, {f1 / 1e6:.4f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.4f} MHz at {LAW_VC[1]} V")
     if f2 <= f1:
         raise waveform.MeasureError("frequency does not rise with VC at code 31")
-    return LAW_VC[0] + (TARGET_HZ - f1) * (LAW_VC[1] - LAW_VC[0]) / (f2 - f1)
+    return [LAW_VC[0] + (target - f1) * (LAW_VC[1] - LAW_VC[0]) / (f2 - f1) for target in targets]
 
 
 def at_frequency(table, column, target):
@@ -147,7 +147,7 @@ def main():
 
     # Estimate VC at code 31, search, sweep VC with the code held, and correct VC
     # and search again until the frequency after the search is within 2%
-    vc = law_estimate()
+    vc = law_estimate()[0]
     codes = []
     length = SEARCH_S + PAST_DONE_S
     for attempt in range(SEARCHES):
