@@ -1,9 +1,11 @@
 * Oscillator core
 
-.subckt osc_core x y z w vc vcb vcm ib vdd vss
+* xfb and wfb are the feedback inputs of the X buffer and the output follower.
+* The top level ties them to x and w; the loop benches break them there.
+.subckt osc_core x xfb y z w wfb vc vcb vcm ib hold vdd vss
 
-* amplifier, both loops closed here
-xamp y x x z w w ib vdd vss cfoa
+* amplifier
+xamp y x xfb z w wfb ib hold vcm vdd vss cfoa
 
 * R1, Z to VCM
 xr1 z vcm vc vcb vcm vcr

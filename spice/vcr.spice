@@ -2,13 +2,18 @@
 
 * Complementary pair with both bodies at VCM, so the conductance is
 * K (2 VC - VDD - Vtn - abs(Vtp)) and the square terms of the two devices cancel.
+* Each device is two equal halves, so R1 and R2 can be interleaved in common centroid.
 .subckt vcr a b vc vcb vcm
 
-* nmos half, K about 200 uA/V2, L=1 above the 0.35 um floor for matching
+* nmos halves, 19 um2 in all for a G(R1)/G(R2) sigma near 1.5% at 1 MHz
 * p-well in deep n-well, body at VCM
-xn a vc b vcm sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 a vc b vcm sky130_fd_pr__nfet_01v8_lvt w=2 l=4.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 a vc b vcm sky130_fd_pr__nfet_01v8_lvt w=2 l=4.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pmos half, 4.3 times wider for equal K, n-well at VCM
-xp a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
+* pmos halves, n-well at VCM, 76 um2 in all
+* 5.7 times the nmos W/L, which nulls the second harmonic of the pair's current
+* near VC = 1.55 V at tt; equal K (4.3 times) leaves 2.5% at 80 mV
+xp1 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xp2 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
 
 .ends vcr
