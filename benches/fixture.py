@@ -12,8 +12,8 @@ from measure import MeasureError  # noqa: E402
 
 TOP_LEVELS = ["spice/cintone.spice", "spice/osc_core.spice"]
 
-# Window references, set from the amplitude table at typical
-VTHL = 0.065
+# Window references, set from the amplitude tables at tt, ss_cold and ff_hot
+VTHL = 0.057
 VTHH = 0.090
 
 # ngspice reads these from .spiceinit in its working folder before the deck.

@@ -23,7 +23,7 @@ rbias2 ibias2 0 10meg
 xspare3 ib_spare3 ib_spare3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * X buffer open at code 0
-xa0 vcmdc x0 xfb0 z0 w0 w0 ib_open0 vdd 0 cfoa
+xa0 vcmdc x0 xfb0 z0 w0 w0 ib_open0 lo vcmdc vdd 0 cfoa
 lx0 x0 xfb0 1meg
 cx0 xfb0 tx0 1
 vtx0 tx0 0 dc 0 ac 1
@@ -35,7 +35,7 @@ cload0 w0 0 10p
 rload0 w0 0 100k
 
 * follower open, X buffer closed at code 31
-xaf vcmdc xf xf zf wf wfbf ib_follow vdd 0 cfoa
+xaf vcmdc xf xf zf wf wfbf ib_follow lo vcmdc vdd 0 cfoa
 lwf wf wfbf 1meg
 cwf wfbf twf 1
 vtwf twf 0 dc 0 ac 1
@@ -47,7 +47,7 @@ cloadf wf 0 10p
 rloadf wf 0 100k
 
 * X buffer open at code 31
-xa31 vcmdc x31 xfb31 z31 w31 w31 ib_open31 vdd 0 cfoa
+xa31 vcmdc x31 xfb31 z31 w31 w31 ib_open31 lo vcmdc vdd 0 cfoa
 lx31 x31 xfb31 1meg
 cx31 xfb31 tx31 1
 vtx31 tx31 0 dc 0 ac 1
@@ -59,7 +59,7 @@ cload31 w31 0 10p
 rload31 w31 0 100k
 
 * closed loops at code 31, driven at Y, for the lags
-xac yc xc xc zc wc wc ib_closed vdd 0 cfoa
+xac yc xc xc zc wc wc ib_closed lo vcmdc vdd 0 cfoa
 vyc yc 0 dc {0.48*vdd} ac 1
 xbankc xc hi hi hi hi hi vdd 0 c3bank
 xcc yl zc 0 osc_caps
@@ -69,7 +69,7 @@ cloadc wc 0 10p
 rloadc wc 0 100k
 
 * Z output resistance, Z held by a 1 V AC source at VCM
-xaz vcmdc xz xz zz2 wz2 wz2 ib_zout vdd 0 cfoa
+xaz vcmdc xz xz zz2 wz2 wz2 ib_zout lo vcmdc vdd 0 cfoa
 vzs zz2 0 dc {0.48*vdd} ac 1
 xbankz xz hi hi hi hi hi vdd 0 c3bank
 cloadz wz2 0 10p

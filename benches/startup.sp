@@ -9,9 +9,9 @@ vvcb vcbs 0 {vdd-1.5}
 rvcb vcbs vcb 1k
 ibias 0 ibias 10u
 rbias ibias 0 10meg
-vthl vthls 0 0.07
+vthl vthls 0 0.057
 rthl vthls vthl 1k
-vthh vthhs 0 0.1
+vthh vthhs 0 0.090
 rthh vthhs vthh 1k
 
 * enable at 2 us, 1 ns edge through 50 Ohm

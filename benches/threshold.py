@@ -19,14 +19,15 @@ FIRST_CODES = (8, 20)
 
 
 def simulate(name, runs, growth_needed=True):
-    """Growth rate and frequency of each run, kicked from the operating point."""
+    """Growth rate, frequency and rest offset of OUT of each run, kicked from the operating point."""
     records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(31)}, RUN_S, KICK_A)
     results = []
     for index, (t, signal) in enumerate(records):
         # Take the peaks about the operating point before the kick, since OUT
         # sits a few mV off VCM
         rest = (t > 0.2e-6) & (t < 0.9e-6)
-        signal = signal - np.mean(signal[rest])
+        offset = float(np.mean(signal[rest]))
+        signal = signal - offset
         t_peaks, amplitudes = waveform.peaks(t, signal, 0.0)
         use = (t_peaks > FIT_FROM_S) & (amplitudes < LINEAR_V) & (amplitudes > 0)
         if use.sum() >= 3:
@@ -39,7 +40,7 @@ def simulate(name, runs, growth_needed=True):
         else:
             rate = None
             f = waveform.frequency(t, signal, RUN_S - 10e-6, RUN_S)
-        results.append((rate, f))
+        results.append((rate, f, offset))
     return results
 
 
@@ -55,7 +56,11 @@ def main():
     # Find the tuning law at code 31
     runs = [dict(vc=vc, **fixture.code_params(31)) for vc in LAW_VC]
     law = simulate("law", runs, growth_needed=False)
-    (_, f1), (_, f2) = law
+
+    (_, f1, offset), (_, f2, _) = law
+
+    # Report the DC offset of OUT from VCM at rest, which the DC loop holds
+    print(f"out_offset_mv = {offset * 1e3:.3f}")
     print(f"threshold: {f1 / 1e6:.3f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.3f} MHz at {LAW_VC[1]} V")
     slope = (f2 - f1) / (LAW_VC[1] - LAW_VC[0])
     if slope <= 0:
@@ -90,12 +95,12 @@ def threshold_at(target, vc):
     """
     runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in FIRST_CODES]
     first = simulate(f"bracket_{target}", runs)
-    estimate = crossing(FIRST_CODES, [rate for rate, _ in first])
+    estimate = crossing(FIRST_CODES, [rate for rate, _, _ in first])
     low = int(np.clip(np.floor(estimate) - 1, 0, 29))
     codes = (low, low + 2)
     runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
     second = simulate(f"refine_{target}", runs)
-    threshold = crossing(codes, [rate for rate, _ in second])
+    threshold = crossing(codes, [rate for rate, _, _ in second])
     print(f"threshold: {threshold:.2f} at {second[0][1] / 1e6:.3f} MHz (VC {vc:.3f} V), "
           f"rates {second[0][0]:.3g} and {second[1][0]:.3g} per s at codes {codes}")
     return threshold

@@ -10,10 +10,10 @@
 xn1 a vc b vcm sky130_fd_pr__nfet_01v8_lvt w=2 l=4.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 a vc b vcm sky130_fd_pr__nfet_01v8_lvt w=2 l=4.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pmos halves, n-well at VCM, 76 um2 in all
-* 5.7 times the nmos W/L, which nulls the second harmonic of the pair's current
-* near VC = 1.55 V at tt; equal K (4.3 times) leaves 2.5% at 80 mV
-xp1 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xp2 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
+* pmos halves, n-well at VCM, 112 um2 in all
+* 8.4 times the nmos W/L, which brings the second harmonic of OUT at 1.5 MHz
+* in the window down to about 1% at tt; equal K (4.3 times) left about 4%
+xp1 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xp2 a vcb b vcm sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 .ends vcr
