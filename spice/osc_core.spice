@@ -13,10 +13,4 @@ xr1 z vcm vc vcb vcm vcr
 * R2, W to Y
 xr2 w y vc vcb vcm vcr
 
-* estimated wire loads, X and W leave the core
-cw_x x vss 10f
-cw_y y vss 5f
-cw_z z vss 5f
-cw_w w vss 10f
-
 .ends osc_core

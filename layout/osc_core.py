@@ -1,0 +1,678 @@
+"""Oscillator core layout"""
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+OUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds"
+
+# Devices, one line each, with the flattened net names of spice/osc_core.spice.
+# MOS: name, type, drain gate source body, w, l, parts (drawn pieces), units (series stack)
+MOS = [
+    # cfoa bias
+    ("xpb", "pfet_lvt", "ib ib vdd vdd", 30, 1, 1, 1),
+    ("xpref", "pfet_lvt", "nref ib vdd vdd", 30, 1, 1, 1),
+    ("xnref", "nfet", "nref nref vss vss", 2, 2, 1, 1),
+    ("xpcas", "pfet_lvt", "ncas ib vdd vdd", 15, 1, 1, 1),
+    ("xncas", "nfet", "ncas ncas vss vss", 0.5, 1.5, 1, 1),
+    ("xnpcas", "nfet", "pcas nref vss vss", 1, 2, 1, 1),
+    ("xppcas", "pfet_lvt", "pcas pcas vdd vdd", 1.5, 1, 1, 1),
+    # X buffer and Z copy
+    ("xx.xtail", "pfet_lvt", "tail_x ib vdd vdd", 60, 1, 1, 1),
+    ("xx.xin1", "pfet_lvt", "d1_x xfb tail_x tail_x", 40, 1, 2, 1),
+    ("xx.xin2", "pfet_lvt", "g_x y tail_x tail_x", 40, 1, 2, 1),
+    ("xx.xld1", "nfet_lvt", "d1_x d1_x vss vss", 1.5, 1, 1, 1),
+    ("xx.xld2", "nfet_lvt", "g_x d1_x vss vss", 1.5, 1, 1, 1),
+    ("xx.xsrc", "pfet_lvt", "xp ib vdd vdd", 64, 1, 1, 1),
+    ("xx.xxcp", "pfet_lvt", "x pcas xp vdd", 30, 0.5, 1, 1),
+    ("xx.xxcn", "nfet", "x ncas xn vss", 4, 0.5, 1, 1),
+    ("xx.xout", "nfet_lvt", "xn g_x vss vss", 3, 1, 1, 1),
+    ("xx.xzsrc", "pfet_lvt", "zp ib vdd vdd", 64, 1, 1, 1),
+    ("xx.xzcp", "pfet_lvt", "z pcas zp vdd", 30, 0.5, 1, 1),
+    ("xx.xzcn", "nfet", "z ncas zn vss", 4, 0.5, 1, 1),
+    ("xx.xzout", "nfet_lvt", "zn g_x vss vss", 3, 1, 1, 1),
+    # expander
+    ("xexp.xta", "pfet_lvt", "sa ib vdd vdd", 6, 1, 1, 1),
+    ("xexp.xtb", "pfet_lvt", "sb ib vdd vdd", 6, 1, 1, 1),
+    ("xexp.xina", "pfet_lvt", "oa z sa vdd", 16, 2, 2, 1),
+    ("xexp.xinb", "pfet_lvt", "ob vcm sb vdd", 16, 2, 2, 1),
+    ("xexp.xtr", "pfet_lvt", "sr ib vdd vdd", 6, 1, 1, 1),
+    ("xexp.xinr", "pfet_lvt", "od vcm sr vdd", 16, 2, 1, 1),
+    ("xexp.xlb", "nfet_lvt", "lb lb vss vss", 16, 1, 1, 1),
+    ("xexp.xup", "nfet_lvt", "z ob cs vss", 8, 1, 1, 1),
+    ("xexp.xdown", "nfet_lvt", "md oa cs vss", 8, 1, 1, 1),
+    ("xexp.xmd", "pfet_lvt", "md md vdd vdd", 4, 2, 1, 1),
+    ("xexp.xmc", "pfet_lvt", "mc md vdd vdd", 4, 2, 1, 1),
+    ("xexp.xmcc", "pfet_lvt", "z pcas mc vdd", 3, 0.5, 1, 1),
+    ("xexp.xmds", "nfet", "md nref vss vss", 0.42, 2, 1, 1),
+    ("xexp.xmzs", "nfet", "ms nref vss vss", 0.42, 2, 1, 1),
+    ("xexp.xmzc", "nfet", "z ncas ms vss", 2, 0.5, 1, 1),
+    ("xexp.xqs", "pfet_lvt", "rd ib vdd vdd", 1, 1, 1, 24),
+    *[(f"xexp.xqr{n}", "nfet_lvt", "rd od cs vss", 8, 1, 1, 1) for n in range(1, 9)],
+    ("xexp.xcsb", "pfet_lvt", "cs ib vdd vdd", 6, 1, 1, 1),
+    ("xexp.xcs", "nfet_lvt", "cs rd vss vss", 4, 1, 1, 1),
+    # DC loop
+    ("xdc.xlsrc", "pfet_lvt", "nlow ib vdd vdd", 1, 1, 1, 1),
+    ("xdc.xlref", "nfet", "nlow nlow vss vss", 0.42, 2, 1, 1),
+    ("xdc.xt", "nfet", "tail_dc nlow vss vss", 0.42, 2, 1, 6),
+    ("xdc.xina", "nfet_lvt", "da w tail_dc vss", 8, 4, 2, 1),
+    ("xdc.xinb", "nfet_lvt", "vi vcm tail_dc vss", 8, 4, 2, 1),
+    ("xdc.xlda", "pfet_lvt", "da da vdd vdd", 2, 16, 1, 1),
+    ("xdc.xldb", "pfet_lvt", "vi da vdd vdd", 2, 16, 1, 1),
+    ("xdc.xtrim", "nfet", "tn vi vss vss", 0.42, 4, 1, 1),
+    ("xdc.xtrimc", "nfet", "z ncas tn vss", 2, 0.5, 1, 1),
+    ("xdc.xfix", "pfet_lvt", "fp ib vdd vdd", 6, 1, 1, 1),
+    ("xdc.xfixc", "pfet_lvt", "z pcas fp vdd", 3, 0.5, 1, 1),
+    ("xdc.xprs", "pfet_lvt", "tr ib vdd vdd", 6, 1, 1, 1),
+    ("xdc.xprd", "nfet", "tr tr vss vss", 0.42, 4, 1, 1),
+    ("xdc.xhinvn", "nfet", "hold_b hold vss vss", 0.42, 0.15, 1, 1),
+    ("xdc.xhinvp", "pfet", "hold_b hold vdd vdd", 0.84, 0.15, 1, 1),
+    ("xdc.xswn", "nfet", "vi hold tr vss", 0.42, 0.15, 1, 1),
+    ("xdc.xswp", "pfet", "vi hold_b tr vdd", 0.42, 0.15, 1, 1),
+    # output follower
+    ("xw.xtail", "pfet_lvt", "tail_f ib vdd vdd", 60, 1, 1, 1),
+    ("xw.xin1", "pfet_lvt", "d1_f wfb tail_f tail_f", 40, 1, 2, 1),
+    ("xw.xin2", "pfet_lvt", "g_f z tail_f tail_f", 40, 1, 2, 1),
+    ("xw.xld1", "nfet_lvt", "d1_f d1_f vss vss", 2.5, 0.5, 1, 1),
+    ("xw.xld2", "nfet_lvt", "g_f d1_f vss vss", 2.5, 0.5, 1, 1),
+    ("xw.xsrc", "pfet_lvt", "w ib vdd vdd", 120, 1, 1, 1),
+    ("xw.xout", "nfet_lvt", "w g_f vss vss", 8, 0.5, 1, 1),
+    # R1 (Z to VCM) and R2 (W to Y), each two nfet and two pfet halves
+    ("xr1.xn1", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
+    ("xr1.xn2", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
+    ("xr2.xn1", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
+    ("xr2.xn2", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
+    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 9.5, 4, 1, 1),
+    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 9.5, 4, 1, 1),
+    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 9.5, 4, 1, 1),
+    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 9.5, 4, 1, 1),
+]
+
+# res_high_po: name, ends, l, segments (w is 0.35 um throughout)
+RES = [
+    ("xx.xrl", "g_x d1_x", 269, 28),
+    ("xw.xrl", "g_f d1_f", 129, 16),
+    ("xexp.xrs", "sa sb", 16, 1),
+    ("xexp.xrla", "oa lb", 216, 11),
+    ("xexp.xrlb", "ob lb", 216, 11),
+    ("xexp.xrlr", "od lb", 216, 11),
+]
+
+# MIM capacitors: name, top bottom, w, l
+MIM = [("xdc.xcint", "vi vss", 27.4, 27.4)]
+
+# Rows from the bottom up: kind, body net, widest finger, pieces in placement order.
+# A piece is NAME or NAME:PART; the VCR rows and the pairs are common centroid.
+ROWS = [
+    ("nmos_iso", "vcm", 2, ["xr1.xn1", "xr2.xn1", "xr2.xn2", "xr1.xn2"]),
+    ("pmos", "vcm", 4.75, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
+    ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"]),
+    ("nmos", "vss", 4, ["xw.xrl", "xw.xld1", "xw.xld2", "xw.xout"]),
+    ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True),
+    ("pmos", "tail_x", 8, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"]),
+    ("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
+                        "xnref", "xncas", "xnpcas"], True),
+    ("nmos", "vss", 4, ["xexp.xlb", "xexp.xup", "xexp.xdown", *[f"xexp.xqr{n}" for n in range(1, 9)],
+                        "xexp.xcs", "xexp.xmds", "xexp.xmzs", "xexp.xmzc", "xdc.xlref", "xdc.xt",
+                        "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1", "xdc.xtrim", "xdc.xtrimc",
+                        "xdc.xprd", "xdc.xhinvn", "xdc.xswn"]),
+    ("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
+                        "xpb", "xpref", "xpcas", "xppcas"]),
+    ("pmos", "vdd", 4, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
+                        "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs", "xexp.xcsb",
+                        "xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xhinvp",
+                        "xdc.xswp"]),
+    ("mim", None, None, ["xdc.xcint"]),
+]
+
+# High-impedance nodes of the two loops, kept apart from other tracks
+QUIET = {"g_f", "d1_f", "g_x", "d1_x"}
+
+PORTS = "x xfb y z w wfb vc vcb vcm ib hold vdd vss".split()
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "capm": (89, 44), "met3_label": (70, 5),
+}
+
+GRID = 0.005
+SD = 0.45          # contacted source or drain
+SD_INNER = 0.3     # uncontacted diffusion between the units of a stack
+DEVICE_GAP = 1.2
+STRAP_REACH = 0.5
+GATE_RISE = 0.45
+RING_MARGIN = 0.6
+TAP = 0.41
+STUB_PITCH = 0.48
+STUB_WIDTH = 0.32
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.4
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.36
+CHANNEL_MARGIN = 0.7
+CHANNEL_MIN = 2.2
+RES_W = 0.35
+RES_HEAD = 2.16
+RES_PITCH = 0.8
+RES_GAP = 1.6
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("osc_core")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.mirror = None
+        self.tracks = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if self.mirror is not None:
+            y0, y1 = 2 * self.mirror - y0, 2 * self.mirror - y1
+        left, right = sorted((snap(x0), snap(x1)))
+        bottom, top = sorted((snap(y0), snap(y1)))
+        self.top.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        # snap the centre first, so both edges land on the grid at the full size
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["met3_label"]).insert(db.DText(text, snap(x), snap(y)))
+
+    def column(self, layer, x, y0, y1, size, space):
+        """Cuts of one size in a column from y0 to y1, centred."""
+        count = max(1, int((y1 - y0 - size) // (size + space)) + 1)
+        start = (y0 + y1) / 2 - ((count - 1) * (size + space)) / 2
+        for n in range(count):
+            self.square(layer, x, start + n * (size + space), size)
+
+    def row_of_cuts(self, layer, x0, x1, y, size, space):
+        count = max(1, int((x1 - x0 - size) // (size + space)) + 1)
+        start = (x0 + x1) / 2 - ((count - 1) * (size + space)) / 2
+        for n in range(count):
+            self.square(layer, start + n * (size + space), y, size)
+
+
+class Pin:
+    """A place where a net leaves a device for the channel above or below."""
+
+    def __init__(self, net, side, x0, x1, y, level=1):
+        self.net, self.side, self.x0, self.x1, self.y, self.level = net, side, x0, x1, y, level
+        self.x = None
+
+
+def fingers(width, widest, parts):
+    """Finger count, a multiple of parts, whose finger width is on the grid."""
+    least = max(parts, math.ceil(width / widest - 1e-9))
+    least = math.ceil(least / parts) * parts
+    for count in range(least, least + 12 * parts, parts):
+        if abs(width / count / GRID - round(width / count / GRID)) < 1e-6:
+            return count
+    return least
+
+
+# MOS pieces
+
+def mos_size(finger_width, length, count, units, sd=SD):
+    if units > 1:
+        return 2 * sd + units * length + (units - 1) * SD_INNER
+    return count * length + (count + 1) * sd
+
+
+def draw_mos(drawing, x, y, kind, nets, finger_width, length, count, units, sd=SD):
+    """One piece with its straps; returns its pins and its width."""
+    drain, gate, source, _ = nets
+    width = mos_size(finger_width, length, count, units, sd)
+    top = y + finger_width
+    p_type = kind.startswith("p")
+    drawing.box("diff", x, y, x + width, top)
+    drawing.box("psdm" if p_type else "nsdm", x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+    if kind.endswith("lvt"):
+        drawing.box("lvtn", x - 0.18, y - 0.18, x + width + 0.18, top + 0.18)
+
+    # find gates and contacted columns
+    if units > 1:
+        gates = [x + sd + n * (length + SD_INNER) for n in range(units)]
+        columns = [(x + sd / 2, "s"), (x + width - sd / 2, "d")]
+    else:
+        gates = [x + sd + n * (length + sd) for n in range(count)]
+        columns = [(x + sd / 2 + n * (length + sd), "s" if n % 2 == 0 else "d") for n in range(count + 1)]
+
+    # draw gates and the gate bar
+    # keep the gate strap well clear of the drain strap, to cut the gate to drain coupling
+    bar_y0, bar_y1 = top + 0.95 + GATE_RISE, top + 1.28 + GATE_RISE
+    overhang = max(0.0, (0.27 - length) / 2)
+    for left in gates:
+        drawing.box("poly", left, y - 0.13, left + length, bar_y1)
+    drawing.box("poly", gates[0] - overhang, bar_y0, gates[-1] + length + overhang, bar_y1)
+    centres = [left + length / 2 for left in gates]
+    for centre in centres:
+        drawing.square("licon", centre, (bar_y0 + bar_y1) / 2, 0.17)
+        drawing.square("mcon", centre, (bar_y0 + bar_y1) / 2, 0.17)
+    drawing.box("li", centres[0] - 0.165, bar_y0, centres[-1] + 0.165, bar_y1)
+    drawing.box("npc", gates[0] - overhang - 0.1, bar_y0 - 0.02, gates[-1] + length + overhang + 0.1, bar_y1 + 0.02)
+
+    # contact the diffusion and strap sources below, drains above
+    source_y, drain_y = y - 0.55, top + 0.55
+    for centre, side in columns:
+        drawing.column("licon", centre, y + 0.06, top - 0.06, 0.17, 0.17)
+        count_cuts = max(1, int((finger_width - 0.12 - 0.17) // 0.34) + 1)
+        span = (count_cuts - 1) * 0.34 + 0.17
+        low, high = y + finger_width / 2 - span / 2 - 0.08, y + finger_width / 2 + span / 2 + 0.08
+        if side == "s":
+            drawing.box("li", centre - 0.085, source_y - 0.17, centre + 0.085, high)
+            drawing.square("mcon", centre, source_y, 0.17)
+        else:
+            drawing.box("li", centre - 0.085, low, centre + 0.085, drain_y + 0.17)
+            drawing.square("mcon", centre, drain_y, 0.17)
+    # straps reach into the gap beside the piece, so narrow pieces have room for two stubs
+    left, right = x - STRAP_REACH, x + width + STRAP_REACH
+    gate_y = (bar_y0 + bar_y1) / 2
+    for strap_y in (source_y, drain_y, gate_y):
+        drawing.box("met1", left, strap_y - 0.16, right, strap_y + 0.16)
+
+    pins = [Pin(source, "bottom", left, right, source_y), Pin(drain, "top", left, right, drain_y),
+            Pin(gate, "top", left, right, gate_y)]
+    return pins, width, top + 1.30 + GATE_RISE
+
+
+def draw_ring(drawing, x0, y0, x1, y1, kind, net):
+    """Tap ring just outside the box, strapped in metal 1 along the bottom."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], outer[1], x0, outer[3]), (x1, outer[1], outer[2], outer[3])]
+    for side in sides:
+        drawing.box("tap", *side)
+        drawing.box("li", *side)
+    drawing.box(implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, y0 + 0.125)
+    drawing.box(implant, outer[0] - 0.125, y1 - 0.125, outer[2] + 0.125, outer[3] + 0.125)
+    drawing.box(implant, outer[0] - 0.125, outer[1] - 0.125, x0 + 0.125, outer[3] + 0.125)
+    drawing.box(implant, x1 - 0.125, outer[1] - 0.125, outer[2] + 0.125, outer[3] + 0.125)
+    middle = y0 - TAP / 2
+    drawing.row_of_cuts("licon", outer[0] + 0.2, outer[2] - 0.2, middle, 0.17, 0.33)
+    drawing.row_of_cuts("licon", outer[0] + 0.2, outer[2] - 0.2, y1 + TAP / 2, 0.17, 0.33)
+    drawing.column("licon", x0 - TAP / 2, y0 + 0.2, y1 - 0.2, 0.17, 0.33)
+    drawing.column("licon", x1 + TAP / 2, y0 + 0.2, y1 - 0.2, 0.17, 0.33)
+    drawing.row_of_cuts("mcon", outer[0] + 0.2, outer[2] - 0.2, middle, 0.17, 0.33)
+    drawing.box("met1", outer[0], middle - 0.16, outer[2], middle + 0.16)
+    return Pin(net, "bottom", outer[0], outer[2], middle), outer
+
+
+# rows
+
+class Row:
+    def __init__(self, kind, body, widest, pieces, flip=False, sd=SD):
+        self.kind, self.body, self.widest, self.pieces, self.flip, self.sd = kind, body, widest, pieces, flip, sd
+        self.pins = []
+
+
+def mos_table():
+    table = {}
+    for name, kind, nets, width, length, parts, units in MOS:
+        table[name] = dict(kind=kind, nets=nets.split(), w=width, l=length, parts=parts, units=units)
+    return table
+
+
+def plan_mos_row(row, table):
+    """Finger counts and widths of the row's pieces."""
+    plan = []
+    for piece in row.pieces:
+        name = piece.split(":")[0]
+        if name not in table:
+            plan.append((name, None, 0, 0.0))
+            continue
+        device = table[name]
+        if device["units"] > 1:
+            count, finger = 1, device["w"]
+        else:
+            count = fingers(device["w"], row.widest, device["parts"]) // device["parts"]
+            finger = snap(device["w"] / (count * device["parts"]))
+        plan.append((name, device, count, finger))
+    return plan
+
+
+def row_extent(row, table):
+    """(width, bottom below the diffusion, top above it) of a row before drawing."""
+    resistors = res_table()
+    if row.kind == "res":
+        sizes = [res_size(resistors[name]) for name in row.pieces]
+        return sum(w for w, _ in sizes) + RES_GAP * (len(sizes) - 1), 0.0, max(h for _, h in sizes)
+    if row.kind == "mim":
+        name, nets, width, length = MIM[0]
+        return width + 4.0, 0.0, length + 8.0
+    width, tallest = -DEVICE_GAP, 0.0
+    for name, device, count, finger in plan_mos_row(row, table):
+        if device is None:
+            w, h = res_size(resistors[name])
+        else:
+            w, h = mos_size(finger, device["l"], count, device["units"], row.sd), finger + 1.30 + GATE_RISE
+        width += w + DEVICE_GAP
+        tallest = max(tallest, h)
+    return width, 0.72, tallest
+
+
+def res_body(length, segments):
+    """Segment length that gives the meander its length; Magic counts a link as its pitch less two widths."""
+    return snap((length - (segments - 1) * (RES_PITCH - 2 * RES_W)) / segments)
+
+
+def res_table():
+    return {name: dict(nets=ends.split(), l=length, segments=segments) for name, ends, length, segments in RES}
+
+
+def res_size(resistor):
+    return (resistor["segments"] - 1) * RES_PITCH + RES_W, res_body(resistor["l"], resistor["segments"]) + 2 * RES_HEAD
+
+
+def draw_resistor(drawing, x, y, resistor, ends_up=False, implant=0.11):
+    """One poly meander with a head at each end; ends_up starts it at the top.
+
+    Each extra head adds about 0.9 kOhm in the kit's model, so the resistor is bent in poly
+    rather than built from segments joined in metal."""
+    first, last = resistor["nets"]
+    segments = resistor["segments"]
+    body = res_body(resistor["l"], segments)
+    lower, upper = y, y + RES_HEAD + body
+    body_y0, body_y1 = y + RES_HEAD, y + RES_HEAD + body
+    for n in range(segments):
+        sx = x + n * RES_PITCH
+        drawing.box("poly", sx, body_y0, sx + RES_W, body_y1)
+        # link to the next segment, alternately at the far end and the near end
+        if n < segments - 1:
+            far = (n % 2 == 0) != ends_up
+            ly = body_y1 - RES_W if far else body_y0
+            drawing.box("poly", sx, ly, sx + RES_PITCH + RES_W, ly + RES_W)
+    drawing.box("polyres", x, body_y0, x + (segments - 1) * RES_PITCH + RES_W, body_y1)
+    start = lower if not ends_up else upper
+    finish = (upper if segments % 2 else lower) if not ends_up else (lower if segments % 2 else upper)
+    for sx, head in ((x, start), (x + (segments - 1) * RES_PITCH, finish)):
+        drawing.box("poly", sx, head, sx + RES_W, head + RES_HEAD)
+        drawing.box("licon", sx + 0.08, head + 0.08, sx + RES_W - 0.08, head + RES_HEAD - 0.08)
+        drawing.box("li", sx, head, sx + RES_W, head + RES_HEAD)
+    pins = []
+    for sx, head, net in ((x, start, first), (x + (segments - 1) * RES_PITCH, finish, last)):
+        side = "bottom" if head == lower else "top"
+        drawing.column("mcon", sx + RES_W / 2, head + 0.3, head + RES_HEAD - 0.3, 0.17, 0.19)
+        pad_x0, pad_x1 = sx + RES_W / 2 - 0.43, sx + RES_W / 2 + 0.43
+        drawing.box("met1", pad_x0, head + 0.2, pad_x1, head + RES_HEAD - 0.2)
+        pins.append(Pin(net, side, pad_x0, pad_x1, head + (0.5 if side == "bottom" else RES_HEAD - 0.5)))
+    width, height = res_size(resistor)
+    # the implant block is at least as wide as rpm.1a asks
+    grow_x = max(0.2, (1.27 - width) / 2)
+    for layer, grow in (("rpm", 0.2), ("psdm", implant), ("npc", 0.095)):
+        drawing.box(layer, x - max(grow, grow_x), y - grow, x + width + max(grow, grow_x), y + height + grow)
+    return pins, width, y + height
+
+
+def draw_res_row(drawing, row, x, y):
+    table = res_table()
+    pins, left = [], x
+    for name in row.pieces:
+        new, width, _ = draw_resistor(drawing, left, y, table[name])
+        pins += new
+        left += width + RES_GAP
+    return pins, left - RES_GAP
+
+
+def draw_mim(drawing, x, y):
+    """MIM with its bottom plate on a metal 3 tab and its top plate on a metal 4 tab, both below."""
+    name, nets, width, length = MIM[0]
+    top_net, bottom_net = nets.split()
+    tab = 4.0
+    cx0, cy0 = x + 0.5, y + tab
+    drawing.box("capm", cx0, cy0, cx0 + width, cy0 + length)
+    drawing.box("met3", cx0 - 0.14, cy0 - 0.14, cx0 + width + 0.14, cy0 + length + 0.14)
+    drawing.box("met4", cx0, cy0, cx0 + width, cy0 + length)
+    pitch = 0.2 + 0.6
+    count = int((width - 0.28 - 0.2) // pitch) + 1
+    for row in range(count):
+        for col in range(count):
+            drawing.square("via3", cx0 + 0.14 + 0.1 + col * pitch + (width - 0.28 - 0.2 - (count - 1) * pitch) / 2,
+                           cy0 + 0.14 + 0.1 + row * pitch + (length - 0.28 - 0.2 - (count - 1) * pitch) / 2, 0.2)
+    pins = []
+    # bottom plate tab, left
+    drawing.box("met3", cx0 - 0.14, y, cx0 + 6.0, cy0)
+    pins.append(Pin(bottom_net, "bottom", cx0 - 0.14, cx0 + 6.0, y + 0.4, level=3))
+    # top plate tab, right, at least 1.2 um from the bottom plate in metal 3
+    tx0 = cx0 + width - 6.0
+    drawing.box("met4", tx0, y, cx0 + width, cy0 + 1.0)
+    pins.append(Pin(top_net, "bottom", tx0, cx0 + width, y + 0.4, level=4))
+    return pins, cx0 + width + 0.14
+
+
+def draw_mos_row(drawing, row, table, x, y):
+    plan = plan_mos_row(row, table)
+    resistors = res_table()
+    _, below, above = row_extent(row, table)
+    box = (x - RING_MARGIN, y - below - RING_MARGIN, 0.0, y + above + RING_MARGIN)
+    if row.flip:
+        # mirror about the ring's middle, so drains and gates face the channel below
+        drawing.mirror = (box[1] + box[3]) / 2
+    pins, left, previous = [], x, None
+    for name, device, count, finger in plan:
+        if device is None:
+            # in a device row the implant reaches the ring's, so the two merge
+            new, width, _ = draw_resistor(drawing, left, y, resistors[name], ends_up=True, implant=0.5)
+        else:
+            new, width, _ = draw_mos(drawing, left, y, device["kind"], device["nets"], finger, device["l"],
+                                     count, device["units"], row.sd)
+        if name == previous:
+            # two parts of one device side by side share their straps and stubs
+            for pin, old in zip(new, pins[-3:]):
+                drawing.box("met1", old.x1, pin.y - 0.16, pin.x0, pin.y + 0.16)
+                old.x1 = pin.x1
+            new = []
+        pins += new
+        previous = name
+        left += width + DEVICE_GAP
+    box = (box[0], box[1], left - DEVICE_GAP + RING_MARGIN, box[3])
+    ring_kind = "n" if row.kind == "pmos" else "p"
+    pin, outer = draw_ring(drawing, *box, ring_kind, row.body)
+    pins.append(pin)
+    if row.kind == "pmos":
+        drawing.box("nwell", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+    if row.kind == "nmos_iso":
+        # n-well ring over the deep n-well edge, tied to the p-well's net
+        inner = (outer[0] - 0.4, outer[1] - 0.4, outer[2] + 0.4, outer[3] + 0.4)
+        ring = (inner[0] - 1.6, inner[1] - 1.6, inner[2] + 1.6, inner[3] + 1.6)
+        for part in ((ring[0], ring[1], ring[2], inner[1]), (ring[0], inner[3], ring[2], ring[3]),
+                     (ring[0], ring[1], inner[0], ring[3]), (inner[2], ring[1], ring[2], ring[3])):
+            drawing.box("nwell", *part)
+        drawing.box("dnwell", inner[0] - 1.1, inner[1] - 1.1, inner[2] + 1.1, inner[3] + 1.1)
+        tap_box = (ring[0] + 0.6 + TAP, ring[1] + 0.6 + TAP, ring[2] - 0.6 - TAP, ring[3] - 0.6 - TAP)
+        pin, _ = draw_ring(drawing, *tap_box, "n", row.body)
+        pins.append(pin)
+        outer = ring
+    if row.flip:
+        for pin in pins:
+            pin.y = 2 * drawing.mirror - pin.y
+            pin.side = "top" if pin.side == "bottom" else "bottom"
+        drawing.mirror = None
+    return pins, outer
+
+
+# channels
+
+def stack(drawing, rows, table, counts):
+    """Draw the rows from the bottom up, with room for counts[k] tracks in the channel below row k."""
+    y, channels = 0.0, []
+    for index, row in enumerate(rows):
+        _, below, above = row_extent(row, table)
+        # keep unrelated n-wells off the deep n-well, and metal 3 off the MIM bottom plate
+        low = CHANNEL_MARGIN + (6.0 if index and rows[index - 1].kind == "nmos_iso" else 0.0)
+        high = CHANNEL_MARGIN + (1.6 if row.kind == "mim" else 0.0)
+        height = max(CHANNEL_MIN, counts[index] * TRACK_PITCH + low + high)
+        channels.append((y, y + height, low))
+        y += height
+        if row.kind == "res":
+            base = y + 1.0 + TAP + 0.2
+            pins, right = draw_res_row(drawing, row, 0.0, base)
+            pin, bound = draw_ring(drawing, -1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
+            pins.append(pin)
+        elif row.kind == "mim":
+            pins, right = draw_mim(drawing, 0.0, y)
+            bound = (0.0, y, right, y + above)
+        else:
+            base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
+            pins, bound = draw_mos_row(drawing, row, table, 0.0, base)
+        row.pins = pins
+        y = bound[3]
+    channels.append((y, y + max(CHANNEL_MIN, counts[-1] * TRACK_PITCH + 2 * CHANNEL_MARGIN), CHANNEL_MARGIN))
+    return channels
+
+
+def build():
+    table = mos_table()
+    rows = [Row(*entry) for entry in ROWS]
+
+    # find the nets of each channel on a scratch drawing, then draw with channels that hold them
+    stack(Drawing(), rows, table, [0] * (len(rows) + 1))
+    counts = [len({pin.net for pin in pins}) + any(pin.net in QUIET for pin in pins) for pins in channel_pins(rows)]
+    drawing = Drawing()
+    channels = stack(drawing, rows, table, counts)
+    route(drawing, rows, channels)
+    return drawing
+
+
+def channel_pins(rows):
+    """Pins of each channel: channel k lies below row k."""
+    found = [[] for _ in range(len(rows) + 1)]
+    for index, row in enumerate(rows):
+        for pin in row.pins:
+            found[index if pin.side == "bottom" else index + 1].append(pin)
+    return found
+
+
+def route(drawing, rows, channels):
+    pins_of = channel_pins(rows)
+
+    # give each net that spans channels a metal 4 spine
+    spans = {}
+    for index, pins in enumerate(pins_of):
+        for pin in pins:
+            spans.setdefault(pin.net, []).append((index, (pin.x0 + pin.x1) / 2))
+    spines, taken = {}, []
+    for net in sorted(spans, key=lambda net: -len(spans[net])):
+        used = sorted({index for index, _ in spans[net]})
+        if len(used) < 2:
+            continue
+        low, high = used[0], used[-1]
+        centre = sorted(x for _, x in spans[net])[len(spans[net]) // 2]
+        slot = round(centre / SPINE_PITCH)
+        candidates = sorted(range(0, 1000), key=lambda slot_: abs(slot_ - slot))
+        candidate = next(slot_ for slot_ in candidates
+                         if all(other != slot_ or high < a or low > b for other, a, b in taken))
+        taken.append((candidate, low, high))
+        spines[net] = (candidate * SPINE_PITCH, low, high)
+
+    # lay the tracks of each channel, sharing a track between nets that do not overlap
+    track_y = {}
+    for index, pins in enumerate(pins_of):
+        bottom, top, low = channels[index]
+        extent = {}
+        for pin in pins:
+            a, b = extent.get(pin.net, (pin.x0, pin.x1))
+            extent[pin.net] = (min(a, pin.x0), max(b, pin.x1))
+        for net, (a, b) in list(extent.items()):
+            if net in spines and spines[net][1] <= index <= spines[net][2]:
+                x = spines[net][0]
+                extent[net] = (min(a, x - 0.3), max(b, x + 0.3))
+        # quiet nets take the lowest lanes, one each, and an empty lane parts them from the rest
+        quiet = sorted(net for net in extent if net in QUIET)
+        for lane, net in enumerate(quiet):
+            track_y[index, net] = lane
+        first = len(quiet) + 1 if quiet else 0
+        lanes = []
+        for net in sorted((net for net in extent if net not in QUIET), key=lambda net: extent[net][0]):
+            a, b = extent[net]
+            for lane, ends in enumerate(lanes):
+                if ends < a - 0.6:
+                    lanes[lane] = b
+                    break
+            else:
+                lanes.append(b)
+                lane = len(lanes) - 1
+            track_y[index, net] = first + lane
+        for net in extent:
+            track_y[index, net] = bottom + low + (track_y[index, net] + 0.5) * TRACK_PITCH
+        track_y[index, "extent"] = extent
+
+    # drop a metal 2 stub from every pin to its track
+    for index, pins in enumerate(pins_of):
+        extent = track_y[index, "extent"]
+        stubs = {}
+        reach = set(extent)
+        for pin in sorted(pins, key=lambda pin: pin.x1 - pin.x0):
+            ty = track_y[index, pin.net]
+            low, high = sorted((pin.y, ty))
+            first = math.ceil((pin.x0 + 0.15) / STUB_PITCH)
+            last = math.floor((pin.x1 - 0.15) / STUB_PITCH)
+            centre = round((pin.x0 + pin.x1) / 2 / STUB_PITCH)
+
+            def free(slot):
+                return all(high + 0.45 < a or low - 0.45 > b for a, b, _ in stubs.get(slot, []))
+
+            def beside(slot):
+                """Stub length of other nets in the neighbouring slots, which couples to this stub."""
+                return sum(max(0.0, min(high, b) - max(low, a)) for near in (slot - 1, slot + 1)
+                           for a, b, net in stubs.get(near, []) if net != pin.net)
+
+            order = sorted((slot for slot in range(first, last + 1) if free(slot)),
+                           key=lambda slot: (beside(slot), abs(slot - centre)))
+            if not order:
+                raise SystemExit(f"no room for a stub of {pin.net} at x {pin.x0:.2f} to {pin.x1:.2f}")
+            slot = order[0]
+            stubs.setdefault(slot, []).append((low, high, pin.net))
+            x = slot * STUB_PITCH
+            pin.x = x
+            drawing.box("met2", x - STUB_WIDTH / 2, low - 0.2, x + STUB_WIDTH / 2, high + 0.2)
+            drawing.square("via2", x, ty, 0.2)
+            if pin.level == 1:
+                drawing.square("via1", x, pin.y, 0.15)
+            elif pin.level == 3:
+                drawing.square("via2", x, pin.y, 0.2)
+            else:
+                drawing.box("met3", x - 0.3, pin.y - 0.3, x + 0.3, pin.y + 0.9)
+                drawing.square("via2", x, pin.y, 0.2)
+                drawing.square("via3", x, pin.y + 0.55, 0.2)
+        for net in reach:
+            ty = track_y[index, net]
+            a = min(pin.x for pin in pins if pin.net == net) - 0.3
+            b = max(pin.x for pin in pins if pin.net == net) + 0.3
+            if net in spines and spines[net][1] <= index <= spines[net][2]:
+                sx = spines[net][0]
+                a, b = min(a, sx - 0.3), max(b, sx + 0.3)
+                drawing.square("via3", sx, ty, 0.2)
+            drawing.box("met3", a, ty - TRACK_WIDTH / 2, b, ty + TRACK_WIDTH / 2)
+            drawing.tracks[index, net] = (ty, a, b)
+            if net in PORTS and (net, "labelled") not in track_y:
+                track_y[net, "labelled"] = True
+                drawing.label(net, (a + b) / 2, ty)
+
+    for net, (x, low, high) in spines.items():
+        drawing.box("met4", x - SPINE_WIDTH / 2, track_y[low, net] - 0.25, x + SPINE_WIDTH / 2, track_y[high, net] + 0.25)
+
+
+def main():
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    print("drawing osc_core", flush=True)
+    drawing = build()
+    drawing.layout.write(str(OUT))
+    box = drawing.top.dbbox()
+    print(f"wrote {OUT} ({box.width():.1f} x {box.height():.1f} um)")
+
+
+if __name__ == "__main__":
+    main()
