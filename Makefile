@@ -1,6 +1,7 @@
 # cintone build
 
 IVERILOG   ?= iverilog
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 BUILD      ?= build
 START_CODE ?= 31
 START_STEP ?= 16
@@ -15,9 +16,9 @@ else
 OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
 endif
 
-.PHONY: all rtl test table calib comp clean
+.PHONY: all rtl layout plot test table calib comp clean
 
-all: rtl
+all: rtl layout
 
 # Compile the FSM for ngspice d_cosim (ivlng)
 rtl: $(OUT)
@@ -27,6 +28,16 @@ $(OUT): $(RTL) Makefile
 	$(IVERILOG) -g2012 -s cal_fsm \
 	    -P cal_fsm.START_CODE=$(START_CODE) -P cal_fsm.START_STEP=$(START_STEP) \
 	    -o $@ $(RTL)
+
+# Draw the oscillator core (Python with the klayout module)
+layout: $(BUILD)/layout/osc_core.gds
+
+$(BUILD)/layout/osc_core.gds: layout/osc_core.py
+	$(KLAYOUT_PY) layout/osc_core.py $@
+
+# Picture of the core for the documents
+plot: layout
+	klayout -zz -r layout/plot.py
 
 # Run the unit tests: measurement code and the FSM in Icarus
 test: rtl
@@ -45,4 +56,4 @@ calib: rtl
 	signoff sim signoff/cintone.toml calib --corner tt
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/table
+	rm -rf $(BUILD)/rtl $(BUILD)/table $(BUILD)/layout

@@ -1,4 +1,4 @@
-"""Oscillator core layout"""
+# Oscillator core layout
 
 import math
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-OUT = Path(__file__).resolve().parent.parent / "build" / "layout" / "osc_core.gds"
+OUT = Path("build/layout/osc_core.gds")
 
 # Devices, one line each, with the flattened net names of spice/osc_core.spice.
 # MOS: name, type, drain gate source body, w, l, parts (drawn pieces), units (series stack)
@@ -224,16 +224,16 @@ def fingers(width, widest, parts):
 
 # MOS pieces
 
-def mos_size(finger_width, length, count, units, sd=SD):
+def mos_size(finger_width, length, count, units):
     if units > 1:
-        return 2 * sd + units * length + (units - 1) * SD_INNER
-    return count * length + (count + 1) * sd
+        return 2 * SD + units * length + (units - 1) * SD_INNER
+    return count * length + (count + 1) * SD
 
 
-def draw_mos(drawing, x, y, kind, nets, finger_width, length, count, units, sd=SD):
+def draw_mos(drawing, x, y, kind, nets, finger_width, length, count, units):
     """One piece with its straps; returns its pins and its width."""
     drain, gate, source, _ = nets
-    width = mos_size(finger_width, length, count, units, sd)
+    width = mos_size(finger_width, length, count, units)
     top = y + finger_width
     p_type = kind.startswith("p")
     drawing.box("diff", x, y, x + width, top)
@@ -243,11 +243,11 @@ def draw_mos(drawing, x, y, kind, nets, finger_width, length, count, units, sd=S
 
     # find gates and contacted columns
     if units > 1:
-        gates = [x + sd + n * (length + SD_INNER) for n in range(units)]
-        columns = [(x + sd / 2, "s"), (x + width - sd / 2, "d")]
+        gates = [x + SD + n * (length + SD_INNER) for n in range(units)]
+        columns = [(x + SD / 2, "s"), (x + width - SD / 2, "d")]
     else:
-        gates = [x + sd + n * (length + sd) for n in range(count)]
-        columns = [(x + sd / 2 + n * (length + sd), "s" if n % 2 == 0 else "d") for n in range(count + 1)]
+        gates = [x + SD + n * (length + SD) for n in range(count)]
+        columns = [(x + SD / 2 + n * (length + SD), "s" if n % 2 == 0 else "d") for n in range(count + 1)]
 
     # draw gates and the gate bar
     # keep the gate strap well clear of the drain strap, to cut the gate to drain coupling
@@ -313,8 +313,8 @@ def draw_ring(drawing, x0, y0, x1, y1, kind, net):
 # rows
 
 class Row:
-    def __init__(self, kind, body, widest, pieces, flip=False, sd=SD):
-        self.kind, self.body, self.widest, self.pieces, self.flip, self.sd = kind, body, widest, pieces, flip, sd
+    def __init__(self, kind, body, widest, pieces, flip=False):
+        self.kind, self.body, self.widest, self.pieces, self.flip = kind, body, widest, pieces, flip
         self.pins = []
 
 
@@ -357,7 +357,7 @@ def row_extent(row, table):
         if device is None:
             w, h = res_size(resistors[name])
         else:
-            w, h = mos_size(finger, device["l"], count, device["units"], row.sd), finger + 1.30 + GATE_RISE
+            w, h = mos_size(finger, device["l"], count, device["units"]), finger + 1.30 + GATE_RISE
         width += w + DEVICE_GAP
         tallest = max(tallest, h)
     return width, 0.72, tallest
@@ -467,7 +467,7 @@ def draw_mos_row(drawing, row, table, x, y):
             new, width, _ = draw_resistor(drawing, left, y, resistors[name], ends_up=True, implant=0.5)
         else:
             new, width, _ = draw_mos(drawing, left, y, device["kind"], device["nets"], finger, device["l"],
-                                     count, device["units"], row.sd)
+                                     count, device["units"])
         if name == previous:
             # two parts of one device side by side share their straps and stubs
             for pin, old in zip(new, pins[-3:]):
@@ -537,9 +537,9 @@ def build():
     table = mos_table()
     rows = [Row(*entry) for entry in ROWS]
 
-    # find the nets of each channel on a scratch drawing, then draw with channels that hold them
-    stack(Drawing(), rows, table, [0] * (len(rows) + 1))
-    counts = [len({pin.net for pin in pins}) + any(pin.net in QUIET for pin in pins) for pins in channel_pins(rows)]
+    # find the lanes of each channel on a scratch drawing, then draw with channels that hold them
+    channels = stack(Drawing(), rows, table, [0] * (len(rows) + 1))
+    counts = route(Drawing(), rows, channels, lanes_only=True)
     drawing = Drawing()
     channels = stack(drawing, rows, table, counts)
     route(drawing, rows, channels)
@@ -555,7 +555,8 @@ def channel_pins(rows):
     return found
 
 
-def route(drawing, rows, channels):
+def route(drawing, rows, channels, lanes_only=False):
+    """Stubs, tracks and spines; with lanes_only, just the lane count of each channel."""
     pins_of = channel_pins(rows)
 
     # give each net that spans channels a metal 4 spine
@@ -578,7 +579,7 @@ def route(drawing, rows, channels):
         spines[net] = (candidate * SPINE_PITCH, low, high)
 
     # lay the tracks of each channel, sharing a track between nets that do not overlap
-    track_y = {}
+    track_y, lane_counts = {}, []
     for index, pins in enumerate(pins_of):
         bottom, top, low = channels[index]
         extent = {}
@@ -605,9 +606,12 @@ def route(drawing, rows, channels):
                 lanes.append(b)
                 lane = len(lanes) - 1
             track_y[index, net] = first + lane
+        lane_counts.append(first + len(lanes))
         for net in extent:
             track_y[index, net] = bottom + low + (track_y[index, net] + 0.5) * TRACK_PITCH
         track_y[index, "extent"] = extent
+    if lanes_only:
+        return lane_counts
 
     # drop a metal 2 stub from every pin to its track
     for index, pins in enumerate(pins_of):
@@ -666,12 +670,13 @@ def route(drawing, rows, channels):
 
 
 def main():
-    OUT.parent.mkdir(parents=True, exist_ok=True)
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else OUT
+    out.parent.mkdir(parents=True, exist_ok=True)
     print("drawing osc_core", flush=True)
     drawing = build()
-    drawing.layout.write(str(OUT))
+    drawing.layout.write(str(out))
     box = drawing.top.dbbox()
-    print(f"wrote {OUT} ({box.width():.1f} x {box.height():.1f} um)")
+    print(f"wrote {out} ({box.width():.1f} x {box.height():.1f} um)")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 cintone is a self-calibrating linear sine VCO macro for 1.0 to 2.0 MHz on SKY130, the excitation source of a bioimpedance channel in a wearable chip. One class-A current-feedback amplifier (CFOA), three grounded MIM capacitors and two matched voltage-controlled resistors form the oscillator. The resistors set the frequency as a product, f = 1/(2 pi sqrt(R1 R2 C1 C2)), and enter the oscillation condition only as a ratio, so the control voltage tunes the frequency without touching the loop gain. At enable, a successive-approximation FSM trims the X-port capacitor C3 with a 5-bit bank until a peak detector and one latched comparator read the output amplitude inside a window.
 
-This is the first cut: every analog block is transistors on the schematic, the FSM runs in ngspice through d_cosim, and the whole circuit calibrates at typical. Corners are simulated and printed. Mismatch, the drawn core, the real-number model and the FSM's OpenROAD flow are still to come, and signoff/pending lists them.
+This is the first cut: every analog block is transistors on the schematic, the FSM runs in ngspice through d_cosim, and the whole circuit calibrates at typical. Corners are simulated and printed. The core is drawn, but the top-level benches still simulate its schematic. Mismatch, the real-number model and the FSM's OpenROAD flow are still to come, and signoff/pending lists them.
 
 ## Block diagram
 
@@ -82,6 +82,44 @@ Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on the 
 
 The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and at ss_cold the start-up threshold moves by 0.8 to 3.7 codes between 1.0 and 2.0 MHz for 35 of the 40 seeds (median 1.8). tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
 
+## Drawn core
+
+layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shapes and wires it by coordinates that it computes. Its device table repeats the sizes of spice/cfoa.spice and spice/vcr.spice, one line a device, so a size change in the netlist is a one-line edit there. Each row holds one kind of device in its own guard ring. Sources face the channel below a row, and drains and gates face the channel above, except in the two mirrored rows. A metal 2 stub drops from every strap to a metal 3 track of its net, and a net that reaches more than one channel gets a metal 4 spine. The resistors are poly meanders with a head at each end.
+
+| Row, bottom up | Contents |
+|---|---|
+| VCR nfets | R1 and R2 halves A B B A, in deep n-well with the p-well at VCM |
+| VCR pfets | R1 and R2 halves A B B A, n-well at VCM |
+| resistors | expander source and load resistors |
+| follower nmos | mirror, output sink and the 120 kOhm gain resistor |
+| follower pair | A B B A, n-well at the tail, mirrored |
+| X buffer pair | A B B A, n-well at the tail |
+| X stage nmos | mirror, X stage and Z copy side by side, cascodes, references, the 250 kOhm gain resistor, mirrored |
+| expander and DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion |
+| pmos | tails, X stage and Z copy sources and cascodes side by side, bias |
+| pmos | expander pairs A B B A, the 24-unit rest source on one diffusion, DC loop |
+| MIM | the DC loop's integrator capacitor |
+
+Only vss taps the substrate. Every port is labelled on metal 3.
+
+Build the layout and judge it (DRC in KLayout and Magic, LVS, extraction, and the follower loop of the extracted core in benches/core_loop.sp):
+
+```
+make layout
+signoff run signoff/core.toml
+```
+
+`signoff extract signoff/core.toml osc_core` runs the LVS match alone and writes build/extracted/osc_core.spice. `make plot` redraws doc/osc_core_layout.png from the built GDS.
+
+The last run ended in SIGNOFF PASS after 8 s. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_follower_phase_margin | 45 deg | 51.3 deg | 48.1 deg | 56.5 deg |
+| osc_core.area_um2 | | 39,641 um2 (158 x 251 um) | | |
+
+The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. On the schematic the same bench gives 55.4 degrees at tt and 51.8 degrees at ss_cold.
+
 ## Using cintone
 
 You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The project is judged by `signoff run signoff/cintone.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -103,6 +141,7 @@ make test
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file |
+| layout/ | the core's layout script and the script of its picture |
 | rtl/ | calibration FSM |
 | benches/ | testbenches: startup and loop are decks; calib and threshold are scripts that run ngspice |
 | measure/ | waveform measurements used by the benches |
