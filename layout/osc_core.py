@@ -36,23 +36,25 @@ MOS = [
     # expander
     ("xexp.xta", "pfet_lvt", "sa ib vdd vdd", 6, 1, 1, 1),
     ("xexp.xtb", "pfet_lvt", "sb ib vdd vdd", 6, 1, 1, 1),
-    ("xexp.xina", "pfet_lvt", "oa z sa vdd", 16, 2, 2, 1),
-    ("xexp.xinb", "pfet_lvt", "ob vcm sb vdd", 16, 2, 2, 1),
+    ("xexp.xina", "pfet_lvt", "oa z sa vdd", 32, 1, 2, 1),
+    ("xexp.xinb", "pfet_lvt", "ob vcm sb vdd", 32, 1, 2, 1),
     ("xexp.xtr", "pfet_lvt", "sr ib vdd vdd", 6, 1, 1, 1),
-    ("xexp.xinr", "pfet_lvt", "od vcm sr vdd", 16, 2, 1, 1),
+    ("xexp.xinr", "pfet_lvt", "od vcm sr vdd", 32, 1, 1, 1),
     ("xexp.xlb", "nfet_lvt", "lb lb vss vss", 16, 1, 1, 1),
-    ("xexp.xup", "nfet_lvt", "z ob cs vss", 8, 1, 1, 1),
-    ("xexp.xdown", "nfet_lvt", "md oa cs vss", 8, 1, 1, 1),
+    ("xexp.xup", "nfet_lvt", "z ob cs vss", 4, 2, 2, 1),
+    ("xexp.xdown", "nfet_lvt", "md oa cs vss", 4, 2, 2, 1),
     ("xexp.xmd", "pfet_lvt", "md md vdd vdd", 4, 2, 1, 1),
     ("xexp.xmc", "pfet_lvt", "mc md vdd vdd", 4, 2, 1, 1),
     ("xexp.xmcc", "pfet_lvt", "z pcas mc vdd", 3, 0.5, 1, 1),
     ("xexp.xmds", "nfet", "md nref vss vss", 0.42, 2, 1, 1),
     ("xexp.xmzs", "nfet", "ms nref vss vss", 0.42, 2, 1, 1),
     ("xexp.xmzc", "nfet", "z ncas ms vss", 2, 0.5, 1, 1),
-    ("xexp.xqs", "pfet_lvt", "rd ib vdd vdd", 1, 1, 1, 24),
-    *[(f"xexp.xqr{n}", "nfet_lvt", "rd od cs vss", 8, 1, 1, 1) for n in range(1, 9)],
-    ("xexp.xcsb", "pfet_lvt", "cs ib vdd vdd", 6, 1, 1, 1),
-    ("xexp.xcs", "nfet_lvt", "cs rd vss vss", 4, 1, 1, 1),
+    ("xexp.xqs", "pfet_lvt", "rd ib vdd vdd", 1, 1, 1, 3),
+    *[(f"xexp.xqr{n}", "nfet_lvt", "rd od cs vss", 4, 2, 2, 1) for n in range(1, 9)],
+    ("xexp.xinv", "nfet", "vg rd vss vss", 0.42, 2, 1, 1),
+    ("xexp.xinvl", "pfet_lvt", "vg ib vdd vdd", 3, 1, 1, 1),
+    ("xexp.xfol", "nfet_lvt", "vdd vg cs vss", 12, 1, 1, 1),
+    ("xexp.xbleed", "nfet", "cs nref vss vss", 1.2, 2, 1, 1),
     # DC loop
     ("xdc.xlsrc", "pfet_lvt", "nlow ib vdd vdd", 1, 1, 1, 1),
     ("xdc.xlref", "nfet", "nlow nlow vss vss", 0.42, 2, 1, 1),
@@ -84,10 +86,10 @@ MOS = [
     ("xr1.xn2", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
     ("xr2.xn1", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
     ("xr2.xn2", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
-    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 9.5, 4, 1, 1),
-    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 9.5, 4, 1, 1),
-    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 9.5, 4, 1, 1),
-    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 9.5, 4, 1, 1),
+    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 14, 4, 1, 1),
+    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 14, 4, 1, 1),
+    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 14, 4, 1, 1),
+    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 14, 4, 1, 1),
 ]
 
 # res_high_po: name, ends, l, segments (w is 0.35 um throughout)
@@ -101,30 +103,36 @@ RES = [
 ]
 
 # MIM capacitors: name, top bottom, w, l
-MIM = [("xdc.xcint", "vi vss", 27.4, 27.4)]
+MIM = [("xdc.xcint", "vi vss", 27.4, 27.4), ("xexp.xcm", "vg rd", 10, 10)]
+
+# Expander devices A B B A between halves of their replicas, all in equal fingers. The
+# balance of up and down sets the second harmonic at Z.
+EXPANDER = [*[f"xexp.xqr{n}:{part}" for n in range(1, 5) for part in (0, 1)],
+            "xexp.xup:0", "xexp.xdown:0", "xexp.xdown:1", "xexp.xup:1",
+            *[f"xexp.xqr{n}:{part}" for n in range(5, 9) for part in (0, 1)]]
 
 # Rows from the bottom up: kind, body net, widest finger, pieces in placement order.
 # A piece is NAME or NAME:PART; the VCR rows and the pairs are common centroid.
 ROWS = [
     ("nmos_iso", "vcm", 2, ["xr1.xn1", "xr2.xn1", "xr2.xn2", "xr1.xn2"]),
-    ("pmos", "vcm", 4.75, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
+    ("pmos", "vcm", 7, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
     ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"]),
     ("nmos", "vss", 4, ["xw.xrl", "xw.xld1", "xw.xld2", "xw.xout"]),
     ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True),
     ("pmos", "tail_x", 8, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"]),
     ("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
                         "xnref", "xncas", "xnpcas"], True),
-    ("nmos", "vss", 4, ["xexp.xlb", "xexp.xup", "xexp.xdown", *[f"xexp.xqr{n}" for n in range(1, 9)],
-                        "xexp.xcs", "xexp.xmds", "xexp.xmzs", "xexp.xmzc", "xdc.xlref", "xdc.xt",
-                        "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1", "xdc.xtrim", "xdc.xtrimc",
-                        "xdc.xprd", "xdc.xhinvn", "xdc.xswn"]),
+    ("nmos", "vss", 4, ["xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1",
+                        "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xhinvn", "xdc.xswn", "xexp.xmds",
+                        "xexp.xmzs", "xexp.xmzc"]),
+    ("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"]),
     ("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
                         "xpb", "xpref", "xpcas", "xppcas"]),
     ("pmos", "vdd", 4, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
-                        "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs", "xexp.xcsb",
+                        "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs", "xexp.xinvl",
                         "xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xhinvp",
                         "xdc.xswp"]),
-    ("mim", None, None, ["xdc.xcint"]),
+    ("mim", None, None, ["xdc.xcint", "xexp.xcm"]),
 ]
 
 # High-impedance nodes of the two loops, kept apart from other tracks
@@ -160,6 +168,7 @@ RES_W = 0.35
 RES_HEAD = 2.16
 RES_PITCH = 0.8
 RES_GAP = 1.6
+MIM_GAP = 4.0
 
 
 def snap(value):
@@ -350,8 +359,9 @@ def row_extent(row, table):
         sizes = [res_size(resistors[name]) for name in row.pieces]
         return sum(w for w, _ in sizes) + RES_GAP * (len(sizes) - 1), 0.0, max(h for _, h in sizes)
     if row.kind == "mim":
-        name, nets, width, length = MIM[0]
-        return width + 4.0, 0.0, length + 8.0
+        capacitors = [mim_table()[name] for name in row.pieces]
+        return (sum(width + MIM_GAP for _, _, width, _ in capacitors), 0.0,
+                max(length for _, _, _, length in capacitors) + 8.0)
     width, tallest = -DEVICE_GAP, 0.0
     for name, device, count, finger in plan_mos_row(row, table):
         if device is None:
@@ -426,11 +436,17 @@ def draw_res_row(drawing, row, x, y):
     return pins, left - RES_GAP
 
 
-def draw_mim(drawing, x, y):
+def mim_table():
+    return {entry[0]: entry for entry in MIM}
+
+
+def draw_mim(drawing, x, y, capacitor):
     """MIM with its bottom plate on a metal 3 tab and its top plate on a metal 4 tab, both below."""
-    name, nets, width, length = MIM[0]
+    name, nets, width, length = capacitor
     top_net, bottom_net = nets.split()
     tab = 4.0
+    # small plates get narrower tabs, to keep the two tabs 1.2 um apart in metal 3
+    reach = min(6.0, (width - 1.6) / 2)
     cx0, cy0 = x + 0.5, y + tab
     drawing.box("capm", cx0, cy0, cx0 + width, cy0 + length)
     drawing.box("met3", cx0 - 0.14, cy0 - 0.14, cx0 + width + 0.14, cy0 + length + 0.14)
@@ -443,10 +459,10 @@ def draw_mim(drawing, x, y):
                            cy0 + 0.14 + 0.1 + row * pitch + (length - 0.28 - 0.2 - (count - 1) * pitch) / 2, 0.2)
     pins = []
     # bottom plate tab, left
-    drawing.box("met3", cx0 - 0.14, y, cx0 + 6.0, cy0)
-    pins.append(Pin(bottom_net, "bottom", cx0 - 0.14, cx0 + 6.0, y + 0.4, level=3))
+    drawing.box("met3", cx0 - 0.14, y, cx0 + reach, cy0)
+    pins.append(Pin(bottom_net, "bottom", cx0 - 0.14, cx0 + reach, y + 0.4, level=3))
     # top plate tab, right, at least 1.2 um from the bottom plate in metal 3
-    tx0 = cx0 + width - 6.0
+    tx0 = cx0 + width - reach
     drawing.box("met4", tx0, y, cx0 + width, cy0 + 1.0)
     pins.append(Pin(top_net, "bottom", tx0, cx0 + width, y + 0.4, level=4))
     return pins, cx0 + width + 0.14
@@ -465,17 +481,19 @@ def draw_mos_row(drawing, row, table, x, y):
         if device is None:
             # in a device row the implant reaches the ring's, so the two merge
             new, width, _ = draw_resistor(drawing, left, y, resistors[name], ends_up=True, implant=0.5)
+            key = name
         else:
             new, width, _ = draw_mos(drawing, left, y, device["kind"], device["nets"], finger, device["l"],
                                      count, device["units"])
-        if name == previous:
-            # two parts of one device side by side share their straps and stubs
+            key = (device["kind"], tuple(device["nets"][:3]), finger)
+        if key == previous:
+            # neighbours on the same nets (two parts of one device, or parallel copies) share straps and stubs
             for pin, old in zip(new, pins[-3:]):
                 drawing.box("met1", old.x1, pin.y - 0.16, pin.x0, pin.y + 0.16)
                 old.x1 = pin.x1
             new = []
         pins += new
-        previous = name
+        previous = key
         left += width + DEVICE_GAP
     box = (box[0], box[1], left - DEVICE_GAP + RING_MARGIN, box[3])
     ring_kind = "n" if row.kind == "pmos" else "p"
@@ -522,7 +540,11 @@ def stack(drawing, rows, table, counts):
             pin, bound = draw_ring(drawing, -1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
             pins.append(pin)
         elif row.kind == "mim":
-            pins, right = draw_mim(drawing, 0.0, y)
+            pins, left = [], 0.0
+            for name in row.pieces:
+                new, right = draw_mim(drawing, left, y, mim_table()[name])
+                pins += new
+                left = right + MIM_GAP
             bound = (0.0, y, right, y + above)
         else:
             base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
