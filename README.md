@@ -95,10 +95,11 @@ layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shap
 | follower pair | A B B A, n-well at the tail, mirrored |
 | X buffer pair | A B B A, n-well at the tail |
 | X stage nmos | mirror, X stage and Z copy side by side, cascodes, references, the 250 kOhm gain resistor, mirrored |
-| expander and DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion |
+| DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion, the expander mirror sinks and Z cascode |
+| expander nmos | load diode, up and down A B B A with four of their eight replicas on each side, follower, inverter and bleed of the common source |
 | pmos | tails, X stage and Z copy sources and cascodes side by side, bias |
-| pmos | expander pairs A B B A, the 24-unit rest source on one diffusion, DC loop |
-| MIM | the DC loop's integrator capacitor |
+| pmos | expander drive pair A B B A, its replica half, the three-unit rest source on one diffusion, inverter load, DC loop |
+| MIM | the DC loop's integrator capacitor and the expander's Miller capacitor |
 
 Only vss taps the substrate. Every port is labelled on metal 3.
 
@@ -111,14 +112,14 @@ signoff run signoff/core.toml
 
 `signoff extract signoff/core.toml osc_core` runs the LVS match alone and writes build/extracted/osc_core.spice. `make plot` redraws doc/osc_core_layout.png from the built GDS.
 
-The last run ended in SIGNOFF PASS after 8 s. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS.
+The last run (`signoff run signoff/core.toml -j 1`) ended in SIGNOFF PASS after 11 s. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_follower_phase_margin | 45 deg | 51.3 deg | 48.1 deg | 56.5 deg |
-| osc_core.area_um2 | | 39,641 um2 (158 x 251 um) | | |
+| core_follower_phase_margin | 45 deg | 51.9 deg | 48.5 deg | 57.3 deg |
+| osc_core.area_um2 | | 36,935 um2 (135 x 274 um) | | |
 
-The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. On the schematic the same bench gives 55.4 degrees at tt and 51.8 degrees at ss_cold.
+The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. On the schematic the same bench gives 56.0, 52.2 and 61.7 degrees at tt, ss_cold and ff_hot.
 
 ## Using cintone
 
