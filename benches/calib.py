@@ -6,6 +6,7 @@ import subprocess
 import numpy as np
 
 import fixture
+import threshold
 from measure import waveform
 
 ENABLE_S = 2e-6
@@ -15,9 +16,11 @@ SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
 SWEEP_FROM_V = 1.15
 SWEEP_STEP_V = 0.025
+# The band spans only about 0.1 V of VC, so it is swept in 5 mV steps
+BAND_STEP_V = 0.005
+BAND_EDGES_HZ = (0.9e6, 2.1e6)
 SWEEP_RUN_S = 40e-6
 SWEEP_KICK_A = 2e-6
-LAW_VC = (1.50, 1.58)
 SWEEP_MEASURE_S = 15e-6
 SUSTAINED_V = 0.02
 LAST_PEAK_S = 3e-6
@@ -90,9 +93,15 @@ def amplitude(run, t_from, t_to):
     return float(np.mean(peaks)), centre
 
 
-def sweep(code, vdd):
-    """Frequency and amplitude against VC with the code held, each point kicked from its operating point."""
-    points = np.round(np.arange(SWEEP_FROM_V, vdd + 1e-9, SWEEP_STEP_V), 4)
+def sweep(code, vdd, band):
+    """Frequency and amplitude against VC with the code held, each point kicked from its operating point.
+
+    band is the VC range, from the law estimate, that is swept in fine steps.
+    """
+    coarse = np.arange(SWEEP_FROM_V, vdd + 1e-9, SWEEP_STEP_V)
+    fine = np.arange(band[0], band[1] + 1e-9, BAND_STEP_V)
+    points = np.unique(np.round(np.concatenate([coarse, fine]), 4))
+    points = points[(points >= SWEEP_FROM_V) & (points <= vdd)]
     runs = [{"vc": float(vc)} for vc in points]
     records = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
     table = []
@@ -115,15 +124,8 @@ def sweep(code, vdd):
 
 
 def law_estimate(targets=(TARGET_HZ,)):
-    """VC for each target frequency from two short runs at code 31."""
-    runs = [{"vc": vc} for vc in LAW_VC]
-    records = fixture.kicked("law", runs, fixture.code_params(31), SWEEP_RUN_S, SWEEP_KICK_A)
-    f1, f2 = (waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
-              for t, signal in records)
-    print(f"calib: code 31, {f1 / 1e6:.4f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.4f} MHz at {LAW_VC[1]} V")
-    if f2 <= f1:
-        raise waveform.MeasureError("frequency does not rise with VC at code 31")
-    return [LAW_VC[0] + (target - f1) * (LAW_VC[1] - LAW_VC[0]) / (f2 - f1) for target in targets]
+    """VC for each target frequency from two short runs below threshold."""
+    return threshold.law(targets)[0]
 
 
 def at_frequency(table, column, target):
@@ -147,7 +149,7 @@ def main():
 
     # Estimate VC at code 31, search, sweep VC with the code held, and correct VC
     # and search again until the frequency after the search is within 2%
-    vc = law_estimate()[0]
+    vc, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
     codes = []
     length = SEARCH_S + PAST_DONE_S
     for attempt in range(SEARCHES):
@@ -162,7 +164,7 @@ def main():
               f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
               f"{f_now / 1e6:.4f} MHz", flush=True)
         codes.append(code)
-        table = sweep(code, vdd)
+        table = sweep(code, vdd, band)
         final = (run, vc, code, code_done, t_done, table, f_now)
         on_target = abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE
         if on_target and (attempt == 0 or codes[-1] == codes[-2]):

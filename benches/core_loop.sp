@@ -2,7 +2,7 @@ osc_core output follower loop gain on the extracted core
 
 * The follower loop is opened for AC by 1 MH from W to WFB and 1 F from WFB
 * to the test source, as in benches/loop.sp. The X buffer is closed (XFB at X)
-* with C3 at code 31 and HOLD is low. Y is held at VCM, so R2 inside the core
+* with C3 at code 31 and EN is high. Y is held at VCM, so R2 inside the core
 * loads W to VCM and the oscillator loop stays open.
 
 .include ../spice/c3bank.spice
@@ -18,7 +18,7 @@ vlo lo 0 0
 * 10 uA drawn from the bias diode, as the bias block does
 iib ib 0 10u
 
-xcore x x vcm z w wfb vc vcb vcm ib lo vdd 0 osc_core
+xcore x x vcm z w wfb vc vcb vcm ib hi vdd 0 osc_core
 
 * follower loop opened at WFB
 lw w wfb 1meg

@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 
 from measure import MeasureError  # noqa: E402
 
-TOP_LEVELS = ["spice/cintone.spice", "spice/osc_core.spice"]
+TOP_LEVELS = ["spice/cintone.spice"]
 
 # Window references, set from the amplitude tables at tt, ss_cold and ff_hot
 VTHL = 0.057

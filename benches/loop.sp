@@ -16,86 +16,77 @@ vhi hi 0 {vdd}
 
 * bias for the four amplifier instances below
 xbias1 ibias en ib_open0 ib_open31 ib_closed ib_follow vdd 0 bias
-xbias2 ibias2 en ib_vcm ib_vcmamp ib_zout ib_spare3 vdd 0 bias
+xbias2 ibias2 en ib_vcm ib_vcmamp ib_spare2 ib_spare3 vdd 0 bias
 ibias2 0 ibias2 10u
 rbias2 ibias2 0 10meg
 * idle loads on the spare outputs, as the receiving blocks' diodes
+xspare2 ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xspare3 ib_spare3 ib_spare3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
+* Every amplifier is a whole osc_core, so the loops are measured on the drawn
+* and extracted core. Y is held at VCM except in the closed-loop runs, so R2
+* inside the core loads W to VCM.
+
 * X buffer open at code 0
-xa0 vcmdc x0 xfb0 z0 w0 w0 ib_open0 lo vcmdc vdd 0 cfoa
+xa0 x0 xfb0 vcmdc z0 w0 w0 vc vcb vcmdc ib_open0 hi vdd 0 osc_core
 lx0 x0 xfb0 1meg
 cx0 xfb0 tx0 1
 vtx0 tx0 0 dc 0 ac 1
 xbank0 x0 lo lo lo lo lo vdd 0 c3bank
-xc0 y0 z0 0 osc_caps
-xr10 z0 vcmdc vc vcb vcmdc vcr
-xr20 w0 y0 vc vcb vcmdc vcr
+xc0 vcmdc z0 0 osc_caps
 cload0 w0 0 10p
 rload0 w0 0 100k
 
 * follower open, X buffer closed at code 31
-xaf vcmdc xf xf zf wf wfbf ib_follow lo vcmdc vdd 0 cfoa
+xaf xf xf vcmdc zf wf wfbf vc vcb vcmdc ib_follow hi vdd 0 osc_core
 lwf wf wfbf 1meg
 cwf wfbf twf 1
 vtwf twf 0 dc 0 ac 1
 xbankf xf hi hi hi hi hi vdd 0 c3bank
-xcf yf zf 0 osc_caps
-xr1f zf vcmdc vc vcb vcmdc vcr
-xr2f wf yf vc vcb vcmdc vcr
+xcf vcmdc zf 0 osc_caps
 cloadf wf 0 10p
 rloadf wf 0 100k
 
 * X buffer open at code 31
-xa31 vcmdc x31 xfb31 z31 w31 w31 ib_open31 lo vcmdc vdd 0 cfoa
+xa31 x31 xfb31 vcmdc z31 w31 w31 vc vcb vcmdc ib_open31 hi vdd 0 osc_core
 lx31 x31 xfb31 1meg
 cx31 xfb31 tx31 1
 vtx31 tx31 0 dc 0 ac 1
 xbank31 x31 hi hi hi hi hi vdd 0 c3bank
-xc31 y31 z31 0 osc_caps
-xr131 z31 vcmdc vc vcb vcmdc vcr
-xr231 w31 y31 vc vcb vcmdc vcr
+xc31 vcmdc z31 0 osc_caps
 cload31 w31 0 10p
 rload31 w31 0 100k
 
 * closed loops at code 31, driven at Y, for the lags
-xac yc xc xc zc wc wc ib_closed lo vcmdc vdd 0 cfoa
+xac xc xc yc zc wc wc vc vcb vcmdc ib_closed hi vdd 0 osc_core
 vyc yc 0 dc {0.48*vdd} ac 1
 xbankc xc hi hi hi hi hi vdd 0 c3bank
-xcc yl zc 0 osc_caps
-xr1c zc vcmdc vc vcb vcmdc vcr
-xr2c wc yl vc vcb vcmdc vcr
+xcc vcmdc zc 0 osc_caps
 cloadc wc 0 10p
 rloadc wc 0 100k
 
-* Z output resistance, Z held by a 1 V AC source at VCM
-xaz vcmdc xz xz zz2 wz2 wz2 ib_zout lo vcmdc vdd 0 cfoa
-vzs zz2 0 dc {0.48*vdd} ac 1
-xbankz xz hi hi hi hi hi vdd 0 c3bank
-cloadz wz2 0 10p
-rloadz wz2 0 100k
-
-* VCM buffer open, loaded by both resistor bodies, R1 and the disable clamp
+* VCM buffer open, loaded by an unbiased core (R1 and the resistor bodies)
+* and the disable clamp
 xamp refv vfb vout ib_vcmamp vdd 0 vcm_amp
 vref refv 0 {0.48*vdd}
 lv vout vfb 1meg
 cv vfb tv 1
 vtv tv 0 dc 0 ac 1
-xr1v zv vout vc vcb vout vcr
-xr2v wv yv vc vcb vout vcr
+xloadv xv xv yv zv wv wv vc vcb vout vdd lo vdd 0 osc_core
 vzv zv 0 {0.48*vdd}
 vwv wv 0 {0.48*vdd}
 vyv yv 0 {0.48*vdd}
+vxv xv 0 {0.48*vdd}
 xclampv vout lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCM output impedance, closed loop, 1 A of AC current
+* VCM output impedance, closed loop, 1 A of AC current, the same load
 xvcm en vz ib_vcm vdd 0 vcm
 iz 0 vz dc 0 ac 1
-xr1z zz vz vc vcb vz vcr
-xr2z wz yz vc vcb vz vcr
+xloadz xz2 xz2 yz zz wz wz vc vcb vz vdd lo vdd 0 osc_core
 vzz zz 0 {0.48*vdd}
 vwz wz 0 {0.48*vdd}
 vyz yz 0 {0.48*vdd}
+vxz xz2 0 {0.48*vdd}
 
 .control
 ac dec 40 1e4 1e9
@@ -131,8 +122,6 @@ meas ac lagph_w find phhw at=1.5e6
 meas ac zv1 find vm(vz) at=1e6
 meas ac zv15 find vm(vz) at=1.5e6
 meas ac zv2 find vm(vz) at=2e6
-let gz = abs(real(i(vzs)))
-meas ac gz1 find gz at=1e6
 
 let pm_x0 = 180 + ph_x0
 let pm_x31 = 180 + ph_x31
@@ -146,9 +135,8 @@ let xbuffer_lag_ns = -lagph_x/360/1.5e6*1e9
 let follower_lag_ns = -lagph_w/360/1.5e6*1e9
 let lag_total_ns = xbuffer_lag_ns + follower_lag_ns
 let vcm_zout_ohm = zv2
-let z_rout_mohm = 1/gz1/1e6
 print xbuffer_pm_deg follower_pm_deg vcm_pm_deg
 print xbuffer_ugf_mhz follower_ugf_mhz vcm_ugf_mhz
-print xbuffer_lag_ns follower_lag_ns lag_total_ns vcm_zout_ohm z_rout_mohm
+print xbuffer_lag_ns follower_lag_ns lag_total_ns vcm_zout_ohm
 .endc
 .end

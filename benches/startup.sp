@@ -31,7 +31,6 @@ cload out 0 10p
 rload out 0 100k
 
 .include spice/cintone.spice
-.include spice/osc_core.spice
 
 .control
 save v(out) v(xdut.vcm)

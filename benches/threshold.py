@@ -13,14 +13,17 @@ RUN_S = 21e-6
 # Fit from 3 us, once the faster loops that the kick also rings have died away
 FIT_FROM_S = 3e-6
 LINEAR_V = 0.03
-LAW_VC = (1.50, 1.58)
+# The law is taken below threshold, where the kicked record stays small and
+# linear; at code 31 the large amplitude pulls the frequency by 20 to 30%
+LAW_VC = (1.40, 1.52)
+LAW_CODE = 8
 TARGETS_MHZ = (1.0, 1.5, 2.0)
 FIRST_CODES = (8, 20)
 
 
 def simulate(name, runs, growth_needed=True):
     """Growth rate, frequency and rest offset of OUT of each run, kicked from the operating point."""
-    records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(31)}, RUN_S, KICK_A)
+    records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(LAW_CODE)}, RUN_S, KICK_A)
     results = []
     for index, (t, signal) in enumerate(records):
         # Take the peaks about the operating point before the kick, since OUT
@@ -52,20 +55,24 @@ def crossing(codes, rates):
     return c1 - r1 * (c2 - c1) / (r2 - r1)
 
 
-def main():
-    # Find the tuning law at code 31
-    runs = [dict(vc=vc, **fixture.code_params(31)) for vc in LAW_VC]
-    law = simulate("law", runs, growth_needed=False)
+def law(targets_hz):
+    """VC for each target frequency from two kicked runs below threshold, and OUT's rest offset."""
+    runs = [dict(vc=vc, **fixture.code_params(LAW_CODE)) for vc in LAW_VC]
+    (_, f1, offset), (_, f2, _) = simulate("law", runs, growth_needed=False)
+    print(f"law: code {LAW_CODE}, {f1 / 1e6:.3f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.3f} MHz at {LAW_VC[1]} V",
+          flush=True)
+    if f2 <= f1:
+        raise waveform.MeasureError("frequency does not rise with VC")
+    slope = (f2 - f1) / (LAW_VC[1] - LAW_VC[0])
+    return [LAW_VC[0] + (target - f1) / slope for target in targets_hz], offset
 
-    (_, f1, offset), (_, f2, _) = law
+
+def main():
+    # Find the tuning law below threshold
+    vcs, offset = law([target * 1e6 for target in TARGETS_MHZ])
 
     # Report the DC offset of OUT from VCM at rest, which the DC loop holds
     print(f"out_offset_mv = {offset * 1e3:.3f}")
-    print(f"threshold: {f1 / 1e6:.3f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.3f} MHz at {LAW_VC[1]} V")
-    slope = (f2 - f1) / (LAW_VC[1] - LAW_VC[0])
-    if slope <= 0:
-        raise waveform.MeasureError("frequency does not rise with VC")
-    vcs = [LAW_VC[0] + (target * 1e6 - f1) / slope for target in TARGETS_MHZ]
 
     # Threshold at 1.5 MHz first, the figure that the row judges
     figures = {}

@@ -69,10 +69,10 @@ MOS = [
     ("xdc.xfixc", "pfet_lvt", "z pcas fp vdd", 3, 0.5, 1, 1),
     ("xdc.xprs", "pfet_lvt", "tr ib vdd vdd", 6, 1, 1, 1),
     ("xdc.xprd", "nfet", "tr tr vss vss", 0.42, 4, 1, 1),
-    ("xdc.xhinvn", "nfet", "hold_b hold vss vss", 0.42, 0.15, 1, 1),
-    ("xdc.xhinvp", "pfet", "hold_b hold vdd vdd", 0.84, 0.15, 1, 1),
-    ("xdc.xswn", "nfet", "vi hold tr vss", 0.42, 0.15, 1, 1),
-    ("xdc.xswp", "pfet", "vi hold_b tr vdd", 0.42, 0.15, 1, 1),
+    ("xdc.xeinvn", "nfet", "en_b en vss vss", 0.42, 0.15, 1, 1),
+    ("xdc.xeinvp", "pfet", "en_b en vdd vdd", 0.84, 0.15, 1, 1),
+    ("xdc.xswn", "nfet", "vi en_b tr vss", 0.42, 0.15, 1, 1),
+    ("xdc.xswp", "pfet", "vi en tr vdd", 0.42, 0.15, 1, 1),
     # output follower
     ("xw.xtail", "pfet_lvt", "tail_f ib vdd vdd", 60, 1, 1, 1),
     ("xw.xin1", "pfet_lvt", "d1_f wfb tail_f tail_f", 40, 1, 2, 1),
@@ -94,7 +94,7 @@ MOS = [
 
 # res_high_po: name, ends, l, segments (w is 0.35 um throughout)
 RES = [
-    ("xx.xrl", "g_x d1_x", 269, 28),
+    ("xx.xrl", "g_x d1_x", 215, 22),
     ("xw.xrl", "g_f d1_f", 129, 16),
     ("xexp.xrs", "sa sb", 16, 1),
     ("xexp.xrla", "oa lb", 216, 11),
@@ -123,14 +123,14 @@ ROWS = [
     ("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
                         "xnref", "xncas", "xnpcas"], True),
     ("nmos", "vss", 4, ["xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1",
-                        "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xhinvn", "xdc.xswn", "xexp.xmds",
+                        "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn", "xdc.xswn", "xexp.xmds",
                         "xexp.xmzs", "xexp.xmzc"]),
     ("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"]),
     ("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
                         "xpb", "xpref", "xpcas", "xppcas"]),
     ("pmos", "vdd", 4, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
                         "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs", "xexp.xinvl",
-                        "xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xhinvp",
+                        "xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xeinvp",
                         "xdc.xswp"]),
     ("mim", None, None, ["xdc.xcint", "xexp.xcm"]),
 ]
@@ -138,7 +138,7 @@ ROWS = [
 # High-impedance nodes of the two loops, kept apart from other tracks
 QUIET = {"g_f", "d1_f", "g_x", "d1_x"}
 
-PORTS = "x xfb y z w wfb vc vcb vcm ib hold vdd vss".split()
+PORTS = "x xfb y z w wfb vc vcb vcm ib en vdd vss".split()
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),

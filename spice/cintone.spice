@@ -10,7 +10,7 @@ xbias ibias en ib_cfoa ib_vcm ib_peak ib_comp vdd vss bias
 xvcm en vcm ib_vcm vdd vss vcm
 
 * oscillator
-xcore x x y z out out vc vcb vcm ib_cfoa clear vdd vss osc_core
+xcore x x y z out out vc vcb vcm ib_cfoa en vdd vss osc_core
 xcaps y z vss osc_caps
 xbank x code0 code1 code2 code3 code4 vdd vss c3bank
 
