@@ -56,19 +56,19 @@ def logic_run(name, vc, start_code, start_step, length, vc_wave=None):
     env = fixture.corner()
     build_fsm(start_code, start_step)
     params = {"vc": round(vc, 4), "en0": 0, "ten": ENABLE_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}
-    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
+    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
 tran 10n {length} 0 10n
-wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk)
+wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)
 wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 meas tran idd_avg avg i(vsup) from={length - 20e-6} to={length}
 """
     output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO, vc_wave=vc_wave), control, params))
-    t, (out, vcm, vpk) = waveform.load(os.path.join(env["dir"], f"{name}_out.txt"))
+    t, (out, vcm, vpk, mean) = waveform.load(os.path.join(env["dir"], f"{name}_out.txt"))
     tl, logic = waveform.load(os.path.join(env["dir"], f"{name}_logic.txt"))
     level = env["vdd"] / 2
     bits = logic[2:] > level
     code = sum(bits[bit].astype(int) << bit for bit in range(5))
-    return {"t": t, "signal": out - vcm, "reading": vpk - vcm, "tl": tl, "done": logic[0] > level,
+    return {"t": t, "signal": out - vcm, "reading": vpk - mean, "tl": tl, "done": logic[0] > level,
             "fail": logic[1] > level, "code": code, "idd": -fixture.measured(output, "idd_avg")}
 
 

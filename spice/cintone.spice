@@ -14,13 +14,14 @@ xcore x y z out vc vcb vcm ib_cfoa vdd vss osc_core
 xcaps y z vss osc_caps
 xbank x code0 code1 code2 code3 code4 vdd vss c3bank
 
-* amplitude detection
-xpeak out vpk clear vcm ib_peak vdd vss peakdet
-xcomp vpk vcm vthl vthh sel sample latch cmp ib_comp vdd vss comp
+* amplitude detection, referred to the mean of out
+xpeak out vpk clear mean ib_peak vdd vss peakdet
+xcomp vpk mean vthl vthh sel sample latch cmp ib_comp vdd vss comp
 
 * estimated wire loads, longer nets across the macro
 cw_vcm vcm vss 20f
 cw_out out vss 15f
 cw_vpk vpk vss 5f
+cw_mean mean vss 5f
 
 .ends cintone

@@ -1,6 +1,6 @@
 * Latched comparator
 * Generated: spice/comp.spice is written from scripts/comp.src by scripts/fill_junctions.py (make comp); edit the source.
-.subckt comp vpk vcm vthl vthh sel sample latch cmp ib vdd vss
+.subckt comp vpk mean vthl vthh sel sample latch cmp ib vdd vss
 
 * bias input, 10 uA in ten 1 uA units
 xpb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,36 +74,38 @@ xmuxh vthh sel_buf vth_sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xcth vth_sel vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * positive input, vpk sampled against vss
-* Minimum transmission gates settle 0.5 pF well within the 1 us sample. The
-* W=2 bottom switches hold the plates during the latch.
+* Minimum transmission gates settle 2 pF well within the 1 us sample. The
+* W=2 bottom switches hold the plates during the latch. The 2 pF keeps the
+* threshold step within a few percent, against the gate capacitance of the
+* large latch pair.
 xtgpn vpk top inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgpp vpk top_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp inp botp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcp inp botp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xswps botp bottom_sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswph botp bottom_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* negative input, vcm sampled against vss and lifted by the threshold after sampling
+* negative input, the mean of out sampled against vss and lifted by the threshold after sampling
 * Keep the threshold step on this side. On the vpk side it would push charge into
 * the hold capacitor of the peak detector whenever sel changes.
-xtgnn vcm top inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgnp vcm top_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn inn botn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xtgnn mean top inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtgnp mean top_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcn inn botn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xswns botn bottom_sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnh botn bottom_hold vth_sel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strongarm latch, lvt pair of W=2 L=0.5 for headroom at 0.7 V and for matching
+* strongarm latch, lvt pair of 12 um2 for headroom at 0.7 V and for about 2.2 mV of offset
 * Keep the tail a 2 uA source under the clock switch. The pair then integrates for
 * several ns, and its gate charge reaches the bottom plates through their switches
 * before the decision.
 xlts1 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlts2 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlt tail_switch clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlip xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlin xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlnp outp outn xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnn outn outp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlip xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlin xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnp outp outn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnn outn outp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlr1 outp clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr2 outn clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlr3 xp clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
