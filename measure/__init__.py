@@ -1,5 +1,6 @@
 """cintone measurements."""
 
+from .reading import bisection_level, edge_kick, overshoot
 from .waveform import (
     Linearity,
     MeasureError,
@@ -18,6 +19,9 @@ from .waveform import (
 __all__ = [
     "Linearity",
     "MeasureError",
+    "bisection_level",
+    "edge_kick",
+    "overshoot",
     "frequency",
     "growth_rate",
     "linearity",
