@@ -60,8 +60,8 @@ The plan of cintone was reviewed before design by working concrete cases through
    * - S3
      - The FSM judges VPK - VCM, which carries the DC offset of OUT and the detector and comparator errors; a 1.5 uA Z offset gives 32 mV at OUT and a seed that reads 75 mV really has 43 mV.
      - high
-     - Not built yet: the seeds bench and the model that must take each seed's offsets. Without mismatch the detector and comparator read 2.1, 0.4 and 15.5 mV below the true amplitude at tt, ss_cold and ff_hot, mostly from the OUT offset of -2.7, 0.4 and -17.2 mV; the ff_hot figure alone is past the plan's 10 mV.
-     - calib.out_offset_mv and calib.reading_error_mv; the seeds bench is on the pending list
+     - The detector filters OUT into a mean node, and the comparator takes that node as its reference, so the OUT offset leaves the reading. The detector and comparator offsets remain: over 40 seeds at ss_cold the reading error is -9.96 to 8.32 mV (sigma 4.4 mV), with 4 seeds outside 7 mV, and -3.63, -2.93 and -7.38 mV without mismatch at tt, ss_cold and ff_hot. Open.
+     - window.reading_error_mv (rows reading_error and reading_error_corners of the project's configuration); the seeds bench is on the pending list
    * - S4
      - The search never judges its starting code, so only code 31 in the window gives a false FAIL, and a slow start-up rejects the first trial.
      - high

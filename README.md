@@ -31,8 +31,8 @@ This is the first cut: every analog block is transistors on the schematic, the F
 | c3bank | spice/c3bank.spice | 11.55 pF fixed plus 5 bits of 0.15 pF units with bottom-plate switches |
 | vcm | spice/vcm.spice | 0.48 VDD from a poly divider, buffered to about 120 Ohm at 2 MHz |
 | bias | spice/bias.spice | four 10 uA copies of IBIAS, all off with EN low |
-| peakdet | spice/peakdet.spice | precision peak detector with bleed, cleared to VCM while the FSM waits for start-up |
-| comp | spice/comp.spice | switched-capacitor threshold subtraction and a StrongARM latch |
+| peakdet | spice/peakdet.spice | precision peak detector with bleed, and the mean of OUT through a two-pole filter; VPK is cleared to that mean while the FSM waits for start-up |
+| comp | spice/comp.spice | switched-capacitor threshold subtraction against the mean of OUT and a StrongARM latch |
 | cintone | spice/cintone.spice | analog top level |
 | cal_fsm | rtl/cal_fsm.sv | calibration search and tracking |
 
@@ -79,6 +79,10 @@ Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on the 
 | follower_phase_margin | 45 deg | 52.5 deg | 49.3 deg | 57.8 deg | loop |
 | vcm_phase_margin | 45 deg | 63.0 deg | 66.2 deg | 60.8 deg | loop |
 | startup | 50 us | 0.64 us | 0.45 us | 0.86 us | startup |
+| reading_error (project) | -7 to 7 mV, 40 seeds | | -9.96 to 8.32 mV, 4 outside (missed) | | window |
+| reading_error_corners (project) | -7 to 7 mV | -3.63 mV | -2.93 mV | -7.38 mV (missed) | window |
+
+The detector and comparator now read the peak of OUT above its own mean, so the offset of OUT from VCM leaves the reading. The calib, band and threshold figures above were made before that change and were not rerun with it. The window bench drives OUT with a sine 5 mV above VCM through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 80 mV at 1.0 and 2.0 MHz, with the deciding sample placed just before a peak, where the droop is largest. Over the 40 seeds at ss_cold the reading error has a mean of -2.1 mV and a sigma of 4.4 mV (`signoff sim signoff/cintone.toml window --corner ss_cold --samples 40`). When CLEAR falls, VPK ends 0.28, -1.05 and 2.04 mV from the true peak at tt, ss_cold and ff_hot (-4.4 to 2.0 mV over the seeds), and VCM moves by less than 1 uV. The two blocks draw 29.0 uA at tt from their own supply (window.read_current_ua).
 
 The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and at ss_cold the start-up threshold moves by 0.8 to 3.7 codes between 1.0 and 2.0 MHz for 35 of the 40 seeds (median 1.8). tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
 
