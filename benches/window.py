@@ -6,8 +6,8 @@ import os
 import fixture
 from measure import reading, waveform
 
-VTHL = 0.057
-VTHH = 0.080
+VTHL = fixture.VTHL
+VTHH = fixture.VTHH
 FREQUENCIES = (1.0e6, 2.0e6)
 BRACKET_V = 0.015
 STEPS = 7
