@@ -16,6 +16,7 @@ module plant (
     real vthh = 0.100;
     real threshold = 12.3;    // start-up threshold code
     real shift = 0.0;         // threshold shift, models a dip in VC
+    real gain = 1.0;          // amplitude factor, models a change of frequency
     real base = 0.055;        // amplitude one code above threshold, minus slope
     real slope = 0.012;       // V per code above threshold
     real tau_code = 8000.0;   // ns: growth or decay time constant times codes
@@ -23,7 +24,7 @@ module plant (
     logic decision = 1'b0;
 
     function automatic real target(input real c);
-        return base + slope * (c - threshold - shift);
+        return gain * (base + slope * (c - threshold - shift));
     endfunction
 
     // Integrate the envelope every 100 ns
@@ -158,6 +159,7 @@ module tb;
         int cycles;
         model.threshold = threshold;
         model.shift = 0.0;
+        model.gain = 1.0;
         restart();
         wait_done(3000, cycles);
         done_cycles = cycles;
@@ -244,6 +246,66 @@ module tb;
                      code, fail, model.amplitude * 1e3);
             check("vc_dip", done && !fail && in_window(),
                   "code left high after the dip");
+
+            // Deep dip in VC after DONE, to 1.15 V for 600 us
+            // The transistor sweep at tt still oscillates there, at 0.17 MHz,
+            // and the compressed Z current makes OUT roughly inversely
+            // proportional to frequency, so every live code reads above VTHH.
+            search(11.8, 1000, done_cycles, late_changes);
+            final_code = code;
+            model.gain = 8.0;
+            repeat (600) @(posedge clk);
+            $display("case vc_dip_deep: code %0d before the dip, %0d at its end, fail %0d, amplitude %.1f mV",
+                     final_code, code, fail, model.amplitude * 1e3);
+            check("vc_dip_deep_fail", fail, "no FAIL while no code reads inside the window");
+            model.gain = 1.0;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes - late_changes;
+            $display("  code %0d 2 ms after the dip, fail %0d, amplitude %.1f mV, late changes %0d",
+                     code, fail, model.amplitude * 1e3, late_changes);
+            check("vc_dip_deep", done && !fail && in_window() && late_changes == 0,
+                  "not back in the window after the dip");
+
+            // Threshold 4.2 codes lower after DONE, as when VC tunes toward
+            // 1.0 MHz, so the code under the search's floor reads inside the
+            // window and the floor code reads above it
+            search(7.9, 1000, done_cycles, late_changes);
+            final_code = code;
+            model.shift = -4.2;
+            repeat (1500) @(posedge clk);
+            $display("case stale_floor (threshold 7.9, then 3.7): code %0d at DONE, %0d at the end, fail %0d, amplitude %.1f mV",
+                     final_code, code, fail, model.amplitude * 1e3);
+            check("stale_floor", done && !fail && in_window(),
+                  "FAIL while the code under the floor reads inside the window");
+            model.shift = 0.0;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes - late_changes;
+            $display("  back at threshold 7.9: code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
+                     code, fail, model.amplitude * 1e3, late_changes);
+            check("stale_floor_back", done && !fail && in_window() && late_changes == 0,
+                  "not back in the window");
+
+            // Same start, then a steep law with the code under the floor
+            // barely dead: one retry of that code, then FAIL and no cycle
+            search(7.9, 1000, done_cycles, late_changes);
+            final_code = code;
+            model.base = 0.105;
+            model.slope = 0.050;
+            model.shift = -0.88;
+            repeat (2500) @(posedge clk);
+            late_changes = code_changes;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes - late_changes;
+            $display("case dead_retry (154 mV at code 8, threshold 7.02 after DONE): code %0d at DONE, %0d at the end, fail %0d, code changes in the last 1 ms %0d",
+                     final_code, code, fail, late_changes);
+            check("dead_retry", fail && code == 8 && late_changes == 0,
+                  "no FAIL or still stepping");
+            model.base = 0.055;
+            model.slope = 0.012;
 
             // No oscillation at all
             search(40.0, 1000, done_cycles, late_changes);
