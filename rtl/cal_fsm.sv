@@ -76,18 +76,31 @@ module cal_fsm #(
     logic [4:0]    code_d, best, best_d, step, step_d;
     logic [4:0]    floor_code, floor_code_d;
     logic          floor_valid, floor_valid_d;
+    logic          floor_stale, floor_stale_d;
+    logic          floor_proven, floor_proven_d;
+    logic          retrying, retrying_d;
     logic          stepped_down, stepped_down_d;
     logic [HW-1:0] high_count, high_count_d;
+    logic [HW-1:0] window_count, window_count_d;
     logic          sel_d, done_d, fail_d;
     logic          request, request_sel;
-    logic          ready, lower_ok;
+    logic          ready, lower_ok, window_held, moved, retry;
 
     // Comparator decision is valid at the edge where latch falls
     assign ready = (phase == LATCH);
 
-    // Tracking never steps down onto a code at or below the floor
+    // Allow a step down onto the floor only once it is stale
+    // A code that held the window and then reads above VTHH shows that the
+    // conditions have moved, unless it was reached by a step up: it may then
+    // still be growing, and after a failed retry only a code reached from
+    // above counts. A retried floor code that still reads above VTHH after
+    // T_TIMEOUT is live, so the code below it may be tried in turn.
+    assign window_held = (window_count == HW'(HIGH_COUNT));
+    assign moved = window_held && (!floor_proven || stepped_down);
+    assign retry = floor_valid && code == floor_code + 5'd1
+                   && (floor_stale || moved || (retrying && timer == '0));
     assign lower_ok = (code != 5'd0)
-                      && (!floor_valid || code > floor_code + 5'd1);
+                      && (!floor_valid || code > floor_code + 5'd1 || retry);
 
     always_comb begin
         state_d        = state;
@@ -97,8 +110,12 @@ module cal_fsm #(
         step_d         = step;
         floor_code_d   = floor_code;
         floor_valid_d  = floor_valid;
+        floor_stale_d  = floor_stale;
+        floor_proven_d = floor_proven;
+        retrying_d     = retrying;
         stepped_down_d = stepped_down;
         high_count_d   = high_count;
+        window_count_d = window_count;
         sel_d          = sel;
         done_d         = done;
         fail_d         = fail;
@@ -172,8 +189,10 @@ module cal_fsm #(
                         state_d       = RECOVER;
                         code_d        = best;
                         floor_code_d  = code;
-                        floor_valid_d = 1'b1;
-                        timer_d       = TW'(T_RECOVER - 1);
+                        floor_valid_d  = 1'b1;
+                        floor_stale_d  = 1'b0;
+                        floor_proven_d = 1'b0;
+                        timer_d        = TW'(T_RECOVER - 1);
                     end else if (timer == '0) begin
                         state_d     = JUDGE;
                         request     = 1'b1;
@@ -206,13 +225,15 @@ module cal_fsm #(
             // pass a trial or a step down and only fail much later, which
             // would cycle for ever between it and the code above. A step up
             // that undoes a tracking step down therefore makes the code
-            // below a floor until EN restarts the search. A step up from a
-            // code the search chose sets no floor, so the code can come back
-            // down after a dip in VC.
+            // below a floor, which is retried only once it is stale. A step
+            // up from a code the search chose sets no floor, so the code can
+            // come back down after a dip in VC.
             //
             // FAIL follows the tracking: it clears on a reading inside the
             // window and rises when the code cannot move the way the reading
-            // asks (below VTHL at code 31, above VTHH at the floor or code 0).
+            // asks (below VTHL at code 31, above VTHH at a floor that is not
+            // stale or at code 0). It is held back while a retried code
+            // waits out T_TIMEOUT, because the code below may still be live.
             TRACK_LOW:
                 if (ready) begin
                     if (cmp) begin
@@ -223,11 +244,14 @@ module cal_fsm #(
                         state_d        = HOLD_UP;
                         code_d         = code + 5'd1;
                         stepped_down_d = 1'b0;
+                        retrying_d     = 1'b0;
                         high_count_d   = '0;
                         timer_d        = TW'(T_SETTLE - 1);
                         if (stepped_down) begin
-                            floor_code_d  = code;
-                            floor_valid_d = 1'b1;
+                            floor_code_d   = code;
+                            floor_valid_d  = 1'b1;
+                            floor_stale_d  = 1'b0;
+                            floor_proven_d = retrying;
                         end
                     end else begin
                         fail_d  = 1'b1;
@@ -242,17 +266,34 @@ module cal_fsm #(
                         state_d      = TRACK_LOW;
                         high_count_d = '0;
                         fail_d       = 1'b0;
+                        if (!window_held)
+                            window_count_d = window_count + 1'b1;
                     end else if (high_count == HW'(HIGH_COUNT - 1) && lower_ok) begin
                         state_d        = HOLD_DOWN;
                         code_d         = code - 5'd1;
                         stepped_down_d = 1'b1;
                         high_count_d   = '0;
                         timer_d        = TW'(T_SETTLE - 1);
+                        retrying_d     = retry;
+                        if (moved)
+                            floor_stale_d = 1'b1;
+
+                        // Presume the code under a retried floor dead
+                        // A code a fraction below threshold reads above
+                        // VTHH for hundreds of microseconds while it decays,
+                        // so stepping on below it would visit it again.
+                        if (retry) begin
+                            floor_code_d  = floor_code - 5'd1;
+                            floor_valid_d = (floor_code != 5'd0);
+                            floor_stale_d = 1'b0;
+                        end
                     end else begin
                         state_d = TRACK_LOW;
+                        if (!window_held)
+                            window_count_d = '0;
                         if (high_count != HW'(HIGH_COUNT - 1))
                             high_count_d = high_count + 1'b1;
-                        else
+                        else if (!retrying || timer == '0)
                             fail_d = 1'b1;
                     end
                 end
@@ -270,18 +311,28 @@ module cal_fsm #(
                         code_d         = code + 5'd1;
                         floor_code_d   = code;
                         floor_valid_d  = 1'b1;
+                        floor_stale_d  = 1'b0;
+                        floor_proven_d = retrying;
                         stepped_down_d = 1'b0;
+                        retrying_d     = 1'b0;
                         timer_d        = TW'(T_RECOVER - 1);
                     end else begin
                         request = 1'b1;
-                        if (timer == '0)
+                        if (timer == '0) begin
                             state_d = TRACK_LOW;
+                            if (retrying)
+                                timer_d = TW'(T_TIMEOUT - 1);
+                        end
                     end
                 end
 
             default:
                 state_d = START;
         endcase
+
+        // Restart the window count on every code change
+        if (code_d != code)
+            window_count_d = '0;
 
         // Start a comparison, with one period of setup when sel changes
         if (request) begin
@@ -304,8 +355,12 @@ module cal_fsm #(
             step         <= 5'(START_STEP);
             floor_code   <= 5'd0;
             floor_valid  <= 1'b0;
+            floor_stale  <= 1'b0;
+            floor_proven <= 1'b0;
+            retrying     <= 1'b0;
             stepped_down <= 1'b0;
             high_count   <= '0;
+            window_count <= '0;
             sel          <= 1'b0;
             sample       <= 1'b0;
             latch        <= 1'b0;
@@ -321,8 +376,12 @@ module cal_fsm #(
             step         <= step_d;
             floor_code   <= floor_code_d;
             floor_valid  <= floor_valid_d;
+            floor_stale  <= floor_stale_d;
+            floor_proven <= floor_proven_d;
+            retrying     <= retrying_d;
             stepped_down <= stepped_down_d;
             high_count   <= high_count_d;
+            window_count <= window_count_d;
             sel          <= sel_d;
             sample       <= (phase_d == SAMPLE);
             latch        <= (phase_d == LATCH);

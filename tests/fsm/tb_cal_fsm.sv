@@ -124,6 +124,11 @@ module tb;
     int code_changes = 0;
     always @(code) code_changes++;
 
+    // Count steps onto one watched code
+    int watch_code = -1;
+    int watch_visits = 0;
+    always @(code) if (code == watch_code) watch_visits++;
+
     task automatic check(input string name, input bit ok, input string detail);
         checks++;
         if (!ok) begin
@@ -296,14 +301,17 @@ module tb;
             model.base = 0.105;
             model.slope = 0.050;
             model.shift = -0.88;
+            watch_code = 7;
+            watch_visits = 0;
             repeat (2500) @(posedge clk);
             late_changes = code_changes;
             repeat (1000) @(posedge clk);
             late_changes = code_changes - late_changes;
-            $display("case dead_retry (154 mV at code 8, threshold 7.02 after DONE): code %0d at DONE, %0d at the end, fail %0d, code changes in the last 1 ms %0d",
-                     final_code, code, fail, late_changes);
-            check("dead_retry", fail && code == 8 && late_changes == 0,
-                  "no FAIL or still stepping");
+            watch_code = -1;
+            $display("case dead_retry (154 mV at code 8, threshold 7.02 after DONE): code %0d at DONE, %0d at the end, fail %0d, %0d retries of code 7, code changes in the last 1 ms %0d",
+                     final_code, code, fail, watch_visits, late_changes);
+            check("dead_retry", fail && code == 8 && watch_visits == 1 && late_changes == 0,
+                  "no FAIL, not exactly one retry, or still stepping");
             model.base = 0.055;
             model.slope = 0.012;
 
