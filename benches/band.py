@@ -1,5 +1,7 @@
 """Amplitude across the band with the FSM tracking: 1.5, 1.0, 2.0 and back to 1.5 MHz."""
 
+import os
+
 import numpy as np
 
 import calib
@@ -11,8 +13,57 @@ RAMP_S = 10e-6
 WINDOW_S = 40e-6
 TARGETS_HZ = (1.5e6, 1.0e6, 2.0e6, 1.5e6)
 
+# Design run only, never in CI: CINTONE_BAND_DIP=1 replaces the tuning steps
+# with a dip of VC to the bottom of its range and back
+DIP_VARIABLE = "CINTONE_BAND_DIP"
+DIP_STAGES = ("before", "dip", "after")
+
+
+def logic_at(run, t):
+    index = np.searchsorted(run["tl"], t) - 1
+    return int(run["code"][index]), int(run["fail"][index]), int(run["done"][index])
+
+
+def dip():
+    # Estimate VC for 1.5 MHz, then search, dip and return
+    vc = calib.law_estimate((calib.TARGET_HZ,))[0]
+    levels = (vc, calib.SWEEP_FROM_V, vc)
+    wave = [(0.0, vc)]
+    ends = []
+    for index, level in enumerate(levels):
+        start = calib.ENABLE_S + index * DWELL_S
+        if index:
+            wave.append((start, levels[index - 1]))
+            wave.append((start + RAMP_S, level))
+        ends.append(start + DWELL_S)
+    print(f"band dip: VC {vc:.4f} V, {calib.SWEEP_FROM_V:.2f} V from "
+          f"{(calib.ENABLE_S + DWELL_S) * 1e6:.0f} us, back at {(calib.ENABLE_S + 2 * DWELL_S) * 1e6:.0f} us", flush=True)
+    run = calib.logic_run("band_dip", vc, 31, 16, ends[-1], vc_wave=wave)
+
+    # List every change of CODE, FAIL and DONE
+    state = np.stack([run["code"], run["fail"].astype(int), run["done"].astype(int)])
+    changes = np.nonzero(np.any(np.diff(state, axis=1) != 0, axis=0))[0] + 1
+    for index in changes:
+        code, fail, done = state[:, index]
+        print(f"band dip: {run['tl'][index] * 1e6:8.1f} us  code {code:2d}  fail {fail}  done {done}")
+
+    # Measure the end of each stage
+    for stage, end in zip(DIP_STAGES, ends):
+        amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)
+        f = waveform.frequency(run["t"], run["signal"], end - WINDOW_S, end)
+        code, fail, done = logic_at(run, end)
+        print(f"band dip: end of {stage}, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
+              f"code {code}, fail {fail}, done {done}")
+        print(f"dip_{stage}_mv = {amplitude * 1e3:.2f}")
+        print(f"dip_{stage}_code = {code}")
+        print(f"dip_{stage}_fail = {fail}")
+
 
 def main():
+    if os.environ.get(DIP_VARIABLE):
+        dip()
+        return
+
     # Estimate VC for each frequency from two short runs at code 31
     vcs = calib.law_estimate(TARGETS_HZ)
 
