@@ -124,6 +124,10 @@ module tb;
     int code_changes = 0;
     always @(code) code_changes++;
 
+    // Count rising edges of FAIL
+    int fail_rises = 0;
+    always @(posedge fail) fail_rises++;
+
     // Count steps onto one watched code
     int watch_code = -1;
     int watch_visits = 0;
@@ -176,7 +180,7 @@ module tb;
         late_changes = code_changes - late_changes;
     endtask
 
-    int done_cycles, late_changes, cycles, first_trial;
+    int done_cycles, late_changes, cycles, first_trial, first_rises;
     int final_code, sweep_runs, sweep_bad, sweep_fail_flag, sweep_slowest;
     int sweep_done_fail = 0, sweep_tracked = 0;
     real threshold;
@@ -293,6 +297,22 @@ module tb;
                      code, fail, model.amplitude * 1e3, late_changes);
             check("stale_floor_back", done && !fail && in_window() && late_changes == 0,
                   "not back in the window");
+
+            // Threshold 7 codes lower after DONE, so the window lies three
+            // codes under the search's floor: every retried code below the
+            // floor must wait out T_TIMEOUT, with FAIL held back
+            search(7.9, 1000, done_cycles, late_changes);
+            final_code = code;
+            first_rises = fail_rises;
+            model.shift = -7.0;
+            repeat (2500) @(posedge clk);
+            late_changes = code_changes;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes - late_changes;
+            $display("case stale_floor_deep (threshold 7.9, then 0.9): code %0d at DONE, %0d at the end, fail %0d, %0d FAIL rises, amplitude %.1f mV, late changes %0d",
+                     final_code, code, fail, fail_rises - first_rises, model.amplitude * 1e3, late_changes);
+            check("stale_floor_deep", done && !fail && fail_rises == first_rises && in_window()
+                  && late_changes == 0, "FAIL, or not in the window three codes under the floor");
 
             // Same start, then a steep law with the code under the floor
             // barely dead: one retry of that code, then FAIL and no cycle
