@@ -277,6 +277,26 @@ module tb;
             check("vc_dip_deep", done && !fail && in_window() && late_changes == 0,
                   "not back in the window after the dip");
 
+            // Oscillation stopped by a dip in VC for 1.2 ms, as the band
+            // bench saw at tt with VC at 1.15 V: the code climbs to 31 and
+            // raises FAIL, then comes back down to the window
+            search(11.8, 1000, done_cycles, late_changes);
+            final_code = code;
+            model.shift = 40.0;
+            repeat (1200) @(posedge clk);
+            $display("case vc_dip_dead: code %0d before the dip, %0d at its end, fail %0d, amplitude %.1f mV",
+                     final_code, code, fail, model.amplitude * 1e3);
+            check("vc_dip_dead_fail", fail && code == 31, "no FAIL at code 31 while no code oscillates");
+            model.shift = 0.0;
+            repeat (2500) @(posedge clk);
+            late_changes = code_changes;
+            repeat (1000) @(posedge clk);
+            late_changes = code_changes - late_changes;
+            $display("  code %0d 3.5 ms after the dip, fail %0d, amplitude %.1f mV, late changes %0d",
+                     code, fail, model.amplitude * 1e3, late_changes);
+            check("vc_dip_dead", done && !fail && in_window() && late_changes == 0,
+                  "not back in the window after the dip");
+
             // Threshold 4.2 codes lower after DONE, as when VC tunes toward
             // 1.0 MHz, so the code under the search's floor reads inside the
             // window and the floor code reads above it
