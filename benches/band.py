@@ -1,6 +1,7 @@
 """Amplitude across the band with the FSM tracking: 1.5, 1.0, 2.0 and back to 1.5 MHz."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -17,6 +18,7 @@ TARGETS_HZ = (1.5e6, 1.0e6, 2.0e6, 1.5e6)
 # with a dip of VC to the bottom of its range and back
 DIP_VARIABLE = "CINTONE_BAND_DIP"
 DIP_STAGES = ("before", "dip", "after")
+ENVELOPE_S = 50e-6
 
 
 def logic_at(run, t):
@@ -24,22 +26,27 @@ def logic_at(run, t):
     return int(run["code"][index]), int(run["fail"][index]), int(run["done"][index])
 
 
+def dip_ends():
+    return [calib.ENABLE_S + (index + 1) * DWELL_S for index in range(len(DIP_STAGES))]
+
+
 def dip():
     # Estimate VC for 1.5 MHz, then search, dip and return
     vc = calib.law_estimate((calib.TARGET_HZ,))[0]
     levels = (vc, calib.SWEEP_FROM_V, vc)
     wave = [(0.0, vc)]
-    ends = []
-    for index, level in enumerate(levels):
+    for index, level in enumerate(levels[1:], 1):
         start = calib.ENABLE_S + index * DWELL_S
-        if index:
-            wave.append((start, levels[index - 1]))
-            wave.append((start + RAMP_S, level))
-        ends.append(start + DWELL_S)
+        wave.append((start, levels[index - 1]))
+        wave.append((start + RAMP_S, level))
+    ends = dip_ends()
     print(f"band dip: VC {vc:.4f} V, {calib.SWEEP_FROM_V:.2f} V from "
           f"{(calib.ENABLE_S + DWELL_S) * 1e6:.0f} us, back at {(calib.ENABLE_S + 2 * DWELL_S) * 1e6:.0f} us", flush=True)
     run = calib.logic_run("band_dip", vc, 31, 16, ends[-1], vc_wave=wave)
+    dip_report(run, ends)
 
+
+def dip_report(run, ends):
     # List every change of CODE, FAIL and DONE
     state = np.stack([run["code"], run["fail"].astype(int), run["done"].astype(int)])
     changes = np.nonzero(np.any(np.diff(state, axis=1) != 0, axis=0))[0] + 1
@@ -47,19 +54,41 @@ def dip():
         code, fail, done = state[:, index]
         print(f"band dip: {run['tl'][index] * 1e6:8.1f} us  code {code:2d}  fail {fail}  done {done}")
 
+    # Print the envelope of OUT and the reading
+    t, signal, reading = run["t"], run["signal"], run["reading"]
+    for start in np.arange(0.0, ends[-1], ENVELOPE_S):
+        inside = (t >= start) & (t < start + ENVELOPE_S)
+        swing = (signal[inside].max() - signal[inside].min()) / 2
+        print(f"band dip: {start * 1e6:6.0f} us  OUT {signal[inside].max() * 1e3:7.1f} / "
+              f"{signal[inside].min() * 1e3:7.1f} mV  half swing {swing * 1e3:6.1f} mV  "
+              f"reading {np.mean(reading[inside]) * 1e3:6.1f} mV")
+
     # Measure the end of each stage
+    # A stopped oscillation gives too few peaks, so half the swing stands in.
     for stage, end in zip(DIP_STAGES, ends):
-        amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)
-        f = waveform.frequency(run["t"], run["signal"], end - WINDOW_S, end)
         code, fail, done = logic_at(run, end)
-        print(f"band dip: end of {stage}, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
-              f"code {code}, fail {fail}, done {done}")
+        inside = (t >= end - WINDOW_S) & (t <= end)
+        amplitude = (signal[inside].max() - signal[inside].min()) / 2
+        if amplitude < calib.SUSTAINED_V:
+            print(f"band dip: end of {stage}, no oscillation, {amplitude * 1e3:.1f} mV half swing, "
+                  f"code {code}, fail {fail}, done {done}")
+        else:
+            amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)
+            f = waveform.frequency(t, signal, end - WINDOW_S, end)
+            print(f"band dip: end of {stage}, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
+                  f"code {code}, fail {fail}, done {done}")
         print(f"dip_{stage}_mv = {amplitude * 1e3:.2f}")
         print(f"dip_{stage}_code = {code}")
         print(f"dip_{stage}_fail = {fail}")
 
 
 def main():
+    # Report a dip run again from its folder: band.py --saved FOLDER VDD
+    if sys.argv[1:2] == ["--saved"]:
+        folder, vdd = sys.argv[2], float(sys.argv[3])
+        dip_report(calib.logic_load(folder, "band_dip", vdd), dip_ends())
+        return
+
     if os.environ.get(DIP_VARIABLE):
         dip()
         return

@@ -66,13 +66,20 @@ wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(co
 meas tran idd_avg avg i(vsup) from={length - 20e-6} to={length}
 """
     output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO, vc_wave=vc_wave), control, params))
-    t, (out, vcm, vpk, mean) = waveform.load(os.path.join(env["dir"], f"{name}_out.txt"))
-    tl, logic = waveform.load(os.path.join(env["dir"], f"{name}_logic.txt"))
-    level = env["vdd"] / 2
+    run = logic_load(env["dir"], name, env["vdd"])
+    run["idd"] = -fixture.measured(output, "idd_avg")
+    return run
+
+
+def logic_load(folder, name, vdd):
+    """Waveforms of a run with the FSM, from the files that it wrote."""
+    t, (out, vcm, vpk, mean) = waveform.load(os.path.join(folder, f"{name}_out.txt"))
+    tl, logic = waveform.load(os.path.join(folder, f"{name}_logic.txt"))
+    level = vdd / 2
     bits = logic[2:] > level
     code = sum(bits[bit].astype(int) << bit for bit in range(5))
     return {"t": t, "signal": out - vcm, "reading": vpk - mean, "tl": tl, "done": logic[0] > level,
-            "fail": logic[1] > level, "code": code, "idd": -fixture.measured(output, "idd_avg")}
+            "fail": logic[1] > level, "code": code}
 
 
 def done_time(run):
