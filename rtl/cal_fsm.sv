@@ -186,9 +186,9 @@ module cal_fsm #(
             SETTLE:
                 if (ready) begin
                     if (!cmp) begin
-                        state_d       = RECOVER;
-                        code_d        = best;
-                        floor_code_d  = code;
+                        state_d        = RECOVER;
+                        code_d         = best;
+                        floor_code_d   = code;
                         floor_valid_d  = 1'b1;
                         floor_stale_d  = 1'b0;
                         floor_proven_d = 1'b0;
