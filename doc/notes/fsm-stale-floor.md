@@ -30,6 +30,6 @@ The figures come from the Icarus bench (`iverilog -g2012 -Wall -o build/fsm/tb.v
 | dead_retry (code 7 barely dead) | code 8, FAIL, code 7 never retried | code 8, FAIL, code 7 retried once |
 | sweep (1411 thresholds) | all in the window, no FAIL | all in the window, no FAIL, slowest DONE 339 us |
 
-Every one of the 18 checks of the bench passes, with no unknown output and no protocol error.
+All 20 checks of the bench pass, with no unknown output and no protocol error.
 
 The band bench at ff_hot was run once with the fixed FSM (`signoff sim signoff/cintone.toml band --corner ff_hot --out build/band_ff_hot`). It gave band.amp_1mhz_mv = 58.25 and band.amp_2mhz_mv = 85.55 with FAIL low at the end of both points, so FAIL no longer stands at 1.0 MHz. The stale floor was not exercised, because the search's floor lay at code 14, far under the tracked codes 24 and 25. FAIL did rise in that run, at the end of a search that had settled on a dead code, and cleared at 939.5 us in the 1.0 MHz stage. That failure is described in the note on the search ending on a dead code.
