@@ -14,10 +14,13 @@ SEARCH_S = 800e-6
 PAST_DONE_S = 200e-6
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
+# The control input's range; above it the core stops, and at ff_hot a
+# 1.33 MHz mode of about 190 mV appears above 1.8 V
 SWEEP_FROM_V = 1.15
-SWEEP_STEP_V = 0.025
-# The band spans only about 0.1 V of VC, so it is swept in 5 mV steps
-BAND_STEP_V = 0.005
+SWEEP_TO_V = 1.60
+SWEEP_STEP_V = 0.05
+# The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
+BAND_STEP_V = 0.01
 BAND_EDGES_HZ = (0.9e6, 2.1e6)
 SWEEP_RUN_S = 40e-6
 SWEEP_KICK_A = 2e-6
@@ -25,6 +28,9 @@ SWEEP_MEASURE_S = 15e-6
 SUSTAINED_V = 0.02
 LAST_PEAK_S = 3e-6
 SEARCHES = 2
+# A repeat after a VC correction starts at the code already found, one step
+# at a time, so it costs a short record rather than a whole search
+REPEAT_S = 400e-6
 TARGET_TOLERANCE = 0.02
 
 FSM_IO = """
@@ -105,12 +111,13 @@ def sweep(code, vdd, band):
 
     band is the VC range, from the law estimate, that is swept in fine steps.
     """
-    coarse = np.arange(SWEEP_FROM_V, vdd + 1e-9, SWEEP_STEP_V)
+    top = min(SWEEP_TO_V, vdd)
+    coarse = np.arange(SWEEP_FROM_V, top + 1e-9, SWEEP_STEP_V)
     fine = np.arange(band[0], band[1] + 1e-9, BAND_STEP_V)
     points = np.unique(np.round(np.concatenate([coarse, fine]), 4))
-    points = points[(points >= SWEEP_FROM_V) & (points <= vdd)]
+    points = points[(points >= SWEEP_FROM_V) & (points <= top)]
     runs = [{"vc": float(vc)} for vc in points]
-    records = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
+    records, _ = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
     table = []
     for vc, (t, signal) in zip(points, records):
         tail = t > SWEEP_RUN_S - SWEEP_MEASURE_S
@@ -158,9 +165,13 @@ def main():
     # and search again until the frequency after the search is within 2%
     vc, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
     codes = []
-    length = SEARCH_S + PAST_DONE_S
     for attempt in range(SEARCHES):
-        run = logic_run(f"search{attempt}", vc, 31, 16, length)
+        if attempt:
+            length = REPEAT_S
+            run = logic_run(f"search{attempt}", vc, codes[-1], 1, length)
+        else:
+            length = SEARCH_S + PAST_DONE_S
+            run = logic_run(f"search{attempt}", vc, 31, 16, length)
         t_done = done_time(run)
         if t_done is None:
             raise waveform.MeasureError(f"search {attempt} at VC {vc:.3f} V never raised DONE")
@@ -171,22 +182,26 @@ def main():
               f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
               f"{f_now / 1e6:.4f} MHz", flush=True)
         codes.append(code)
-        table = sweep(code, vdd, band)
-        final = (run, vc, code, code_done, t_done, table, f_now)
+        if not attempt:
+            first_done = t_done
+        # The sweep holds the code, so a repeat that ends on the same code keeps it
+        if not attempt or code != codes[-2]:
+            table = sweep(code, vdd, band)
+        final = (run, vc, code, code_done, t_done, table, f_now, length)
         on_target = abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE
         if on_target and (attempt == 0 or codes[-1] == codes[-2]):
             break
         vc = vc_for(table, TARGET_HZ)
     else:
         print(f"calib: no search in {SEARCHES} ended within 2% of 1.5 MHz with its code held: codes {codes}")
-    run, vc, code, code_done, t_done, table, f_now = final
+    run, vc, code, code_done, t_done, table, f_now, length = final
 
-    # Figures of the final search
+    # Search time from code 31, other figures from the final record
     end_amplitude, offset = amplitude(run, length - 50e-6, length)
     tail = run["t"] >= length - 50e-6
     reading = float(np.mean(run["reading"][tail]))
     thd = waveform.thd(run["t"], run["signal"], f_now, length - 15e-6, length)
-    print(f"search_us = {(t_done - ENABLE_S) * 1e6:.2f}")
+    print(f"search_us = {(first_done - ENABLE_S) * 1e6:.2f}")
     print(f"search_amplitude_mv = {end_amplitude * 1e3:.2f}")
     print(f"search_fail = {int(run['fail'][-1])}")
     print(f"out_offset_mv = {offset * 1e3:.2f}")

@@ -160,30 +160,33 @@ def measured(output, name):
     return float(match.group(1))
 
 
-def kicked(name, runs, params, length, kick_current, kick_time=1e-6):
+def kicked(name, runs, params, length, kick_current, kick_time=1e-6, extra="", after=""):
     """Runs that start enabled from the operating point and kick Y once.
 
     Every run is in one ngspice process, so every run sees the same mismatch
-    draw. runs is a list of parameter dicts applied in turn. Returns a list of
-    (t, OUT - VCM).
+    draw. runs is a list of parameter dicts applied in turn. extra adds
+    circuit lines and after adds control lines at the end. Returns a list of
+    (t, OUT - VCM) and the ngspice log.
     """
     from measure import waveform
 
     env = corner()
-    body = circuit(fixed_codes(), f"ikick 0 xdut.y pulse(0 {kick_current} {{kick}} 1n 1n 50n 1)")
+    body = circuit(fixed_codes(), f"ikick 0 xdut.y pulse(0 {kick_current} {{kick}} 1n 1n 50n 1)\n{extra}")
     lines = ["save v(out) v(xdut.vcm)"]
     for index, values in enumerate(runs):
         lines += [f"alterparam {key} = {value}" for key, value in values.items()]
         lines += ["reset", f"tran 10n {length} 0 10n", f"wrdata {name}{index}.txt v(out) v(xdut.vcm)"]
+    if after:
+        lines.append(after)
     values = {"en0": 1, "ten": 1e-9, "kick": kick_time, "vthl": VTHL, "vthh": VTHH}
     values.update(params)
     values.update({key: value for key, value in runs[0].items() if key not in values})
-    run(name, deck(f"cintone {name}", body, "\n".join(lines), values))
+    output = run(name, deck(f"cintone {name}", body, "\n".join(lines), values))
     records = []
     for index in range(len(runs)):
         t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"{name}{index}.txt"))
         records.append((t, out - vcm))
-    return records
+    return records, output
 
 
 def fail(message):

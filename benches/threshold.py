@@ -1,5 +1,7 @@
 """Start-up threshold code at 1.0, 1.5 and 2.0 MHz from kicked short runs."""
 
+import os
+
 import numpy as np
 
 import fixture
@@ -19,11 +21,41 @@ LAW_VC = (1.40, 1.52)
 LAW_CODE = 8
 TARGETS_MHZ = (1.0, 1.5, 2.0)
 FIRST_CODES = (8, 20)
+# Amplitude runs above threshold: a kick of about 5 mV at Y, small enough
+# that the envelope grows to the state that the expander holds. A kick of
+# 30 mV threw some seeds into a second state near 160 to 200 mV, which the
+# X stage's class-A limit holds (doc/notes/expander-large-state.md).
+AMPLITUDE_KICK_A = 0.5e-6
+AMPLITUDE_RUN_S = 60e-6
+AMPLITUDE_MEASURE_S = 10e-6
+AMPLITUDE_CODES_ABOVE = (2, 6)
+ALPHA_HZ = 20e3
+
+# Alpha probe: X driven and Z held at VCM through 1 F in the AC run only.
+# The capacitors are open at DC, so the operating point is the circuit's
+# own, and they are 1 aF in the transient runs. At 20 kHz the C3 bank takes
+# a negligible share of the X current.
+ALPHA_PROBE = """
+* alpha probe
+cxa xa xdut.x {cprobe}
+vxa xa 0 dc 0 ac 1
+cza za xdut.z {cprobe}
+vza za xdut.vcm dc 0 ac 0
+"""
+ALPHA_CONTROL = f"""alterparam cprobe = 1
+reset
+ac lin 1 {ALPHA_HZ:g} {ALPHA_HZ:g}
+let alpha_ratio = i(vza) / i(vxa)
+let alpha_gain = real(alpha_ratio)
+let alpha_quad = imag(alpha_ratio)
+print alpha_gain alpha_quad
+"""
 
 
-def simulate(name, runs, growth_needed=True):
+def simulate(name, runs, growth_needed=True, after=""):
     """Growth rate, frequency and rest offset of OUT of each run, kicked from the operating point."""
-    records = fixture.kicked(name, runs, {"vc": LAW_VC[0], **fixture.code_params(LAW_CODE)}, RUN_S, KICK_A)
+    records, output = fixture.kicked(name, runs, {"vc": LAW_VC[0], "cprobe": 1e-18, **fixture.code_params(LAW_CODE)},
+                                     RUN_S, KICK_A, extra=ALPHA_PROBE, after=after)
     results = []
     for index, (t, signal) in enumerate(records):
         # Take the peaks about the operating point before the kick, since OUT
@@ -44,7 +76,7 @@ def simulate(name, runs, growth_needed=True):
             rate = None
             f = waveform.frequency(t, signal, RUN_S - 10e-6, RUN_S)
         results.append((rate, f, offset))
-    return results
+    return results, output
 
 
 def crossing(codes, rates):
@@ -55,30 +87,34 @@ def crossing(codes, rates):
     return c1 - r1 * (c2 - c1) / (r2 - r1)
 
 
-def law(targets_hz):
-    """VC for each target frequency from two kicked runs below threshold, and OUT's rest offset."""
+def law(targets_hz, after=""):
+    """VC for each target frequency from two kicked runs below threshold, OUT's rest offset and the log."""
     runs = [dict(vc=vc, **fixture.code_params(LAW_CODE)) for vc in LAW_VC]
-    (_, f1, offset), (_, f2, _) = simulate("law", runs, growth_needed=False)
+    ((_, f1, offset), (_, f2, _)), output = simulate("law", runs, growth_needed=False, after=after)
     print(f"law: code {LAW_CODE}, {f1 / 1e6:.3f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.3f} MHz at {LAW_VC[1]} V",
           flush=True)
     if f2 <= f1:
         raise waveform.MeasureError("frequency does not rise with VC")
     slope = (f2 - f1) / (LAW_VC[1] - LAW_VC[0])
-    return [LAW_VC[0] + (target - f1) / slope for target in targets_hz], offset
+    return [LAW_VC[0] + (target - f1) / slope for target in targets_hz], offset, output
 
 
 def main():
-    # Find the tuning law below threshold
-    vcs, offset = law([target * 1e6 for target in TARGETS_MHZ])
+    # Find the tuning law below threshold, and alpha at its second VC
+    vcs, offset, output = law([target * 1e6 for target in TARGETS_MHZ], after=ALPHA_CONTROL)
 
     # Report the DC offset of OUT from VCM at rest, which the DC loop holds
     print(f"out_offset_mv = {offset * 1e3:.3f}")
+    alpha = fixture.measured(output, "alpha_gain")
+    quadrature = fixture.measured(output, "alpha_quad")
+    print(f"threshold: alpha at {ALPHA_HZ / 1e3:.0f} kHz {alpha:.4f}, quadrature part {quadrature:.2e}")
+    print(f"alpha = {alpha:.4f}")
 
     # Threshold at 1.5 MHz first, the figure that the row judges
     figures = {}
     for target, vc in sorted(zip(TARGETS_MHZ, vcs), key=lambda pair: pair[0] != 1.5):
         try:
-            figures[target] = threshold_at(target, vc)
+            figures[target] = threshold_at(target, vc, figures.get(1.5))
         except waveform.MeasureError as error:
             if target == 1.5:
                 raise
@@ -93,20 +129,76 @@ def main():
     if len(figures) == 3:
         print(f"start_code_drift = {max(figures.values()) - min(figures.values()):.3f}")
 
+    # Amplitude above threshold at 1.5 MHz, for the lowest code in the window
+    amplitude_figures(figures[1.5], vcs[TARGETS_MHZ.index(1.5)])
 
-def threshold_at(target, vc):
+
+def amplitude_figures(start, vc):
+    """Lowest code whose OUT amplitude reaches VTHL, and the detector's reading there.
+
+    Two codes above threshold are run from a large kick, and the amplitude is
+    taken as a line in code between them. The detector reading is VPK less
+    the mean node against the true peak of OUT about its own mean, without
+    the comparator, whose share the window bench measures.
+    """
+    first = int(np.clip(np.ceil(start) + AMPLITUDE_CODES_ABOVE[0], 0, 31))
+    second = int(np.clip(np.ceil(start) + AMPLITUDE_CODES_ABOVE[1], 0, 31))
+    if first == second:
+        print(f"threshold: start code {start:.2f} leaves no two codes above it in the bank")
+        print("in_window_code = 32")
+        return
+    env = fixture.corner()
+    body = fixture.circuit(fixture.fixed_codes(),
+                           f"ikick 0 xdut.y pulse(0 {AMPLITUDE_KICK_A} {{kick}} 1n 1n 50n 1)\n{ALPHA_PROBE}")
+    lines = ["save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)"]
+    for code in (first, second):
+        lines += [f"alterparam {key} = {value}" for key, value in fixture.code_params(code).items()]
+        lines += ["reset", f"tran 10n {AMPLITUDE_RUN_S} 0 10n",
+                  f"wrdata amplitude{code}.txt v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)"]
+    values = {"en0": 1, "ten": 1e-9, "kick": 1e-6, "vthl": fixture.VTHL, "vthh": fixture.VTHH,
+              "vc": round(vc, 4), "cprobe": 1e-18, **fixture.code_params(first)}
+    fixture.run("amplitude", fixture.deck("cintone amplitude", body, "\n".join(lines), values))
+
+    amplitudes = []
+    for code in (first, second):
+        t, (out, vcm, vpk, mean) = waveform.load(os.path.join(env["dir"], f"amplitude{code}.txt"))
+        signal = out - vcm
+        tail = t >= AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
+        centre = float(np.mean(signal[tail]))
+        _, peaks = waveform.peaks(t[tail], signal[tail], centre)
+        if len(peaks) < 3:
+            raise waveform.MeasureError(f"code {code}: {len(peaks)} peaks in the last {AMPLITUDE_MEASURE_S * 1e6:.0f} us")
+        amplitude = float(np.mean(peaks)) - centre
+        reading = float(np.mean((vpk - mean)[tail]))
+        print(f"threshold: code {code}, OUT {amplitude * 1e3:.1f} mV about its mean, "
+              f"detector reads {reading * 1e3:.1f} mV", flush=True)
+        amplitudes.append((code, amplitude, reading))
+
+    (c1, a1, r1), (c2, a2, r2) = amplitudes
+    slope = (a2 - a1) / (c2 - c1)
+    print(f"amplitude_slope_mv = {slope * 1e3:.2f}")
+    print(f"detector_error_mv = {(r1 - a1) * 1e3:.2f}")
+    if slope <= 0:
+        raise waveform.MeasureError(f"amplitude falls with code between codes {c1} and {c2}")
+    lowest = int(np.ceil(c1 + (fixture.VTHL - a1) / slope - 1e-9))
+    print(f"in_window_code = {max(lowest, int(np.ceil(start)))}")
+
+
+def threshold_at(target, vc, estimate=None):
     """Bracket the threshold code, then refine it between two codes around the estimate.
 
-    A threshold outside the bank is extrapolated from the last two codes, so it
-    can read below 0 or above 31.
+    With an estimate (the threshold at 1.5 MHz, for the band ends) the
+    bracket is skipped. A threshold outside the bank is extrapolated from the
+    last two codes, so it can read below 0 or above 31.
     """
-    runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in FIRST_CODES]
-    first = simulate(f"bracket_{target}", runs)
-    estimate = crossing(FIRST_CODES, [rate for rate, _, _ in first])
+    if estimate is None:
+        runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in FIRST_CODES]
+        first, _ = simulate(f"bracket_{target}", runs)
+        estimate = crossing(FIRST_CODES, [rate for rate, _, _ in first])
     low = int(np.clip(np.floor(estimate) - 1, 0, 29))
     codes = (low, low + 2)
     runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
-    second = simulate(f"refine_{target}", runs)
+    second, _ = simulate(f"refine_{target}", runs)
     threshold = crossing(codes, [rate for rate, _, _ in second])
     print(f"threshold: {threshold:.2f} at {second[0][1] / 1e6:.3f} MHz (VC {vc:.3f} V), "
           f"rates {second[0][0]:.3g} and {second[1][0]:.3g} per s at codes {codes}")

@@ -2,7 +2,7 @@
 
 cintone is a self-calibrating linear sine VCO macro for 1.0 to 2.0 MHz on SKY130, the excitation source of a bioimpedance channel in a wearable chip. One class-A current-feedback amplifier (CFOA), three grounded MIM capacitors and two matched voltage-controlled resistors form the oscillator. The resistors set the frequency as a product, f = 1/(2 pi sqrt(R1 R2 C1 C2)), and enter the oscillation condition only as a ratio, so the control voltage tunes the frequency without touching the loop gain. At enable, a successive-approximation FSM trims the X-port capacitor C3 with a 5-bit bank until a peak detector and one latched comparator read the output amplitude inside a window.
 
-This is the first cut: every analog block is transistors on the schematic, the FSM runs in ngspice through d_cosim, and the whole circuit calibrates at typical. Corners are simulated and printed. The core is drawn, but the top-level benches still simulate its schematic. Mismatch, the real-number model and the FSM's OpenROAD flow are still to come, and signoff/pending lists them.
+The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level bench simulates its extracted netlist. The other analog blocks are transistors on the schematic, and the FSM runs in ngspice through d_cosim. The real-number model, the FSM bench around it and the FSM's OpenROAD flow are still to come, and signoff/pending lists them with every figure not yet met.
 
 ## Block diagram
 
@@ -25,10 +25,10 @@ This is the first cut: every analog block is transistors on the schematic, the F
 | Block | File | Function |
 |---|---|---|
 | vcr | spice/vcr.spice | complementary nfet_01v8_lvt and pfet_01v8_lvt pair, bodies at VCM, conductance linear in VC |
-| cfoa | spice/cfoa.spice | PMOS-input X buffer with a class-A X stage, Z current conveyed through a soft tanh limiter, class-A follower |
+| cfoa | spice/cfoa.spice | PMOS-input X buffer with a class-A X stage and its cascoded copy into Z, an expander and a DC loop at Z, class-A follower |
 | osc_core | spice/osc_core.spice | the CFOA with R1 and R2, the block to be drawn |
 | osc_caps | spice/osc_caps.spice | C1 and C2, 5.06 pF each |
-| c3bank | spice/c3bank.spice | 11.55 pF fixed plus 5 bits of 0.15 pF units with bottom-plate switches |
+| c3bank | spice/c3bank.spice | 8.85 pF fixed plus 5 bits of 0.15 pF units with bottom-plate switches |
 | vcm | spice/vcm.spice | 0.48 VDD from a poly divider, buffered to about 120 Ohm at 2 MHz |
 | bias | spice/bias.spice | four 10 uA copies of IBIAS, all off with EN low |
 | peakdet | spice/peakdet.spice | precision peak detector with bleed, and the mean of OUT through a two-pole filter; VPK is cleared to that mean while the FSM waits for start-up |
@@ -36,7 +36,7 @@ This is the first cut: every analog block is transistors on the schematic, the F
 | cintone | spice/cintone.spice | analog top level |
 | cal_fsm | rtl/cal_fsm.sv | calibration search and tracking |
 
-The Z current differs from the plan: a quarter copy of the X stage current is sensed by a strong-inversion PMOS diode and drives a PMOS pair near weak inversion, which conveys the whole Z current. Its tanh compresses the conveyed current softly, so the amplitude rises smoothly with code instead of being set by slewing. The design review records the cases behind this choice.
+The Z current is a cascoded copy of the X stage current at a ratio of 1, so the X-to-Z gain (alpha) is a ratio of matched devices. A symmetric expander at Z absorbs the excess gain and sets the amplitude, and a slow loop holds the mean of OUT at VCM. doc/z_path.md describes both.
 
 ## Ports
 
@@ -45,7 +45,7 @@ The Z current differs from the plan: a quarter copy of the X stage current is se
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VC, VCB | in | control voltage and VDD - VC; the band lies between about 1.45 and 1.6 V at typical |
 | IBIAS | in | 10 uA into the pin |
-| VTHL, VTHH | in | 70 mV and 100 mV above VSS |
+| VTHL, VTHH | in | 57 mV and 90 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
 | CLK | in | 1 MHz, to the FSM |
 | CODE[4:0], SEL, SAMPLE, LATCH, CLEAR | FSM to analog | C3 code, threshold select, comparator phases, detector clear |
