@@ -27,9 +27,9 @@ vz zs 0 dc {0.48*vdd} sin({0.48*vdd} {amp} 1.5meg)
 vmeas zs z 0
 xexp z vcm ib nref ncas pcas vdd 0 cfoa_expander
 
-* unbiased cfoa, which makes signoff include the cell file that holds
-* cfoa_expander; its bias pin sits at vdd, so it draws nothing
-xunused 0 0 0 0 0 0 vdd 0 0 vdd 0 cfoa
+* the expander's schematic; the configuration holds the core only as its
+* extracted layout, in which the expander is flattened
+.include spice/cfoa.spice
 
 .param amp=0.002
 .control
