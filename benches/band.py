@@ -1,4 +1,4 @@
-"""Amplitude across the band with the FSM tracking: 1.5, 1.0, 2.0 and back to 1.5 MHz."""
+"""Amplitude at a band end with the FSM tracking: 1.5, 1.0 and back to 1.5 MHz (low), or 1.5 and 2.0 MHz (high)."""
 
 import os
 import sys
@@ -9,14 +9,18 @@ import calib
 import fixture
 from measure import waveform
 
-DWELL_S = 600e-6
+# The two ends run as separate benches, so they run side by side
+SEARCH_DWELL_S = 500e-6
+TRACK_DWELL_S = 500e-6
+RETURN_DWELL_S = 400e-6
 RAMP_S = 10e-6
 WINDOW_S = 40e-6
-TARGETS_HZ = (1.5e6, 1.0e6, 2.0e6, 1.5e6)
+ENDS = {"low": (1.5e6, 1.0e6, 1.5e6), "high": (1.5e6, 2.0e6)}
 
 # Design run only, never in CI: CINTONE_BAND_DIP=1 replaces the tuning steps
 # with a dip of VC to the bottom of its range and back
 DIP_VARIABLE = "CINTONE_BAND_DIP"
+DWELL_S = 600e-6
 DIP_STAGES = ("before", "dip", "after")
 ENVELOPE_S = 50e-6
 
@@ -93,41 +97,46 @@ def main():
         dip()
         return
 
-    # Estimate VC for each frequency from two short runs at code 31
-    vcs = calib.law_estimate(TARGETS_HZ)
+    if sys.argv[1:] not in (["low"], ["high"]):
+        raise ValueError("usage: band.py low|high, or band.py --saved FOLDER VDD")
+    end_name = sys.argv[1]
+    targets = ENDS[end_name]
+    dwells = (SEARCH_DWELL_S, TRACK_DWELL_S, RETURN_DWELL_S)[:len(targets)]
 
-    # Step VC through the band after the search, with the FSM tracking
+    # Estimate VC for each frequency from two short runs below threshold
+    vcs = calib.law_estimate(targets)
+
+    # Step VC after the search, with the FSM tracking
     wave = [(0.0, vcs[0])]
     ends = []
-    for index, vc in enumerate(vcs):
-        start = calib.ENABLE_S + index * DWELL_S
+    start = calib.ENABLE_S
+    for index, (vc, dwell) in enumerate(zip(vcs, dwells)):
         if index:
             wave.append((start, vcs[index - 1]))
             wave.append((start + RAMP_S, vc))
-        ends.append(start + DWELL_S)
+        start += dwell
+        ends.append(start)
     length = ends[-1]
     print("band: VC steps " + ", ".join(f"{vc:.4f} V" for vc in vcs), flush=True)
-    run = calib.logic_run("band", vcs[0], 31, 16, length, vc_wave=wave)
+    run = calib.logic_run(f"band_{end_name}", vcs[0], 31, 16, length, vc_wave=wave)
 
     # Measure the end of each dwell
     figures = []
-    for target, end in zip(TARGETS_HZ, ends):
+    for target, end in zip(targets, ends):
         amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)
         f = waveform.frequency(run["t"], run["signal"], end - WINDOW_S, end)
-        code = int(run["code"][np.searchsorted(run["tl"], end) - 1])
-        fail = int(run["fail"][np.searchsorted(run["tl"], end) - 1])
+        code, fail, _ = logic_at(run, end)
         print(f"band: aimed at {target / 1e6:.1f} MHz, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
               f"code {code}, fail {fail}")
         figures.append((f, amplitude, code, fail))
 
-    start, low, high, back = figures
-    print(f"amp_1mhz_mv = {low[1] * 1e3:.2f}")
-    print(f"f_low_point_mhz = {low[0] / 1e6:.4f}")
-    print(f"amp_2mhz_mv = {high[1] * 1e3:.2f}")
-    print(f"f_high_point_mhz = {high[0] / 1e6:.4f}")
-    print(f"amp_return_mv = {back[1] * 1e3:.2f}")
-    print(f"code_start = {start[2]}")
-    print(f"code_return = {back[2]}")
+    name = {"low": "1mhz", "high": "2mhz"}[end_name]
+    print(f"amp_{name}_mv = {figures[1][1] * 1e3:.2f}")
+    print(f"f_{end_name}_point_mhz = {figures[1][0] / 1e6:.4f}")
+    print(f"code_start = {figures[0][2]}")
+    if end_name == "low":
+        print(f"amp_return_mv = {figures[2][1] * 1e3:.2f}")
+        print(f"code_return = {figures[2][2]}")
     print(f"fail_any = {max(point[3] for point in figures)}")
 
 

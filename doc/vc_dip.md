@@ -5,7 +5,7 @@ The band bench can replace its tuning steps with a dip of VC to the bottom of it
 ## Running it
 
 ```
-CINTONE_BAND_DIP=1 signoff sim signoff/cintone.toml band --corner tt --out build/dip_tt
+CINTONE_BAND_DIP=1 signoff sim signoff/cintone.toml band_low --corner tt --out build/dip_tt
 ```
 
 The bench estimates VC for 1.5 MHz from the law runs, raises EN at 2 us and runs three stages of 600 us each:
@@ -19,12 +19,12 @@ The bench estimates VC for 1.5 MHz from the law runs, raises EN at 2 us and runs
 It prints every change of CODE, FAIL and DONE, the envelope of OUT and the reading (VPK above the mean of OUT) every 50 us, and the amplitude, frequency, code and flags at the end of each stage. A stage whose half swing is below 20 mV is reported as stopped. The waveforms stay in the run folder, and you can print the report again without simulating:
 
 ```
-python3 benches/band.py --saved build/dip_tt/spec/band/tt 1.8
+python3 benches/band.py --saved build/dip_tt/spec/band_low/tt 1.8
 ```
 
 ## Result at tt
 
-One run was made at tt, with the FSM of this branch and VTHL and VTHH at 57 and 90 mV of reading. ngspice took about 24 minutes on a shared machine. The bench stopped at the measurement of the dip stage, because a stopped oscillation gave too few crossings for a frequency. The figures below come from the same waveforms, reported again with `python3 benches/band.py --saved build/dip_tt/spec/band/tt 1.8` after that measurement was fixed.
+One run was made at tt, with the band bench before it was split into band_low and band_high, with the core before its expander tails were enlarged, with the FSM that has the stale-floor retry, and VTHL and VTHH at 57 and 90 mV of reading. ngspice took about 24 minutes on a shared machine. The bench stopped at the measurement of the dip stage, because a stopped oscillation gave too few crossings for a frequency. The figures below come from the same waveforms, reported again with `python3 benches/band.py --saved build/dip_tt/spec/band/tt 1.8` after that measurement was fixed.
 
 | Time | CODE | FAIL | DONE | What happened |
 |---|---|---|---|---|
