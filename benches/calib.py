@@ -22,7 +22,7 @@ SWEEP_STEP_V = 0.05
 # The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
 BAND_STEP_V = 0.01
 BAND_EDGES_HZ = (0.9e6, 2.1e6)
-SWEEP_RUN_S = 40e-6
+SWEEP_RUN_S = 30e-6
 SWEEP_KICK_A = 2e-6
 SWEEP_MEASURE_S = 15e-6
 SUSTAINED_V = 0.02
