@@ -92,9 +92,17 @@ rload out 0 {LOAD_OHM}
 vsel sels 0 {{selv*{vdd}}}
 rsel sels sel 50
 
+* comparator inputs, from the detector or, with direct = 1, from a held level above vcm
+rvpk vpk vpkc {{1+direct*1e11}}
+rmean mean meanc {{1+direct*1e11}}
+eheld meand 0 vcm 0 1
+vheld vpkd meand {{amp}}
+rvpkd vpkd vpkc {{1+(1-direct)*1e11}}
+rmeand meand meanc {{1+(1-direct)*1e11}}
+
 * reading blocks
 xpeak out vpk clear mean ib_peak vddr 0 peakdet
-xcomp vpk mean vthl vthh sel sample latch cmp ib_comp vddr 0 comp
+xcomp vpkc meanc vthl vthh sel sample latch cmp ib_comp vddr 0 comp
 cw_mean mean 0 5f
 cw_vpk vpk 0 5f
 """
@@ -123,10 +131,15 @@ def clear_time(f):
     return peak - BEFORE_PEAK_S - deciding
 
 
-def search(label, threshold, select, f, vdd):
-    """Control lines that bisect the OUT amplitude at which CMP flips."""
+def search(label, threshold, select, f, vdd, direct=0):
+    """Control lines that bisect the OUT amplitude at which CMP flips.
+
+    With direct = 1 the comparator sees a held level above vcm in place of
+    the detector, and the first check after clear decides.
+    """
     clear_at = clear_time(f)
-    end = clear_at + 3 * CLOCK_S * CHECKS
+    checks = 1 if direct else CHECKS
+    end = clear_at + 3 * CLOCK_S * checks
     low, high = threshold - BRACKET_V, threshold + BRACKET_V
     return f"""
 * {label}: {threshold * 1e3:.0f} mV at {f / 1e6:.1f} MHz
@@ -140,6 +153,7 @@ while step < {STEPS}
   alterparam gain = {out_gain(f):.8f}
   alterparam freq = {f:.6g}
   alterparam selv = {select}
+  alterparam direct = {direct}
   alterparam clearat = {clear_at:.9g}
   reset
   tran 5n {end:.9g} 0 10n
@@ -165,7 +179,7 @@ def release_run(vdd):
     end = clear_at + RELEASE_RECORD_S + CLOCK_S
     checks = int(RELEASE_RECORD_S / (3 * CLOCK_S))
     params = {"amp": RELEASE_AMPLITUDE_V, "gain": f"{out_gain(RELEASE_FREQUENCY):.8f}",
-              "freq": RELEASE_FREQUENCY, "selv": 0, "clearat": clear_at}
+              "freq": RELEASE_FREQUENCY, "selv": 0, "direct": 0, "clearat": clear_at}
     current_to = clear_at + CURRENT_FROM_S + 3 * CLOCK_S * (checks - 2)
     control = f"""save v(out) v(vpk) v(mean) v(vcm) i(vread)
 tran 5n {end:.9g} 0 10n
@@ -193,11 +207,16 @@ def main():
     for name, threshold, select in (("low", VTHL, 0), ("high", VTHH, 1)):
         for f in FREQUENCIES:
             cases.append((f"{name}_{f / 1e6:.0f}mhz", name, threshold, select, f))
-    control = "\n".join(search(label, threshold, select, f, vdd)
-                        for label, _, threshold, select, f in cases)
+    # Add the comparator alone on a held level, once a threshold
+    direct = [(f"comp_{name}", name, threshold, select, FREQUENCIES[0])
+              for name, threshold, select in (("low", VTHL, 0), ("high", VTHH, 1))]
+    control = "\n".join([search(label, threshold, select, f, vdd)
+                         for label, _, threshold, select, f in cases]
+                        + [search(label, threshold, select, f, vdd, direct=1)
+                           for label, _, threshold, select, f in direct])
     first = cases[0]
     params = {"amp": first[2], "gain": f"{out_gain(first[4]):.8f}", "freq": first[4],
-              "selv": first[3], "clearat": clear_time(first[4])}
+              "selv": first[3], "direct": 0, "clearat": clear_time(first[4])}
     # Run the comparator through CLEAR as well, so that its plates hold the
     # charge of a running search; the first check after a cold start would
     # otherwise dump its arbitrary plate charge onto the mean node
@@ -205,6 +224,16 @@ def main():
     output = fixture.run("levels", deck("cintone reading levels", body, control, params))
 
     errors = {"low": {}, "high": {}}
+    comparator = {}
+    for label, name, threshold, _, _ in direct:
+        low = fixture.measured(output, f"{label}_lo")
+        high = fixture.measured(output, f"{label}_hi")
+        level, at_end = reading.bisection_level(low, high, threshold - BRACKET_V, threshold + BRACKET_V)
+        note = ", at the end of the bracket, so only a bound" if at_end else ""
+        print(f"window: comparator alone {name} level {level * 1e3:.2f} mV, error {(level - threshold) * 1e3:+.2f} mV{note}")
+        comparator[name] = level - threshold
+
+    detector = {}
     for label, name, threshold, _, f in cases:
         low = fixture.measured(output, f"{label}_lo")
         high = fixture.measured(output, f"{label}_hi")
@@ -212,6 +241,8 @@ def main():
         note = ", at the end of the bracket, so only a bound" if at_end else ""
         print(f"window: {label} level {level * 1e3:.2f} mV, error {(level - threshold) * 1e3:+.2f} mV{note}")
         errors[name][label] = level - threshold
+        detector[label] = level - threshold - comparator[name]
+        print(f"window: {label} detector share {detector[label] * 1e3:+.2f} mV")
 
     low_label, low_error = waveform.worst_abs_error(errors["low"], 0.0)
     high_label, high_error = waveform.worst_abs_error(errors["high"], 0.0)
@@ -219,6 +250,8 @@ def main():
     print(f"reading_error_low_mv = {low_error * 1e3:.3f}")
     print(f"reading_error_high_mv = {high_error * 1e3:.3f}")
     print(f"reading_error_mv = {worst * 1e3:.3f}")
+    print(f"comparator_error_mv = {waveform.worst_abs_error(comparator, 0.0)[1] * 1e3:.3f}")
+    print(f"detector_error_mv = {waveform.worst_abs_error(detector, 0.0)[1] * 1e3:.3f}")
     print(f"overshoot_mv = {rise * 1e3:.3f}")
     print(f"vcm_kick_mv = {kick * 1e3:.4f}")
     print(f"read_current_ua = {current * 1e6:.2f}")

@@ -14,7 +14,7 @@ xpb7 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xpb8 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb9 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nmos reference for the latch tail, 1 uA
+* nmos reference for the preamplifier and latch tails, 1 uA
 xpr nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -75,9 +75,7 @@ xcth vth_sel vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * positive input, vpk sampled against vss
 * Minimum transmission gates settle 2 pF well within the 1 us sample. The
-* W=2 bottom switches hold the plates during the latch. The 2 pF keeps the
-* threshold step within a few percent, against the gate capacitance of the
-* large latch pair.
+* W=2 bottom switches hold the plates during the latch.
 xtgpn vpk top inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgpp vpk top_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp inp botp sky130_fd_pr__cap_mim_m3_1 w=31 l=31
@@ -93,15 +91,48 @@ xcn inn botn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xswns botn bottom_sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnh botn bottom_hold vth_sel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strongarm latch, lvt pair of 12 um2 for headroom at 0.7 V and for about 2.2 mV of offset
+* couple the held inputs into the preamplifier, 200 fF a side
+* The negative coupling node rests on inp while the preamplifier is zeroed
+* and moves to inn only after the top plates have opened. Both sides are then
+* zeroed on the same voltage, and since the node returns to inn charged to
+* vpk, the charge it shares with inn cancels at the decision level.
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn couple gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcsn inp top couple vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsp inp top_b couple vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchn inn bottom_hold couple vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchp inn bottom_sample couple vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preamplifier tail, 2 uA
+xpt1 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt2 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preamplifier pair, small because zeroing removes its offset
+xpa1 d1 gp ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa2 d2 gn ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preamplifier loads, cross pair at 0.7 of the diode for a gain of about 10
+xpd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpx1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xpx2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* zero the preamplifier, each input tied to its own drain while top is high
+* This stores the preamplifier offset on the coupling capacitors, so only
+* a tenth of it and a tenth of the latch offset remain.
+xazpn gp top d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazpp gp top_b d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaznn gn top d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaznp gn top_b d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* strongarm latch on the preamplifier outputs, whose drains fall as their gates rise
 * Keep the tail a 2 uA source under the clock switch. The pair then integrates for
-* several ns, and its gate charge reaches the bottom plates through their switches
-* before the decision.
+* several ns, and the kick of its gate charge stays small against the preamplifier.
 xlts1 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlts2 tail nb tail_switch vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlt tail_switch clock vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlip xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlin xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlip xp d2 tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlin xn d1 tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlnp outp outn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnn outn outp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -152,6 +183,12 @@ cw_clock clock vss 3f
 cw_vth_sel vth_sel vss 3f
 cw_inp inp vss 3f
 cw_inn inn vss 3f
+cw_couple couple vss 2f
+cw_gp gp vss 2f
+cw_gn gn vss 2f
+cw_ptail ptail vss 2f
+cw_d1 d1 vss 3f
+cw_d2 d2 vss 3f
 cw_botp botp vss 2f
 cw_botn botn vss 2f
 cw_nb nb vss 2f
