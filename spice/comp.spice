@@ -91,13 +91,16 @@ xcn inn botn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xswns botn bottom_sample vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnh botn bottom_hold vth_sel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* couple the held inputs into the preamplifier, 200 fF a side
+* couple the held inputs into the preamplifier, 50 fF a side
+* Keep these small. At the first sample after power-up each one carries its
+* full step from the floating gate level to the zeroed level onto vpk or the
+* mean node, and 200 fF moved the mean node by 9 mV for over 10 us.
 * The negative coupling node rests on inp while the preamplifier is zeroed
 * and moves to inn only after the top plates have opened. Both sides are then
 * zeroed on the same voltage, and since the node returns to inn charged to
 * vpk, the charge it shares with inn cancels at the decision level.
-xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccn couple gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xccn couple gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn inp top couple vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsp inp top_b couple vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchn inn bottom_hold couple vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,9 +110,10 @@ xchp inn bottom_sample couple vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 xpt1 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt2 ptail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* preamplifier pair, small because zeroing removes its offset
-xpa1 d1 gp ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa2 d2 gn ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preamplifier pair, 1 um2 for little gate load on the 50 fF couplers
+* Zeroing leaves about a tenth of its 7.7 mV offset sigma.
+xpa1 d1 gp ptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa2 d2 gn ptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier loads, cross pair at 0.7 of the diode for a gain of about 10
 xpd1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -23,9 +23,12 @@ xnt1b tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xnt1c tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt1d tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage tail, 2 uA
+* second stage tail, 3 uA
+* At 2 uA VPK settled 3 mV below a 2 MHz peak at ss_cold, and at 4 uA it
+* rose 2.6 mV above the peak at ff_hot.
 xnt2a tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt2b tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnt2c tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bleed reference, eight units in series for about 100 nA
 xpl0 nl ib bref1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,10 +69,12 @@ xm1 pa out tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.
 xm2 pb vpk tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * first stage loads, diodes at W/L = 0.5 for a gain of about 3.5
-xpd1 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpd2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* These set most of the detector offset, so they are 32 um2 (1.9 mV of Vth
+* sigma each). At W=6 L=12 VPK lagged the 2 MHz peak by 6 mV more.
+xpd1 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage pair, 1 uA a side
+* second stage pair, 1.5 uA a side
 xm3 qa pb tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4 qb pa tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -79,8 +84,10 @@ xpd4 qb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xpx3 qa qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xpx4 qb qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* charge device, half the qa diode, 1 uA at full drive
-xpc vpk qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* charge device, a copy of the qa diode, 2 uA at full drive
+* The hold and comparator capacitors take 6 pF during a sample, and at half
+* this size VPK settled 2.6 mV below a 2 MHz peak at tt.
+xpc vpk qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold capacitor, 4 pF, droop about 2 mV/us with the bleed
 xch vpk vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
