@@ -27,9 +27,10 @@ vz zs 0 dc {0.48*vdd} sin({0.48*vdd} {amp} 1.5meg)
 vmeas zs z 0
 xexp z vcm ib nref ncas pcas vdd 0 cfoa_expander
 
-* unbiased cfoa, which makes signoff include the cell file that holds
-* cfoa_expander; its bias pin sits at vdd, so it draws nothing
-xunused 0 0 0 0 0 0 vdd 0 0 vdd 0 cfoa
+* unbiased core, which makes signoff include cfoa.spice, the file that holds
+* cfoa_expander; its bias pin sits at vdd, so it draws nothing. The extracted
+* core has no cfoa_expander, so run this bench with --schematic.
+xunused 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 osc_core
 
 .param amp=0.002
 .control

@@ -26,19 +26,22 @@ xloado gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 p
 xfollow shunt gate out out sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfeed shunt ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* shunt device, 13 uA
+* shunt device, 30 uA
 * Keep it well above the 7.5 uA peak that R1 pushes into out, because its gm sets
 * the output impedance and the second harmonic on VCM.
 xshunt out shunt rail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * shunt supply, a mirror device sized for about 80 uA
-* It runs in triode with about 5 mV across it. With no ib current it opens, so the
+* It runs in triode with about 50 mV across it at tt. With no ib current it opens, so the
 * shunt device cannot fight the clamp on vcm while its own gate floats. L=1 keeps
 * its leakage at ff_hot in the nA range.
 xrail rail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* output sink, 17 uA
-xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* output sink, 34 uA
+* It must take the whole Z copy source current that R1 carries into out at enable.
+* With 17 uA, VCM rose past the X pair's input range at ff, 70 C, 1.62 V and the
+* core latched with X at vdd.
+xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=44 l=2 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * outer loop pole, crossover near 6 MHz
 xcgate gate vss sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10

@@ -1,0 +1,118 @@
+# Crossings of the corner ranges
+
+The locked corners tie slow process to 0 C and 1.62 V, and fast process to 70 C and 1.98 V, and they move the resistors and capacitors with the process. The specification's ranges also allow the crossings of these. The shortest bench of each block was run once at three crossings, outside CI:
+
+| Case | Process | VDD | Temperature | res and cap | Set by |
+|---|---|---|---|---|---|
+| ff_hot at 1.62 V | ff | 1.62 V | 70 C | low | `--corner ff_hot --at vdd=1.62` on the project's configurations |
+| ss_cold_rc_low | ss | 1.62 V | 0 C | low | a corner of signoff/crossings/cintone.toml and signoff/crossings/core.toml |
+| ff_hot_rc_high | ff | 1.98 V | 70 C | high | a corner of signoff/crossings/cintone.toml and signoff/crossings/core.toml |
+
+`signoff sim` sets res and cap only through a corner, so the two passive crossings live in configurations of their own under signoff/crossings/. Each includes the project's configuration, with its cells, benches and rows, and adds its two corners. CI does not run them, because its loop takes only signoff/*.toml. Both pass `signoff validate`.
+
+The benches are startup (the whole circuit), loop (the X buffer, follower and VCM loops), expander, window (detector and comparator) and core_loop (the extracted core, in signoff/core.toml). The calib, band and threshold benches were not run, because each takes too long for a single pass. Every run used one core (`-j 1`) and no mismatch (`--samples 0`). You can repeat any of them with the command in its row.
+
+## Results on the current design
+
+The fix described under Start-up latch below is included. core_loop simulates the extracted core alone, which the fix does not touch, so its rows are the first pass.
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| ff_hot at 1.62 V | startup | `signoff sim signoff/cintone.toml startup --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/after_ff_hot_1v62_startup` | t_start_us = 0.75, start_final_amplitude_mv = 63.39 | t_start_us at most 50 us | startup met |
+| ss_cold_rc_low | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/after_ss_cold_rc_low_startup` | t_start_us = 0.465, start_final_amplitude_mv = 152.16 | t_start_us at most 50 us | startup met |
+| ff_hot_rc_high | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/after_ff_hot_rc_high_startup` | t_start_us = 0.675, start_final_amplitude_mv = 176.88 | t_start_us at most 50 us | startup met |
+| ff_hot at 1.62 V | loop | `signoff sim signoff/cintone.toml loop --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/after_ff_hot_1v62_loop` | xbuffer_pm_deg = 59.137, follower_pm_deg = 59.475, vcm_pm_deg = 58.452, lag_total_ns = 31.915, vcm_zout_ohm = 112.15 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ss_cold_rc_low | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/after_ss_cold_rc_low_loop` | xbuffer_pm_deg = 52.102, follower_pm_deg = 59.293, vcm_pm_deg = 62.484, lag_total_ns = 19.784, vcm_zout_ohm = 89.236 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot_rc_high | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/after_ff_hot_rc_high_loop` | xbuffer_pm_deg = 52.319, follower_pm_deg = 46.22, vcm_pm_deg = 62.647, lag_total_ns = 19.988, vcm_zout_ohm = 129.7 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot at 1.62 V | expander | `signoff sim signoff/cintone.toml expander --corner ff_hot --at vdd=1.62 --schematic --samples 0 -j 1 --out build/crossings/after_ff_hot_1v62_expander` | expander_rest_us = 2.6649, expander_g70_us = 7.5112, expander_hd2_70_pct = 7.0529, expander_hd3_70_pct = 21.007 | no row | figures only |
+| ss_cold_rc_low | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ss_cold_rc_low --schematic --samples 0 -j 1 --out build/crossings/after_ss_cold_rc_low_expander` | expander_rest_us = 2.3171, expander_g70_us = 7.8798, expander_hd2_70_pct = 3.9928, expander_hd3_70_pct = 24.313 | no row | figures only |
+| ff_hot_rc_high | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ff_hot_rc_high --schematic --samples 0 -j 1 --out build/crossings/after_ff_hot_rc_high_expander` | expander_rest_us = 3.7523, expander_g70_us = 14.556, expander_hd2_70_pct = 7.8219, expander_hd3_70_pct = 20.912 | no row | figures only |
+| ff_hot at 1.62 V | window | `signoff sim signoff/cintone.toml window --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/after_ff_hot_1v62_window` | reading_error_low_mv = -8.555, reading_error_high_mv = -7.148, reading_error_mv = -8.555, overshoot_mv = 1.71, read_current_ua = 29.21 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+| ss_cold_rc_low | window | `signoff sim signoff/crossings/cintone.toml window --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/after_ss_cold_rc_low_window` | reading_error_low_mv = -3.867, reading_error_high_mv = -2.93, reading_error_mv = -3.867, overshoot_mv = -0.868, read_current_ua = 28.11 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot_rc_high | window | `signoff sim signoff/crossings/cintone.toml window --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/after_ff_hot_rc_high_window` | reading_error_low_mv = -8.32, reading_error_high_mv = -7.617, reading_error_mv = -8.32, overshoot_mv = 1.877, read_current_ua = 30.73 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+| ff_hot at 1.62 V | core_loop | `signoff sim signoff/core.toml core_loop --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_hot_1v62_core_loop` | follower_pm_deg = 59.784, follower_ugf_mhz = 34.505 | follower_pm_deg at least 45 deg | core_follower_phase_margin met |
+| ss_cold_rc_low | core_loop | `signoff sim signoff/crossings/core.toml core_loop --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low_core_loop` | follower_pm_deg = 59.259, follower_ugf_mhz = 35.902 | follower_pm_deg at least 45 deg | core_follower_phase_margin met |
+| ff_hot_rc_high | core_loop | `signoff sim signoff/crossings/core.toml core_loop --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/ff_hot_rc_high_core_loop` | follower_pm_deg = 46.787, follower_ugf_mhz = 39.486 | follower_pm_deg at least 45 deg | core_follower_phase_margin met |
+
+Two cases still miss a row. The reading error misses at ff_hot at 1.62 V and at ff_hot_rc_high, as it already does at ff_hot (see Reading error below). Every other row is met. The follower's margin at ff_hot_rc_high is the thinnest, at 46.2 deg on the schematic and 46.8 deg on the extracted core against 45 deg.
+
+At ff_hot at 1.62 V the start-up deck's fixed VC of 1.5 V lies above the band. The core runs at 3.2 MHz there (zero crossings of that run's OUT record) and its last peak at code 31 is 63 mV, against 150 to 180 mV in the other cases. The row judges only the start, which is met. The loop lag at this crossing is 31.9 ns against 18.3 ns at tt, mostly from the follower (15.2 ns against 5.8 ns at tt).
+
+## Start-up latch at 1.62 V, fast and hot
+
+In the first pass the whole circuit never started at ff_hot at 1.62 V. The enable transient dragged VCM up with Z, Y left the X pair's input range and the core latched with X at VDD. The VCM buffer's output sink is now twice as wide (34 uA at tt), so that it takes the whole Z source current. The note "VCM buffer: latch at enable at 1.62 V, fast and hot" gives the mechanism and the trials. The case is kept as the row startup_low_supply of the top configuration (ff_hot at 1.62 V, at most 50 us), which `signoff sim signoff/cintone.toml startup --corner ff_hot` now runs beside startup.
+
+The fix was checked at the three locked corners with the buffer of the previous commit (before) and with the new one (after). The wider sink also shortens start-up at every locked corner, from 11.7 to 0.62 us at tt, from 12.2 to 0.48 us at ss_cold and from 3.1 to 0.72 us at ff_hot. At ff_hot the new row alone misses with the old buffer, as it should.
+
+Before:
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| tt | startup | `signoff sim signoff/cintone.toml startup --corner tt --samples 0 -j 1 --out build/crossings/before_tt_startup` | t_start_us = 11.717, start_final_amplitude_mv = 149.16 | t_start_us at most 50 us | startup met |
+| ss_cold | startup | `signoff sim signoff/cintone.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/before_ss_cold_startup` | ss_cold: t_start_us = 12.185, start_final_amplitude_mv = 138.09<br>ss_cold vdd=1.62: t_start_us = 12.185, start_final_amplitude_mv = 138.09 | t_start_us at most 50 us | startup met, startup_low_supply met |
+| ff_hot | startup | `signoff sim signoff/cintone.toml startup --corner ff_hot --samples 0 -j 1 --out build/crossings/before_ff_hot_startup` | ff_hot: t_start_us = 3.081, start_final_amplitude_mv = 160.93<br>ff_hot vdd=1.62: t_start_us = 58 | t_start_us at most 50 us | startup met, startup_low_supply missed |
+| tt | loop | `signoff sim signoff/cintone.toml loop --corner tt --samples 0 -j 1 --out build/crossings/before_tt_loop` | xbuffer_pm_deg = 50.933, follower_pm_deg = 51.56, vcm_pm_deg = 60.412, lag_total_ns = 18.275, vcm_zout_ohm = 124.28 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ss_cold | loop | `signoff sim signoff/cintone.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/before_ss_cold_loop` | xbuffer_pm_deg = 48.783, follower_pm_deg = 48.518, vcm_pm_deg = 63.969, lag_total_ns = 17.855, vcm_zout_ohm = 128.41 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot | loop | `signoff sim signoff/cintone.toml loop --corner ff_hot --samples 0 -j 1 --out build/crossings/before_ff_hot_loop` | xbuffer_pm_deg = 55.373, follower_pm_deg = 56.643, vcm_pm_deg = 57.487, lag_total_ns = 20.828, vcm_zout_ohm = 201.49 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| tt | window | `signoff sim signoff/cintone.toml window --corner tt --samples 0 -j 1 --out build/crossings/before_tt_window` | reading_error_low_mv = -3.633, reading_error_high_mv = -2.93, reading_error_mv = -3.633, overshoot_mv = 0.282, read_current_ua = 29.01 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ss_cold | window | `signoff sim signoff/cintone.toml window --corner ss_cold --samples 0 -j 1 --out build/crossings/before_ss_cold_window` | reading_error_low_mv = -2.93, reading_error_high_mv = -1.992, reading_error_mv = -2.93, overshoot_mv = -1.05, read_current_ua = 28.16 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot | window | `signoff sim signoff/cintone.toml window --corner ff_hot --samples 0 -j 1 --out build/crossings/before_ff_hot_window` | reading_error_low_mv = -7.383, reading_error_high_mv = -6.914, reading_error_mv = -7.383, overshoot_mv = 2.036, read_current_ua = 30.64 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+
+After:
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| tt | startup | `signoff sim signoff/cintone.toml startup --corner tt --samples 0 -j 1 --out build/crossings/after_tt_startup` | t_start_us = 0.62, start_final_amplitude_mv = 161.51 | t_start_us at most 50 us | startup met |
+| ss_cold | startup | `signoff sim signoff/cintone.toml startup --corner ss_cold --samples 0 -j 1 --out build/crossings/after_ss_cold_startup` | t_start_us = 0.483, start_final_amplitude_mv = 154.02 | t_start_us at most 50 us | startup met |
+| ff_hot, both rows | startup | `signoff sim signoff/cintone.toml startup --corner ff_hot --samples 0 -j 1 --out build/crossings/after_ff_hot_both_startup` | ff_hot: t_start_us = 0.721, start_final_amplitude_mv = 166.51<br>ff_hot vdd=1.62: t_start_us = 0.75, start_final_amplitude_mv = 63.39 | t_start_us at most 50 us | startup met, startup_low_supply met |
+| tt | loop | `signoff sim signoff/cintone.toml loop --corner tt --samples 0 -j 1 --out build/crossings/after_tt_loop` | xbuffer_pm_deg = 50.933, follower_pm_deg = 51.56, vcm_pm_deg = 62.337, lag_total_ns = 18.275, vcm_zout_ohm = 83.831 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ss_cold | loop | `signoff sim signoff/cintone.toml loop --corner ss_cold --samples 0 -j 1 --out build/crossings/after_ss_cold_loop` | xbuffer_pm_deg = 48.783, follower_pm_deg = 48.518, vcm_pm_deg = 66.005, lag_total_ns = 17.855, vcm_zout_ohm = 108.09 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot | loop | `signoff sim signoff/cintone.toml loop --corner ff_hot --samples 0 -j 1 --out build/crossings/after_ff_hot_loop` | xbuffer_pm_deg = 55.373, follower_pm_deg = 56.643, vcm_pm_deg = 59.306, lag_total_ns = 20.828, vcm_zout_ohm = 101.34 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| tt | window | `signoff sim signoff/cintone.toml window --corner tt --samples 0 -j 1 --out build/crossings/after_tt_window` | reading_error_low_mv = -3.633, reading_error_high_mv = -2.93, reading_error_mv = -3.633, overshoot_mv = 0.282, read_current_ua = 29.01 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ss_cold | window | `signoff sim signoff/cintone.toml window --corner ss_cold --samples 0 -j 1 --out build/crossings/after_ss_cold_window` | reading_error_low_mv = -3.633, reading_error_high_mv = -3.398, reading_error_mv = -3.633, overshoot_mv = -1.049, read_current_ua = 28.16 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot | window | `signoff sim signoff/cintone.toml window --corner ff_hot --samples 0 -j 1 --out build/crossings/after_ff_hot_window` | reading_error_low_mv = -7.852, reading_error_high_mv = -6.914, reading_error_mv = -7.852, overshoot_mv = 2.036, read_current_ua = 30.64 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+
+The planted fault of the top configuration (the Z copy sink's gate on the mirror's diode side) still fails startup with the new sink. In a copy of the project with the fault's patch applied and the layout rebuilt, `signoff sim signoff/cintone.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/fault_startup` printed t_start_us = 58 at all three corners and at 1.62 V, so both startup and startup_low_supply missed.
+
+The fix costs supply current. The start-up deck at tt, code 31 and VC = 1.5 V, averaged from 40 to 60 us, drew 240.8 uA before and 255.2 uA after, against the 280 uA limit that the calibration bench judges. That bench was not rerun. The window figures moved by at most 0.7 mV, in 0.23 mV bisection steps.
+
+## Reading error at fast and hot
+
+The reading error is -8.555 mV at ff_hot at 1.62 V and -8.32 mV at ff_hot_rc_high, against -7.852 mV at ff_hot and a limit of 7 mV. The same runs with the detector replaced by ideal sources (VPK and the mean driven exactly, the comparator and its phases unchanged) split the error as follows, for VTHL at 1.0 MHz (per-case lines of the window bench):
+
+| Corner | Whole path | Comparator alone | Detector, by difference |
+|---|---|---|---|
+| tt | -3.63 mV | -2.23 mV | -1.40 mV |
+| ff_hot | -7.85 mV | -2.46 mV | -5.39 mV |
+| ff_hot at 1.62 V | -8.55 mV | -2.93 mV | -5.62 mV |
+
+The comparator's error stays between -2.2 and -2.9 mV, so the growth at fast and hot comes from the detector, which reads about 4 mV higher there than at tt. No fix was made, because the detector's earlier resizes traded this error against its attack. The note "Reading path: detector error at fast and hot" records the runs.
+
+## Expander bench
+
+In the first pass the expander bench failed at every crossing and at tt (`signoff sim signoff/cintone.toml expander --corner tt --samples 0 -j 1 --out build/crossings/tt_expander`), because the top configuration now simulates the extracted core and no longer supplies cfoa.spice, which holds cfoa_expander. The bench now instantiates an unbiased osc_core, so the core's schematic files come in with `--schematic`. The bench has no row. Its second harmonic at 70 mV roughly doubles at the fast crossings (7.1% at ff_hot at 1.62 V and 7.8% at ff_hot_rc_high, against 2.7 to 4.0% at the locked corners). THD is judged only by the calibration bench, which was not run at the crossings.
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| tt | expander | `signoff sim signoff/cintone.toml expander --corner tt --schematic --samples 0 -j 1 --out build/crossings/after_tt_expander` | expander_rest_us = 3.0921, expander_g70_us = 13.06, expander_hd2_70_pct = 2.7357, expander_hd3_70_pct = 24.802 | no row | figures only |
+| ss_cold | expander | `signoff sim signoff/cintone.toml expander --corner ss_cold --schematic --samples 0 -j 1 --out build/crossings/after_ss_cold_expander` | expander_rest_us = 2.8034, expander_g70_us = 12.583, expander_hd2_70_pct = 3.9989, expander_hd3_70_pct = 22.842 | no row | figures only |
+| ff_hot | expander | `signoff sim signoff/cintone.toml expander --corner ff_hot --schematic --samples 0 -j 1 --out build/crossings/after_ff_hot_expander` | expander_rest_us = 3.0927, expander_g70_us = 10.487, expander_hd2_70_pct = 2.9546, expander_hd3_70_pct = 24.308 | no row | figures only |
+
+## First pass
+
+These runs were made before the two fixes, with the previous commit's VCM buffer and expander bench.
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| ff_hot at 1.62 V | startup | `signoff sim signoff/cintone.toml startup --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_hot_1v62_startup` | t_start_us = 58 | t_start_us at most 50 us | startup missed |
+| ss_cold_rc_low | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low_startup` | t_start_us = 10.182, start_final_amplitude_mv = 158.86 | t_start_us at most 50 us | startup met |
+| ff_hot_rc_high | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/ff_hot_rc_high_startup` | t_start_us = 1.702, start_final_amplitude_mv = 167.59 | t_start_us at most 50 us | startup met |
+| ff_hot at 1.62 V | loop | `signoff sim signoff/cintone.toml loop --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_hot_1v62_loop` | xbuffer_pm_deg = 59.137, follower_pm_deg = 59.475, vcm_pm_deg = 56.988, lag_total_ns = 31.915, vcm_zout_ohm = 224.84 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ss_cold_rc_low | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low_loop` | xbuffer_pm_deg = 52.102, follower_pm_deg = 59.293, vcm_pm_deg = 60.181, lag_total_ns = 19.784, vcm_zout_ohm = 102.08 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot_rc_high | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/ff_hot_rc_high_loop` | xbuffer_pm_deg = 52.319, follower_pm_deg = 46.22, vcm_pm_deg = 61.005, lag_total_ns = 19.988, vcm_zout_ohm = 254.24 | each phase margin at least 45 deg | follower_phase_margin met, xbuffer_phase_margin met, vcm_phase_margin met |
+| ff_hot at 1.62 V | expander | `signoff sim signoff/cintone.toml expander --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_hot_1v62_expander` | none | no row | failed: ngspice found no cfoa_expander |
+| ss_cold_rc_low | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low_expander` | none | no row | failed: ngspice found no cfoa_expander |
+| ff_hot_rc_high | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/ff_hot_rc_high_expander` | none | no row | failed: ngspice found no cfoa_expander |
+| ff_hot at 1.62 V | window | `signoff sim signoff/cintone.toml window --corner ff_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_hot_1v62_window` | reading_error_low_mv = -8.555, reading_error_high_mv = -7.148, reading_error_mv = -8.555, overshoot_mv = 1.71, read_current_ua = 29.21 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+| ss_cold_rc_low | window | `signoff sim signoff/crossings/cintone.toml window --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low_window` | reading_error_low_mv = -3.398, reading_error_high_mv = -2.93, reading_error_mv = -3.398, overshoot_mv = -0.867, read_current_ua = 28.13 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot_rc_high | window | `signoff sim signoff/crossings/cintone.toml window --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/ff_hot_rc_high_window` | reading_error_low_mv = -8.789, reading_error_high_mv = -7.617, reading_error_mv = -8.789, overshoot_mv = 1.877, read_current_ua = 30.31 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
