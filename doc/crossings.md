@@ -76,6 +76,8 @@ The planted fault of the top configuration (the Z copy sink's gate on the mirror
 
 The fix costs supply current. The start-up deck at tt, code 31 and VC = 1.5 V, averaged from 40 to 60 us, drew 240.8 uA before and 255.2 uA after, against the 280 uA limit that the calibration bench judges. That bench was not rerun. The window figures moved by at most 0.7 mV, in 0.23 mV bisection steps.
 
+The sink sets the buffer's current balance, so the reading path was also run on the 40 mismatch seeds at ss_cold with the new sink (`signoff sim signoff/cintone.toml window --corner ss_cold --samples 40 -j 2 --out build/crossings/after_ss_cold_window_40`). The reading error spans -10.195 to 8.789 mV with a mean of -1.92 mV and a sigma of 4.76 mV, and 4 seeds lie outside 7 mV (seeds 1, 4, 13 and 35). The row reading_error stays missed, as before the fix with the same count of seeds outside. No 40-seed run was made with the old sink on this commit.
+
 ## Reading error at fast and hot
 
 The reading error is -8.555 mV at ff_hot at 1.62 V and -8.32 mV at ff_hot_rc_high, against -7.852 mV at ff_hot and a limit of 7 mV. The same runs with the detector replaced by ideal sources (VPK and the mean driven exactly, the comparator and its phases unchanged) split the error as follows, for VTHL at 1.0 MHz (per-case lines of the window bench):
