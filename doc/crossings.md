@@ -76,7 +76,7 @@ The planted fault of the top configuration (the Z copy sink's gate on the mirror
 
 The fix costs supply current. The start-up deck at tt, code 31 and VC = 1.5 V, averaged from 40 to 60 us, drew 240.8 uA before and 255.2 uA after, against the 280 uA limit that the calibration bench judges. That bench was not rerun. The window figures moved by at most 0.7 mV, in 0.23 mV bisection steps.
 
-The sink sets the buffer's current balance, so the reading path was also run on the 40 mismatch seeds at ss_cold with the new sink (`signoff sim signoff/cintone.toml window --corner ss_cold --samples 40 -j 2 --out build/crossings/after_ss_cold_window_40`). The reading error spans -10.195 to 8.789 mV with a mean of -1.92 mV and a sigma of 4.76 mV, and 4 seeds lie outside 7 mV (seeds 1, 4, 13 and 35). The row reading_error stays missed, as before the fix with the same count of seeds outside. No 40-seed run was made with the old sink on this commit.
+The sink sets the buffer's current balance, so the reading path was also run on the 40 mismatch seeds at ss_cold with the new sink (`signoff sim signoff/cintone.toml window --corner ss_cold --samples 40 -j 2 --out build/crossings/after_ss_cold_window_40`). The reading error spans -10.195 to 8.789 mV with a mean of -1.92 mV and a sigma of 4.76 mV, and 4 seeds lie outside 7 mV (seeds 1, 4, 13 and 35). The row reading_error stays missed. The pending list records an earlier run with 4 seeds outside as well (-9.96 to 8.32 mV), and no 40-seed run was made with the old sink on this commit.
 
 ## Reading error at fast and hot
 
