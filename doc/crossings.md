@@ -10,6 +10,8 @@ The locked corners tie slow process to 0 C and 1.62 V, and fast process to 70 C 
 
 `signoff sim` sets res and cap only through a corner, so the two passive crossings live in configurations of their own under signoff/crossings/. Each includes the project's configuration, with its cells, benches and rows, and adds its two corners. CI does not run them, because its loop takes only signoff/*.toml. Both pass `signoff validate`.
 
+The runs were made on the design as it stood before three later changes: the expander's drive tails were enlarged (doc/notes/expander-rest-mismatch.md), the detector and comparator were resized for the reading error, and the expander bench now includes the expander's schematic itself, so it runs without `--schematic`. The crossings have not been run again since.
+
 The benches are startup (the whole circuit), loop (the X buffer, follower and VCM loops), expander, window (detector and comparator) and core_loop (the extracted core, in signoff/core.toml). The calib, band and threshold benches were not run, because each takes too long for a single pass. Every run used one core (`-j 1`) and no mismatch (`--samples 0`). You can repeat any of them with the command in its row.
 
 ## Results on the current design
