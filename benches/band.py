@@ -10,9 +10,9 @@ import fixture
 from measure import waveform
 
 # The two ends run as separate benches, so they run side by side
-SEARCH_DWELL_S = 500e-6
-TRACK_DWELL_S = 500e-6
-RETURN_DWELL_S = 400e-6
+SEARCH_DWELL_S = 400e-6
+TRACK_DWELL_S = 400e-6
+RETURN_DWELL_S = 300e-6
 RAMP_S = 10e-6
 WINDOW_S = 40e-6
 ENDS = {"low": (1.5e6, 1.0e6, 1.5e6), "high": (1.5e6, 2.0e6)}

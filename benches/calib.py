@@ -10,7 +10,7 @@ import threshold
 from measure import waveform
 
 ENABLE_S = 2e-6
-SEARCH_S = 800e-6
+SEARCH_S = 500e-6
 PAST_DONE_S = 200e-6
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
@@ -30,7 +30,7 @@ LAST_PEAK_S = 3e-6
 SEARCHES = 2
 # A repeat after a VC correction starts at the code already found, one step
 # at a time, so it costs a short record rather than a whole search
-REPEAT_S = 400e-6
+REPEAT_S = 250e-6
 TARGET_TOLERANCE = 0.02
 
 FSM_IO = """
