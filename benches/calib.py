@@ -27,10 +27,6 @@ SWEEP_KICK_A = 2e-6
 SWEEP_MEASURE_S = 15e-6
 SUSTAINED_V = 0.02
 LAST_PEAK_S = 3e-6
-SEARCHES = 2
-# A repeat after a VC correction starts at the code already found, one step
-# at a time, so it costs a short record rather than a whole search
-REPEAT_S = 250e-6
 TARGET_TOLERANCE = 0.02
 
 FSM_IO = """
@@ -161,57 +157,28 @@ def main():
     env = fixture.corner()
     vdd = env["vdd"]
 
-    # Estimate VC at code 31, search, sweep VC with the code held, and correct VC
-    # and search again until the frequency after the search is within 2%
-    vc, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
-    codes = []
-    for attempt in range(SEARCHES):
-        if attempt:
-            length = REPEAT_S
-            run = logic_run(f"search{attempt}", vc, codes[-1], 1, length)
-        else:
-            length = SEARCH_S + PAST_DONE_S
-            run = logic_run(f"search{attempt}", vc, 31, 16, length)
-        t_done = done_time(run)
-        if t_done is None:
-            raise waveform.MeasureError(f"search {attempt} at VC {vc:.3f} V never raised DONE")
-        code = int(run["code"][-1])
-        code_done = int(run["code"][np.searchsorted(run["tl"], t_done)])
-        f_now = waveform.frequency(run["t"], run["signal"], length - 20e-6, length)
-        print(f"calib: search {attempt} at VC {vc:.4f} V, DONE at {(t_done - ENABLE_S) * 1e6:.1f} us, "
-              f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
-              f"{f_now / 1e6:.4f} MHz", flush=True)
-        codes.append(code)
-        if not attempt:
-            first_done = t_done
-        # The sweep holds the code, so a repeat that ends on the same code keeps it
-        if not attempt or code != codes[-2]:
-            table = sweep(code, vdd, band)
-        final = (run, vc, code, code_done, t_done, table, f_now, length)
-        on_target = abs(f_now / TARGET_HZ - 1) <= TARGET_TOLERANCE
-        if on_target and (attempt == 0 or codes[-1] == codes[-2]):
-            break
-        vc = vc_for(table, TARGET_HZ)
-    else:
-        print(f"calib: no search in {SEARCHES} ended within 2% of 1.5 MHz with its code held: codes {codes}")
-    run, vc, code, code_done, t_done, table, f_now, length = final
+    # Estimate VC below threshold, search from code 31, and sweep VC with the code held
+    vc_search, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
+    length = SEARCH_S + PAST_DONE_S
+    run = logic_run("search", vc_search, 31, 16, length)
+    t_done = done_time(run)
+    if t_done is None:
+        raise waveform.MeasureError(f"the search at VC {vc_search:.3f} V never raised DONE")
+    code = int(run["code"][-1])
+    code_done = int(run["code"][np.searchsorted(run["tl"], t_done)])
+    f_search = waveform.frequency(run["t"], run["signal"], length - 20e-6, length)
+    print(f"calib: search at VC {vc_search:.4f} V, DONE at {(t_done - ENABLE_S) * 1e6:.1f} us, "
+          f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
+          f"{f_search / 1e6:.4f} MHz", flush=True)
+    table = sweep(code, vdd, band)
 
-    # Search time from code 31, other figures from the final record
-    end_amplitude, offset = amplitude(run, length - 50e-6, length)
-    tail = run["t"] >= length - 50e-6
-    reading = float(np.mean(run["reading"][tail]))
-    thd = waveform.thd(run["t"], run["signal"], f_now, length - 15e-6, length)
-    print(f"search_us = {(first_done - ENABLE_S) * 1e6:.2f}")
-    print(f"search_amplitude_mv = {end_amplitude * 1e3:.2f}")
+    # Figures of the search
+    search_amplitude, _ = amplitude(run, length - 50e-6, length)
+    print(f"search_us = {(t_done - ENABLE_S) * 1e6:.2f}")
+    print(f"search_amplitude_mv = {search_amplitude * 1e3:.2f}")
     print(f"search_fail = {int(run['fail'][-1])}")
-    print(f"out_offset_mv = {offset * 1e3:.2f}")
-    print(f"reading_error_mv = {(reading - end_amplitude) * 1e3:.2f}")
     print(f"code_done = {code_done}")
-    print(f"code_final = {code}")
-    print(f"vc_cal_v = {vc:.4f}")
-    print(f"f_cal_mhz = {f_now / 1e6:.4f}")
-    print(f"thd_pct = {thd:.3f}")
-    print(f"idd_ua = {run['idd'] * 1e6:.2f}")
+    print(f"code_search = {code}")
 
     # Tuning range and linearity with the code held
     f_values = table[:, 1]
@@ -228,9 +195,31 @@ def main():
         except waveform.MeasureError as error:
             print(f"calib: no {name}, {error}")
 
-    # Start one code above the final code
+    # Correct VC for 1.5 MHz from the sweep, then start one code above the
+    # search's code there; that run gives the calibrated figures
+    vc = vc_search
+    if abs(f_search / TARGET_HZ - 1) > TARGET_TOLERANCE:
+        vc = vc_for(table, TARGET_HZ)
+        print(f"calib: VC corrected from {vc_search:.4f} V to {vc:.4f} V for 1.5 MHz", flush=True)
     settle = logic_run("settle", vc, min(code + 1, 31), 1, SETTLE_RUN_S)
+    final = int(settle["code"][-1])
+    if final != code:
+        print(f"calib: the settle run ends on code {final}, the sweep holds code {code}")
+    f_cal = waveform.frequency(settle["t"], settle["signal"], SETTLE_RUN_S - 20e-6, SETTLE_RUN_S)
+    end_amplitude, offset = amplitude(settle, SETTLE_RUN_S - 50e-6, SETTLE_RUN_S)
     tail = settle["t"] >= SETTLE_RUN_S - 50e-6
+    reading = float(np.mean(settle["reading"][tail]))
+    thd = waveform.thd(settle["t"], settle["signal"], f_cal, SETTLE_RUN_S - 15e-6, SETTLE_RUN_S)
+    print(f"out_offset_mv = {offset * 1e3:.2f}")
+    print(f"reading_error_mv = {(reading - end_amplitude) * 1e3:.2f}")
+    print(f"code_final = {final}")
+    print(f"vc_cal_v = {vc:.4f}")
+    print(f"f_cal_mhz = {f_cal / 1e6:.4f}")
+    print(f"cal_amplitude_mv = {end_amplitude * 1e3:.2f}")
+    print(f"thd_pct = {thd:.3f}")
+    print(f"idd_ua = {settle['idd'] * 1e6:.2f}")
+
+    # Settling from one code above the final code
     centre = float(np.mean(settle["signal"][tail]))
     # A hysteresis keeps a comparator kick near a zero crossing from counting as a cycle
     t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], centre, hysteresis=0.1)
@@ -240,7 +229,6 @@ def main():
     if not near.any():
         raise waveform.MeasureError("no peak within 3 us of 100 us after enable")
     print(f"settle_amplitude_mv = {float(np.mean(peaks[near])) * 1e3:.2f}")
-    print(f"settle_code = {int(settle['code'][-1])}")
     settled = None
     if t_peaks[-1] > SETTLE_RUN_S - LAST_PEAK_S:
         settled = waveform.settle_time(t_peaks, peaks, 0.05, 0.12)
