@@ -11,7 +11,7 @@ from measure import waveform
 
 ENABLE_S = 2e-6
 SEARCH_S = 500e-6
-PAST_DONE_S = 200e-6
+PAST_DONE_S = 100e-6
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
 # The control input's range; above it the core stops, and at ff_hot a
