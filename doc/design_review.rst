@@ -82,3 +82,148 @@ The plan of cintone was reviewed before design by working concrete cases through
      - medium
      - The bank is sized for it: 0.15 pF units and 11.55 pF fixed put the threshold at code 8 to 9 at typical and at codes 7.9 to 23.7 for 36 of 40 seeds at ss_cold. Four seeds read outside the bank, and the row stands in signoff/pending. A reference that balanced the pair better moved the threshold over 30 codes between ss_cold and ff_hot and was not kept.
      - threshold.start_code at ss_cold with 40 seeds; calib.code_final at every corner
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first transistor-level cut was reviewed with the project's own benches and two runs over the 40 mismatch seeds at ss_cold (findings F1 to F10), and the plan revised after it was reviewed once more by hand against the kit's mismatch slopes (G1 to G5). The Z path that answers them (a cascoded copy of the X stage, a symmetric expander and a DC loop on OUT, described in doc/z_path.md) was reviewed once before it was built, by a reviewer who had no part in it and read only the specification and the changed plan (H1 to H5). The runs on the built design added J1 to J6. Figures marked CI come from the clean-clone ``.ci/run`` named in the README's results; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Alpha was the gm of a weak-inversion pair against a sense diode: 0.45 to 0.83 over 40 seeds at ss_cold, about 0.8 code per percent.
+     - high
+     - Z is a cascoded copy of the X stage at a ratio of 1, with the sinks sized from the nfet_01v8_lvt slope. Over the 40 seeds at ss_cold alpha is 0.964 to 1.044 (sigma 1.86%), and the threshold lies at codes 9.51 to 16.20 (``signoff sim signoff/cintone.toml threshold --corner ss_cold --samples 40``, before the VCM sink and reading-path changes). Met.
+     - threshold.alpha and threshold.start_code per seed; row threshold_range
+   * - F2
+     - The detector read VPK - VCM, so OUT's offset (-77 to +43 mV over the seeds) went straight into the reading.
+     - high
+     - The detector and comparator read OUT's peak above its own mean, the comparator has an auto-zeroed preamplifier, and the detector's loads are 32 um2. The window bench gives -6.68 to +5.04 mV over the 40 seeds at ss_cold before the VCM sink change (``signoff sim signoff/cintone.toml window --corner ss_cold --samples 40``); CI gives the figure with it.
+     - window.reading_error_mv, rows reading_error and reading_error_corners
+   * - F3
+     - The VCRs were 0.84 and 3.6 um2, and G(R1)/G(R2) had a sigma of 6.4%.
+     - medium
+     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 14, l = 4, drawn A B B A in common centroid. The ratio itself is not printed. Its effect, the threshold's drift from 1.0 to 2.0 MHz, is 0.34 to 3.05 codes over the 40 seeds (sigma 0.68), against 0.8 to 3.7 before.
+     - threshold.start_code_1mhz, start_code_2mhz and start_code_drift per seed
+   * - F4
+     - The limiter pair rested off balance at ff_hot and added 3.1% second harmonic: THD 3.28%.
+     - high
+     - The limiter pair is gone; the expander is odd by construction. THD after calibration is in the README's results (CI).
+     - calib.thd_pct at every corner
+   * - F5
+     - A loop lag of 13.8 ns left tune_high at 2.13 MHz at ss_cold and linearity at 3.63% at ff_hot.
+     - medium
+     - The lag is now larger (18.3, 17.9 and 20.8 ns at tt, ss_cold and ff_hot, loop bench), but the law was re-centred: VC from 1.15 to 1.60 V covers 1.0 to 2.0 MHz at every corner, and the sweep is 10 mV wide inside the band. tune_high and linearity are in the README's results (CI). The lag stays above the plan's 10 ns.
+     - calib.f_high_mhz, calib.lin_err_pct; loop.lag_total_ns
+   * - F6
+     - The start-up figure was the enable transient kicking the loop, not growth from rest.
+     - medium
+     - The start-up bench also starts from the enabled operating point, kicked at Y by the rms noise of OUT from ``.noise`` (598 uV at tt), and reports the longer time: 0.62 us from enable and 2.85 us from rest at tt.
+     - startup.t_start_enable_us, t_start_rest_us, t_start_us
+   * - F7
+     - Tracking raised FAIL at ff_hot, 1.0 MHz, with 101 mV at OUT.
+     - low
+     - A floor that held the window and later reads above VTHH turns stale, and the code under it is tried again, with FAIL held low while it is judged. The FSM bench passes its 20 checks, with the cases stale_floor, stale_floor_deep, dead_retry and vc_dip_dead. A VC dip to 1.15 V and back at tt is recorded in doc/vc_dip.md.
+     - tests/test_fsm.py; band_low and band_high with fail_any
+   * - F8
+     - A clean-clone .ci/run took 37 minutes.
+     - medium
+     - Open. The band bench is split into two runs side by side, the calibration runs one search and one settle run with no repeated search, and the sweep is shorter. The CI time is in the README (CI); it stays above 30 minutes until the model carries the long records.
+     - the CI time in the README
+   * - F9
+     - VPK overshot to about 240 mV when CLEAR fell, and VCM took a kick.
+     - medium
+     - The detector is cleared to the mean of OUT, and its release overshoot is 7.1 mV at ff_hot and at most 7.5 mV over the seeds at ss_cold; VCM moves by less than 1 uV. A slow fall of VPK after a trial kills the oscillation is a separate fault (J3).
+     - window.overshoot_mv and window.vcm_kick_mv
+   * - F10
+     - After calibration OUT carried more second than third harmonic at every corner.
+     - high
+     - The expander is symmetric and the DC loop holds OUT's mean. Without mismatch the expander's own current has 2.7 to 4.0% second harmonic at 70 mV against 23 to 25% third; over the 40 seeds its second harmonic spreads from 0.6 to 16.6% (J1). calib prints THD, not the harmonics one by one.
+     - calib.thd_pct; expander.expander_hd2_70_pct
+   * - G1
+     - Two spare codes at the top of the bank were not enough: a late threshold left code 31 inside the window.
+     - high
+     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and every seed reaches far above VTHH by code 31. Three codes inside the window are not shown for every seed, because 16 of the 40 seeds leave the window for a large state within four codes (J2).
+     - threshold.in_window_code per seed
+   * - G2
+     - A 65 to 90 mV window with a 15 mV reading budget let THD reach 3.8 to 4.7% at ss_cold.
+     - high
+     - VTHL = 57 mV and VTHH = 90 mV, set from the amplitude tables at the three corners, with the reading within 7 mV (F2).
+     - window bench; calib.thd_pct
+   * - G3
+     - A compressor that carries no current at rest acts as a hard limiter.
+     - high
+     - The expander is specified by its law and biased by a current ratio from IBIAS. Its rest effect is about two codes (2.9 to 3.0 uS at Z without mismatch), its slope near the window 10 to 12 mV of OUT per code, and its third harmonic 23 to 25% of its current at 70 mV. The rest effect and the slope miss the plan's one code and 4 to 8 mV. Open.
+     - expander bench; threshold.amplitude_slope_mv per seed
+   * - G4
+     - With Z a mirror, its DC current error put about 35 mV on OUT.
+     - high
+     - A DC loop (NMOS OTA, 27.4 um square MIM integrator, crossover near 15 kHz) holds OUT's mean at VCM and is preset while EN is low. OUT's offset at rest is -2.74 to +11.87 mV over the 40 seeds at ss_cold (sigma 2.7 mV).
+     - threshold.out_offset_mv per seed; startup at every corner
+   * - G5
+     - A balanced tanh pair that conveys the whole Z current moved the threshold 26 to 30 codes between corners.
+     - high
+     - Not used.
+     - threshold bench
+   * - H1
+     - The expander's undegenerated drive pair saturated near 70 mV at Z, so the amplitude ran away to the X stage's class-A limit above about 3 codes of excess.
+     - high
+     - The drive pair is degenerated by 15 kOhm and drives the expander devices' gates, with their sources on a low-impedance node (doc/notes/expander-drive.md).
+     - expander.expander_g70_us
+   * - H2
+     - The PMOS mirror of the expander's down path was slow at rest and added second harmonic.
+     - medium
+     - The mirror carries a 2 uA standing current, taken off again at Z.
+     - expander.expander_hd2_70_pct
+   * - H3
+     - The balance of the expander's two halves depends on the offsets ahead of it.
+     - medium
+     - Open: the drive pair's offset still sets the second harmonic's spread over the seeds (F10, J1).
+     - expander bench with ``--samples 40``
+   * - H4
+     - A bias node set by a diode replica left a DC error in the expander's sinks.
+     - medium
+     - The rest current is set by a replica loop: eight copies of an expander device take about 150 nA from IBIAS, and a follower holds the common source where they do (doc/notes/expander-replica.md).
+     - expander.expander_rest_us
+   * - H5
+     - The law targets (one code of rest effect, 4 to 8 mV per code) were not shown to be reachable.
+     - medium
+     - Open, see G3.
+     - expander bench; threshold.amplitude_slope_mv
+   * - J1
+     - The expander's rest conductance spread from 0.50 to 9.75 uS over the 40 seeds at ss_cold, because the mismatch of its 2 uA drive tails moved oa and ob against od through the 200 kOhm loads.
+     - high
+     - The tails are w = 28, l = 4: 1.74 to 4.40 uS at rest and 10.3 to 19.7 uS at 70 mV over the same seeds (doc/notes/expander-rest-mismatch.md).
+     - expander bench with ``--samples 40``
+   * - J2
+     - 16 of the 40 seeds at ss_cold grow to a second state of 130 to 223 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
+     - high
+     - Open (doc/notes/expander-large-state.md). The search starts in that state at code 31 and steps down through it.
+     - threshold.amplitude_slope_mv per seed
+   * - J3
+     - A search trial that kills the oscillation from a large amplitude is judged inside the window, or above it, while VPK bleeds at about 2 mV/us: DONE on a dead code at tt, DONE and FAIL at ff_hot.
+     - high
+     - Open: tracking after DONE steps up to a live code. Clearing the detector at every trial is being tried (doc/notes/search-dead-code-done.md).
+     - calib.code_done and code_search; band_low and band_high
+   * - J4
+     - At ff_hot a 1.33 MHz mode of about 190 mV appears for VC above 1.8 V.
+     - medium
+     - The control range is 1.15 to 1.60 V, which covers the band at every corner; the mode above it is open (doc/notes/vc-above-range.md).
+     - calib sweep
+   * - J5
+     - At ff, 70 C and 1.62 V the enable transient latched the core with X at VDD, because the VCM buffer could sink only 17 uA against the Z copy's 20 uA.
+     - high
+     - The VCM sink is doubled, and the crossing is kept as the row startup_low_supply (doc/notes/crossing-vcm-latch.md, doc/crossings.md).
+     - startup_low_supply
+   * - J6
+     - The first comparator check after power-up dumps the preamplifier inputs' charge onto VPK.
+     - low
+     - Open. The FSM never checks while CLEAR is high, and the 50 fF couplers make the step about four times smaller than with 200 fF (doc/notes/comp-preamp-plate-charge.md).
+     - window bench

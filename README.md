@@ -43,7 +43,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage and VDD - VC; the band lies between about 1.45 and 1.6 V at typical |
+| VC, VCB | in | control voltage, 1.15 to 1.60 V, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.39 and 1.51 V |
 | IBIAS | in | 10 uA into the pin |
 | VTHL, VTHH | in | 57 mV and 90 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
@@ -102,7 +102,7 @@ layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shap
 | DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion, the expander mirror sinks and Z cascode |
 | expander nmos | load diode, up and down A B B A with four of their eight replicas on each side, follower, inverter and bleed of the common source |
 | pmos | tails, X stage and Z copy sources and cascodes side by side, bias |
-| pmos | expander drive pair A B B A, its replica half, the three-unit rest source on one diffusion, inverter load, DC loop |
+| pmos | expander drive tails (w = 28, l = 4), drive pair A B B A, its replica half, the three-unit rest source on one diffusion, inverter load, DC loop |
 | MIM | the DC loop's integrator capacitor and the expander's Miller capacitor |
 
 Only vss taps the substrate. Every port is labelled on metal 3.
