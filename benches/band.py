@@ -114,7 +114,7 @@ def main():
         if index:
             wave.append((start, vcs[index - 1]))
             wave.append((start + RAMP_S, vc))
-        start += dwell
+        start = round(start + dwell, 9)
         ends.append(start)
     length = ends[-1]
     print("band: VC steps " + ", ".join(f"{vc:.4f} V" for vc in vcs), flush=True)

@@ -159,7 +159,8 @@ def main():
 
     # Estimate VC below threshold, search from code 31, and sweep VC with the code held
     vc_search, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
-    length = SEARCH_S + PAST_DONE_S
+    # Round the record length, so a window that ends on it stays inside the record
+    length = round(SEARCH_S + PAST_DONE_S, 9)
     run = logic_run("search", vc_search, 31, 16, length)
     t_done = done_time(run)
     if t_done is None:
