@@ -2,7 +2,7 @@
 
 `timescale 1ns / 1ps
 
-// Behavioural oscillator, ideal peak detector and latched comparator
+// Behavioural oscillator, peak detector and latched comparator
 module plant (
     input  logic       clk,
     input  logic       en,
@@ -10,6 +10,7 @@ module plant (
     input  logic       sel,
     input  logic       sample,
     input  logic       latch,
+    input  logic       clear,
     output logic       cmp
 );
     real vthl = 0.070;
@@ -21,6 +22,13 @@ module plant (
     real slope = 0.012;       // V per code above threshold
     real tau_code = 8000.0;   // ns: growth or decay time constant times codes
     real amplitude = 1e-4;
+    real bleed = 0.0002;      // V per 100 ns, the hold capacitor's droop
+    real share = 4.0 / 7.0;   // hold capacitor over hold plus mean filter
+    real tau_shared = 12000.0; // ns: mean filter settling while clear ties VPK to it
+    real tau_mean = 8000.0;   // ns: mean filter settling after release
+    real peak = 0.0;          // VPK above the mean of OUT
+    real offset = 0.0;        // mean node above the mean of OUT
+    logic cleared = 1'b0;
     logic decision = 1'b0;
 
     function automatic real target(input real c);
@@ -43,12 +51,33 @@ module plant (
             amplitude = amplitude + 100.0 * rate * amplitude;
         if (amplitude < 1e-6)
             amplitude = 1e-6;
+
+        // Hold VPK at the mean node while clear is high, else follow the
+        // peak up at once and bleed down
+        // The first period of a clear shares the hold charge with the mean
+        // filter, so the mean node jumps up and the reading after release
+        // starts low until the filter settles.
+        if (!en) begin
+            peak = 0.0;
+            offset = 0.0;
+        end else if (clear) begin
+            if (!cleared)
+                offset = offset + share * (peak - offset);
+            offset = offset - 100.0 * offset / tau_shared;
+            peak = offset;
+        end else begin
+            offset = offset - 100.0 * offset / tau_mean;
+            peak = peak - bleed;
+            if (peak < amplitude)
+                peak = amplitude;
+        end
+        cleared = en && clear;
     end
 
     // Decide at the end of the sample phase
     always @(posedge clk)
         if (sample)
-            decision <= (amplitude > (sel ? vthh : vthl));
+            decision <= (peak - offset > (sel ? vthh : vthl));
 
     // Drive cmp only around the latch phase, X elsewhere
     initial cmp = 1'bx;
@@ -79,7 +108,7 @@ module tb;
         .clk, .en, .cmp, .code, .sel, .sample, .latch, .done, .fail, .clear
     );
 
-    plant model (.clk, .en, .code, .sel, .sample, .latch, .cmp);
+    plant model (.clk, .en, .code, .sel, .sample, .latch, .clear, .cmp);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -235,6 +264,18 @@ module tb;
             $display("  at DONE: code %0d, fail %0d", done_code, done_fail);
             check("slow_decay", done && code > 15.08 && in_window() && late_changes == 0,
                   "not oscillating in the window");
+
+            // First trial kills an oscillation of 265 mV at code 31
+            // The reading of the dead trial code bleeds down from 265 mV and
+            // stays above VTHH through the trial unless the detector is
+            // cleared, as at ff_hot in the band bench.
+            model.slope = 0.020;
+            search(20.5, 2000, done_cycles, late_changes);
+            $display("case trial_kill (265 mV at code 31, threshold 20.5): DONE after %0d us, code %0d at DONE, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
+                     done_cycles, done_code, done_fail, code, fail, model.amplitude * 1e3, late_changes);
+            check("trial_kill", done && done_code > 20.5 && !done_fail && !fail && in_window()
+                  && late_changes == 0, "DONE on a dead code or with FAIL");
+            model.slope = 0.012;
 
             // Only the top code lies in the window
             search(29.0, 1500, done_cycles, late_changes);
