@@ -28,6 +28,16 @@ module cal_fsm #(
     output logic       clear
 );
 
+    // Clear the detector for the first T_CLEAR cycles of every trial and
+    // tracking step down, so a code that stops the oscillation reads from
+    // the mean of OUT instead of bleeding down from the old peak at about
+    // 2 mV/us. The clear shares the hold charge with the mean filter, which
+    // then reads low for about 20 us after release, so the VTHL checks start
+    // T_QUIET cycles after the clear.
+    localparam int T_CLEAR = 15;
+    localparam int T_QUIET = 20;
+    localparam int T_FIRST = (T_SETTLE > T_CLEAR + T_QUIET) ? T_SETTLE - 1 - T_CLEAR - T_QUIET : 0;
+
     localparam int T_LONG = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
     localparam int T_SHORT = (T_START > T_RECOVER) ? T_START : T_RECOVER;
     localparam int T_MAX = (T_LONG > T_SHORT) ? T_LONG : T_SHORT;
@@ -39,13 +49,13 @@ module cal_fsm #(
         RISE,        // VTHL checks until the amplitude is above VTHL
         START_HIGH,  // VTHH check of the starting code
         TRY,         // pick the next trial code
-        SETTLE,      // VTHL checks while the trial settles
+        SETTLE,      // clear, then VTHL checks while the trial settles
         JUDGE,       // VTHH check at the end of the trial
-        RECOVER,     // wait after a trial was restored to best
+        RECOVER,     // wait, then VTHH checks, after a failed trial or step down
         TRACK_LOW,   // tracking, VTHL check
         TRACK_HIGH,  // tracking, VTHH check
         HOLD_UP,     // wait after a step up
-        HOLD_DOWN    // wait after a step down, with VTHL checks
+        HOLD_DOWN    // clear, then VTHL checks after a step down
     } state_t;
 
     typedef enum logic [2:0] {
@@ -180,11 +190,12 @@ module cal_fsm #(
                     state_d = SETTLE;
                     code_d  = best - step;
                     timer_d = TW'(T_SETTLE - 1);
-                    request = 1'b1;
                 end
 
             SETTLE:
-                if (ready) begin
+                if (phase == IDLE && timer == TW'(T_FIRST)) begin
+                    request = 1'b1;
+                end else if (ready) begin
                     if (!cmp) begin
                         state_d        = RECOVER;
                         code_d         = best;
@@ -215,10 +226,30 @@ module cal_fsm #(
                     end
                 end
 
+            // Wait for the restored code to read above VTHH again
+            // A trial or a tracking step down that failed can have stopped
+            // the oscillation while the detector was cleared and quiet, and
+            // the next trial or tracking step would then start from nothing. After T_RECOVER the wait is bounded
+            // by T_TIMEOUT. A search code that does not come back shows
+            // that no lower code will oscillate either, so the search ends.
             RECOVER:
-                if (timer == '0) begin
-                    state_d = TRY;
-                    step_d  = step >> 1;
+                if (phase == IDLE && timer == '0) begin
+                    timer_d     = TW'(T_TIMEOUT - 1);
+                    request     = 1'b1;
+                    request_sel = 1'b1;
+                end else if (ready) begin
+                    if (cmp || timer == '0) begin
+                        if (done) begin
+                            state_d = TRACK_LOW;
+                            request = 1'b1;
+                        end else begin
+                            state_d = TRY;
+                            step_d  = cmp ? step >> 1 : 5'd0;
+                        end
+                    end else begin
+                        request     = 1'b1;
+                        request_sel = 1'b1;
+                    end
                 end
 
             // A code a fraction below threshold decays so slowly that it can
@@ -248,6 +279,8 @@ module cal_fsm #(
                         high_count_d   = '0;
                         timer_d        = TW'(T_SETTLE - 1);
                         if (stepped_down) begin
+                            state_d        = RECOVER;
+                            timer_d        = TW'(T_RECOVER - 1);
                             floor_code_d   = code;
                             floor_valid_d  = 1'b1;
                             floor_stale_d  = 1'b0;
@@ -270,6 +303,7 @@ module cal_fsm #(
                             window_count_d = window_count + 1'b1;
                     end else if (high_count == HW'(HIGH_COUNT - 1) && lower_ok) begin
                         state_d        = HOLD_DOWN;
+                        request        = 1'b0;
                         code_d         = code - 5'd1;
                         stepped_down_d = 1'b1;
                         high_count_d   = '0;
@@ -305,9 +339,11 @@ module cal_fsm #(
                 end
 
             HOLD_DOWN:
-                if (ready) begin
+                if (phase == IDLE && timer == TW'(T_FIRST)) begin
+                    request = 1'b1;
+                end else if (ready) begin
                     if (!cmp) begin
-                        state_d        = HOLD_UP;
+                        state_d        = RECOVER;
                         code_d         = code + 5'd1;
                         floor_code_d   = code;
                         floor_valid_d  = 1'b1;
@@ -387,7 +423,9 @@ module cal_fsm #(
             latch        <= (phase_d == LATCH);
             done         <= done_d;
             fail         <= fail_d;
-            clear        <= (state_d == START);
+            clear        <= (state_d == START)
+                            || ((state_d == SETTLE || state_d == HOLD_DOWN)
+                                && timer_d > TW'(T_SETTLE - 1 - T_CLEAR));
         end
 
 endmodule
