@@ -229,9 +229,10 @@ module cal_fsm #(
             // Wait for the restored code to read above VTHH again
             // A trial or a tracking step down that failed can have stopped
             // the oscillation while the detector was cleared and quiet, and
-            // the next trial or tracking step would then start from nothing. After T_RECOVER the wait is bounded
-            // by T_TIMEOUT. A search code that does not come back shows
-            // that no lower code will oscillate either, so the search ends.
+            // the next trial or tracking step would then start from nothing.
+            // After T_RECOVER the wait is bounded by T_TIMEOUT. A search
+            // code that does not come back shows that no lower code will
+            // oscillate either, so the search ends.
             RECOVER:
                 if (phase == IDLE && timer == '0) begin
                     timer_d     = TW'(T_TIMEOUT - 1);
