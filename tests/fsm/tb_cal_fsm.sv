@@ -28,6 +28,11 @@ module plant (
     real tau_mean = 8000.0;   // ns: mean filter settling after release
     real peak = 0.0;          // VPK above the mean of OUT
     real offset = 0.0;        // mean node above the mean of OUT
+    real kick_peak = 0.3;     // sampling over sampling plus hold capacitor
+    real kick_mean = 0.4;     // sampling over sampling plus mean filter capacitor
+    real kick_shared = 0.13;  // sampling over both while clear ties them
+    real held_peak = 0.0;     // VPK side of the comparator at its last sample
+    real held_mean = 0.0;     // mean side of the comparator at its last sample
     logic cleared = 1'b0;
     logic decision = 1'b0;
 
@@ -60,6 +65,8 @@ module plant (
         if (!en) begin
             peak = 0.0;
             offset = 0.0;
+            held_peak = 0.0;
+            held_mean = 0.0;
         end else if (clear) begin
             if (!cleared)
                 offset = offset + share * (peak - offset);
@@ -72,6 +79,21 @@ module plant (
                 peak = amplitude;
         end
         cleared = en && clear;
+    end
+
+    // Share the charge left from the last sample at the start of a sample
+    // The sampling capacitors float between checks, so after a pause the
+    // first sample pulls VPK and the mean node toward their old values.
+    always @(posedge sample) begin
+        if (clear) begin
+            offset = offset + kick_shared * (held_peak + held_mean - 2.0 * offset);
+            peak = offset;
+        end else begin
+            peak = peak + kick_peak * (held_peak - peak);
+            offset = offset + kick_mean * (held_mean - offset);
+        end
+        held_peak = peak;
+        held_mean = offset;
     end
 
     // Decide at the end of the sample phase
@@ -265,15 +287,16 @@ module tb;
             check("slow_decay", done && code > 15.08 && in_window() && late_changes == 0,
                   "not oscillating in the window");
 
-            // First trial kills an oscillation of 265 mV at code 31
-            // The reading of the dead trial code bleeds down from 265 mV and
-            // stays above VTHH through the trial unless the detector is
-            // cleared, as at ff_hot in the band bench.
-            model.slope = 0.020;
-            search(20.5, 2000, done_cycles, late_changes);
-            $display("case trial_kill (265 mV at code 31, threshold 20.5): DONE after %0d us, code %0d at DONE, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
+            // First trial kills an oscillation of 408 mV at code 31
+            // The reading of the dead trial code bleeds down from 408 mV,
+            // and the first sample after a pause of the comparator pulls it
+            // back up, so it stays inside the window or above it through
+            // the trial, as at ff_hot in the band and calibration benches.
+            model.slope = 0.033;
+            search(20.3, 2000, done_cycles, late_changes);
+            $display("case trial_kill (408 mV at code 31, threshold 20.3): DONE after %0d us, code %0d at DONE, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
                      done_cycles, done_code, done_fail, code, fail, model.amplitude * 1e3, late_changes);
-            check("trial_kill", done && done_code > 20.5 && !done_fail && !fail && in_window()
+            check("trial_kill", done && done_code > 20.3 && !done_fail && !fail && in_window()
                   && late_changes == 0, "DONE on a dead code or with FAIL");
             model.slope = 0.012;
 
