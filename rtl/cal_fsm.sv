@@ -32,13 +32,15 @@ module cal_fsm #(
     // tracking step down, so a code that stops the oscillation reads from
     // the mean of OUT instead of bleeding down from the old peak at about
     // 2 mV/us. The clear shares the hold charge with the mean filter, which
-    // then reads low for about 20 us after release, so the VTHL checks start
-    // T_QUIET cycles after the clear.
+    // then reads low for a while after release, so a low reading counts
+    // only T_QUIET cycles after the clear. The checks run all the time, so
+    // the comparator's sampling capacitors follow VPK and the mean node.
     localparam int T_CLEAR = 15;
     localparam int T_QUIET = 20;
     localparam int T_FIRST = (T_SETTLE > T_CLEAR + T_QUIET) ? T_SETTLE - 1 - T_CLEAR - T_QUIET : 0;
+    localparam int T_BACK = T_RECOVER + T_TIMEOUT;
 
-    localparam int T_LONG = (T_TIMEOUT > T_SETTLE) ? T_TIMEOUT : T_SETTLE;
+    localparam int T_LONG = (T_BACK > T_SETTLE) ? T_BACK : T_SETTLE;
     localparam int T_SHORT = (T_START > T_RECOVER) ? T_START : T_RECOVER;
     localparam int T_MAX = (T_LONG > T_SHORT) ? T_LONG : T_SHORT;
     localparam int TW = $clog2(T_MAX + 1);
@@ -49,13 +51,13 @@ module cal_fsm #(
         RISE,        // VTHL checks until the amplitude is above VTHL
         START_HIGH,  // VTHH check of the starting code
         TRY,         // pick the next trial code
-        SETTLE,      // clear, then VTHL checks while the trial settles
+        SETTLE,      // VTHL checks while the trial settles, clear first
         JUDGE,       // VTHH check at the end of the trial
-        RECOVER,     // wait, then VTHH checks, after a failed trial or step down
+        RECOVER,     // VTHH checks after a failed trial or step down
         TRACK_LOW,   // tracking, VTHL check
         TRACK_HIGH,  // tracking, VTHH check
         HOLD_UP,     // wait after a step up
-        HOLD_DOWN    // clear, then VTHL checks after a step down
+        HOLD_DOWN    // VTHL checks after a step down, clear first
     } state_t;
 
     typedef enum logic [2:0] {
@@ -190,20 +192,21 @@ module cal_fsm #(
                     state_d = SETTLE;
                     code_d  = best - step;
                     timer_d = TW'(T_SETTLE - 1);
+                    request = 1'b1;
                 end
 
             SETTLE:
-                if (phase == IDLE && timer == TW'(T_FIRST)) begin
-                    request = 1'b1;
-                end else if (ready) begin
-                    if (!cmp) begin
+                if (ready) begin
+                    if (!cmp && timer <= TW'(T_FIRST)) begin
                         state_d        = RECOVER;
                         code_d         = best;
                         floor_code_d   = code;
                         floor_valid_d  = 1'b1;
                         floor_stale_d  = 1'b0;
                         floor_proven_d = 1'b0;
-                        timer_d        = TW'(T_RECOVER - 1);
+                        timer_d        = TW'(T_BACK - 1);
+                        request        = 1'b1;
+                        request_sel    = 1'b1;
                     end else if (timer == '0) begin
                         state_d     = JUDGE;
                         request     = 1'b1;
@@ -230,16 +233,13 @@ module cal_fsm #(
             // A trial or a tracking step down that failed can have stopped
             // the oscillation while the detector was cleared and quiet, and
             // the next trial or tracking step would then start from nothing.
-            // After T_RECOVER the wait is bounded by T_TIMEOUT. A search
-            // code that does not come back shows that no lower code will
-            // oscillate either, so the search ends.
+            // A reading above VTHH counts after T_RECOVER, and the wait ends
+            // T_TIMEOUT later in any case. A search code that does not come
+            // back shows that no lower code will oscillate either, so the
+            // search ends.
             RECOVER:
-                if (phase == IDLE && timer == '0) begin
-                    timer_d     = TW'(T_TIMEOUT - 1);
-                    request     = 1'b1;
-                    request_sel = 1'b1;
-                end else if (ready) begin
-                    if (cmp || timer == '0) begin
+                if (ready) begin
+                    if ((cmp && timer < TW'(T_TIMEOUT)) || timer == '0) begin
                         if (done) begin
                             state_d = TRACK_LOW;
                             request = 1'b1;
@@ -281,7 +281,9 @@ module cal_fsm #(
                         timer_d        = TW'(T_SETTLE - 1);
                         if (stepped_down) begin
                             state_d        = RECOVER;
-                            timer_d        = TW'(T_RECOVER - 1);
+                            timer_d        = TW'(T_BACK - 1);
+                            request        = 1'b1;
+                            request_sel    = 1'b1;
                             floor_code_d   = code;
                             floor_valid_d  = 1'b1;
                             floor_stale_d  = 1'b0;
@@ -304,7 +306,6 @@ module cal_fsm #(
                             window_count_d = window_count + 1'b1;
                     end else if (high_count == HW'(HIGH_COUNT - 1) && lower_ok) begin
                         state_d        = HOLD_DOWN;
-                        request        = 1'b0;
                         code_d         = code - 5'd1;
                         stepped_down_d = 1'b1;
                         high_count_d   = '0;
@@ -340,10 +341,8 @@ module cal_fsm #(
                 end
 
             HOLD_DOWN:
-                if (phase == IDLE && timer == TW'(T_FIRST)) begin
-                    request = 1'b1;
-                end else if (ready) begin
-                    if (!cmp) begin
+                if (ready) begin
+                    if (!cmp && timer <= TW'(T_FIRST)) begin
                         state_d        = RECOVER;
                         code_d         = code + 5'd1;
                         floor_code_d   = code;
@@ -352,7 +351,9 @@ module cal_fsm #(
                         floor_proven_d = retrying;
                         stepped_down_d = 1'b0;
                         retrying_d     = 1'b0;
-                        timer_d        = TW'(T_RECOVER - 1);
+                        timer_d        = TW'(T_BACK - 1);
+                        request        = 1'b1;
+                        request_sel    = 1'b1;
                     end else begin
                         request = 1'b1;
                         if (timer == '0) begin
