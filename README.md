@@ -55,36 +55,48 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 ## Results
 
-Figures are from the schematic (transistors with junction areas and estimated wire loads). Each names the run that made it. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
+Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-Runs: `signoff sim signoff/cintone.toml BENCH` at tt, ss_cold and ff_hot on the schematic, threshold with the 40 mismatch seeds of the row (`--samples 40`), and `make table`. `.ci/run` on a clean clone of commit 7ce8753, with an empty HOME, repeated the same benches with the same figures and ended in SIGNOFF OPEN after 20 min 54 s.
+The figures below come from `signoff sim signoff/cintone.toml BENCH --corner CORNER` runs of the design as committed (calib, band_low at ff_hot, band_high at ff_hot, window at each corner and over 40 seeds), from the threshold, startup and loop benches of a clean-clone `.ci/run` of the same circuit, and from `signoff run signoff/core.toml`. The clean-clone `.ci/run` that closes the work is named below the table, with its time.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| search_typical | 2000 us | 114.5 us | | | calib |
-| search_amplitude | 50 to 120 mV | 75.8 mV | 77.5 mV | 92.7 mV | calib |
-| settle_amplitude | 50 to 120 mV | 79.5 mV | 79.2 mV | 91.3 mV | calib |
-| settle_time | 100 us | 50.3 us | 1.6 us | 42.1 us | calib |
-| thd | 3% | 1.26% | 1.95% | 3.28% (missed) | calib |
-| thd_stretch | 1% (stretch) | 1.26% | | | calib |
-| tune_low | 1.0 MHz | 0.17 MHz | 0.25 MHz | 0.31 MHz | calib |
-| tune_high | 2.0 MHz | 2.90 MHz | 2.13 MHz | 3.45 MHz | calib |
-| linearity | 3% | 1.77% | (1.30%) | (3.63%) | calib |
-| linearity_stretch | 1% (stretch) | 1.77% | | | calib |
-| supply_current | 280 uA | 222.5 uA | | | calib |
-| band_amplitude_low (project) | 50 to 120 mV | 92.3 mV | 52.4 mV | 101.1 mV | band |
-| band_amplitude_high (project) | 50 to 120 mV | 65.3 mV | 54.1 mV | 80.7 mV | band |
-| threshold_range | codes 2 to 29 | | 36 of 40 seeds 7.9 to 23.7; 4 outside, down to -10.7 and up to 50.1 (missed) | | threshold |
-| xbuffer_phase_margin | 45 deg | 62.6 deg | 61.1 deg | 65.6 deg | loop |
-| follower_phase_margin | 45 deg | 52.5 deg | 49.3 deg | 57.8 deg | loop |
-| vcm_phase_margin | 45 deg | 63.0 deg | 66.2 deg | 60.8 deg | loop |
-| startup | 50 us | 0.64 us | 0.45 us | 0.86 us | startup |
-| reading_error (project) | -7 to 7 mV, 40 seeds | | -9.96 to 8.32 mV, 4 outside (missed) | | window |
-| reading_error_corners (project) | -7 to 7 mV | -3.63 mV | -2.93 mV | -7.38 mV (missed) | window |
+| search_typical | 2000 us | 249.5 us | | | calib |
+| search_amplitude | 50 to 120 mV | 72.7 mV | 81.6 mV | 90.1 mV | calib |
+| settle_amplitude | 50 to 120 mV | 70.8 mV | 80.6 mV | 238.4 mV (missed) | calib |
+| settle_time | 100 us | 50.1 us | 7.8 us | 245.7 us (missed) | calib |
+| thd | 3% | 1.99% | 4.23% (missed) | 4.16% (missed) | calib |
+| thd_stretch | 1% (stretch) | 1.99% | | | calib |
+| tune_low | 1.0 MHz | 0.56 MHz | 0.72 MHz | 0.37 MHz | calib |
+| tune_high | 2.0 MHz | 2.83 MHz | 2.98 MHz | 2.36 MHz | calib |
+| linearity | 3% | 1.06% | (0.37%) | (1.47%) | calib |
+| linearity_stretch | 1% (stretch) | 1.06% | | | calib |
+| supply_current | 280 uA | 256.8 uA | | | calib |
+| band_amplitude_low (project) | 50 to 120 mV | | | 65.1 mV | band_low |
+| band_amplitude_high (project) | 50 to 120 mV | | | 82.4 mV | band_high |
+| threshold_range | codes 2 to 29 | | 9.46 to 16.14 over 40 seeds | | threshold |
+| xbuffer_phase_margin | 45 deg | 51.0 deg | 48.9 deg | 55.4 deg | loop |
+| follower_phase_margin | 45 deg | 51.6 deg | 48.6 deg | 56.7 deg | loop |
+| vcm_phase_margin | 45 deg | 62.3 deg | 66.0 deg | 59.3 deg | loop |
+| startup | 50 us | 2.89 us | 1.75 us | 3.93 us | startup |
+| startup_low_supply (project) | 50 us | | | see below | startup |
+| reading_error (project) | -7 to 7 mV, 40 seeds | | READING40 | | window |
+| reading_error_corners (project) | -7 to 7 mV | -1.29 mV | +2.93 mV | -5.74 mV | window |
 
-The detector and comparator now read the peak of OUT above its own mean, so the offset of OUT from VCM leaves the reading. The calib, band and threshold figures above were made before that change and were not rerun with it. The window bench drives OUT with a sine 5 mV above VCM through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 80 mV at 1.0 and 2.0 MHz, with the deciding sample placed just before a peak, where the droop is largest. Over the 40 seeds at ss_cold the reading error has a mean of -2.1 mV and a sigma of 4.4 mV (`signoff sim signoff/cintone.toml window --corner ss_cold --samples 40`). When CLEAR falls, VPK ends 0.28, -1.05 and 2.04 mV from the true peak at tt, ss_cold and ff_hot (-4.4 to 2.0 mV over the seeds), and VCM moves by less than 1 uV. The two blocks draw 29.0 uA at tt from their own supply (window.read_current_ua).
+The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 17 and 23 at tt, ss_cold and ff_hot, at 1.62, 1.65 and 1.64 MHz. VC is then corrected from the sweep with the code held (1.449, 1.435 and 1.441 V), and a run that starts one code above gives the calibrated figures: 1.502 and 1.507 MHz at tt and ss_cold. At ff_hot that run lands in the large state of finding J2 of the design review (214 mV at 1.64 MHz), so THD, settle_amplitude and settle_time miss there. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 to 1.60 V, 50 mV steps and 10 mV inside the band, code held) at which the oscillation is sustained; below about 1.35 V the core does not oscillate. The start-up time is the longer of two starts at code 31: from enable (0.58, 0.48 and 0.75 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.60, 0.52 and 0.74 mV).
 
-The calibrated codes are 15, 23 and 11 at tt, ss_cold and ff_hot, with VC at 1.519, 1.514 and 1.510 V for 1.50, 1.50 and 1.52 MHz. The detector and comparator read the amplitude 2.1, 0.4 and 15.5 mV low, mostly from the offset of OUT from VCM (-2.7, 0.4 and -17.2 mV). At typical the amplitude table gives codes 14 to 19 inside the 65 to 90 mV window. The total lag of the CFOA loops is 13.8 ns at tt, and at ss_cold the start-up threshold moves by 0.8 to 3.7 codes between 1.0 and 2.0 MHz for 35 of the 40 seeds (median 1.8). tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 V to VDD in 25 mV steps, code held) at which the oscillation is sustained; above 2.9 MHz at tt the trimmed code no longer oscillates. The model, seeds, FSM bench and flow rows have no bench yet and stand in signoff/pending.
+The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest, the threshold at 1.0, 1.5 and 2.0 MHz, the detector's reading against the true peak, and the lowest code whose amplitude reaches VTHL (from two kicked runs above threshold):
+
+| Figure, 40 seeds at ss_cold | Min | Max | Mean | Sigma |
+|---|---|---|---|---|
+| alpha | 0.964 | 1.044 | 0.998 | 0.018 |
+| OUT offset | -2.74 mV | 11.87 mV | 1.96 mV | 2.67 mV |
+| start_code | 9.46 | 16.14 | 12.67 | 1.49 |
+| start_code_drift, 1.0 to 2.0 MHz | 0.31 | 3.14 | 1.02 | 0.70 |
+| in_window_code | 13 | 19 | 15.8 | 1.5 |
+| detector_error (detector alone) | -3.55 mV | 9.36 mV | 2.35 mV | 3.18 mV |
+
+The window bench drives OUT with a sine through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 90 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak. Its error is the decision level of the detector and comparator together; the threshold bench's detector_error leaves out the comparator. When CLEAR falls, VPK ends 2.97, 3.01 and 7.06 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
 
 ## Drawn core
 
