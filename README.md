@@ -128,14 +128,16 @@ signoff run signoff/core.toml
 
 `signoff extract signoff/core.toml osc_core` runs the LVS match alone and writes build/extracted/osc_core.spice. `make plot` redraws doc/osc_core_layout.png from the built GDS.
 
-The last run (`signoff run signoff/core.toml -j 1`) ended in SIGNOFF PASS after 11 s. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS.
+The last run (`signoff run signoff/core.toml -j 1`) ended in SIGNOFF PASS. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS. The extraction adds 1846 fF of wiring capacitance to the core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | core_follower_phase_margin | 45 deg | 51.9 deg | 48.5 deg | 57.3 deg |
-| osc_core.area_um2 | | 36,935 um2 (135 x 274 um) | | |
+| osc_core.area_um2 | | 44,761 um2 (159.2 x 281.2 um) | | |
 
-The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. On the schematic the same bench gives 56.0, 52.2 and 61.7 degrees at tt, ss_cold and ff_hot.
+The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. The expander's drive tails (w = 28, l = 4) make the top PMOS row the longest, and it sets the width of the cell; the rows below it leave much of the bounding box empty, so the area can shrink when the rows are rebalanced.
+
+![Layout of osc_core](doc/osc_core_layout.png)
 
 ## Using cintone
 
@@ -155,12 +157,14 @@ make test
 
 `make table` records OUT amplitude, THD and frequency against code at typical into doc/amplitude_table_tt.csv. CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
+Some runs are made by hand and never in CI. The crossings of the corner ranges use the configurations in signoff/crossings/ (doc/crossings.md), and a dip of VC to 1.15 V and back with the FSM active is a design run of the band bench (doc/vc_dip.md). doc/z_path.md describes the Z path, doc/design_review.rst the review findings and what covers each, and doc/notes/ each design failure with its cause and fix.
+
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file |
 | layout/ | the core's layout script and the script of its picture |
 | rtl/ | calibration FSM |
-| benches/ | testbenches: startup and loop are decks; calib and threshold are scripts that run ngspice |
+| benches/ | testbenches: startup, loop, expander and core_loop are decks; calib, band, threshold and window are scripts that run ngspice |
 | measure/ | waveform measurements used by the benches |
 | scripts/ | the amplitude table generator, and the comparator source with the script that writes spice/comp.spice from it |
 | signoff/ | the configuration, the locked limits and the pending list |
