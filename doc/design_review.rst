@@ -100,7 +100,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F1
      - Alpha was the gm of a weak-inversion pair against a sense diode: 0.45 to 0.83 over 40 seeds at ss_cold, about 0.8 code per percent.
      - high
-     - Z is a cascoded copy of the X stage at a ratio of 1, with the sinks sized from the nfet_01v8_lvt slope. Over the 40 seeds at ss_cold alpha is 0.964 to 1.044 (sigma 1.86%), and the threshold lies at codes 9.51 to 16.20 (``signoff sim signoff/cintone.toml threshold --corner ss_cold --samples 40``, before the VCM sink and reading-path changes). Met.
+     - Z is a cascoded copy of the X stage at a ratio of 1, with the sinks sized from the nfet_01v8_lvt slope. Over the 40 seeds at ss_cold alpha is 0.964 to 1.044 (sigma 1.8%), and the threshold lies at codes 9.46 to 16.14 (threshold bench, CI). Met.
      - threshold.alpha and threshold.start_code per seed; row threshold_range
    * - F2
      - The detector read VPK - VCM, so OUT's offset (-77 to +43 mV over the seeds) went straight into the reading.
@@ -110,22 +110,22 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F3
      - The VCRs were 0.84 and 3.6 um2, and G(R1)/G(R2) had a sigma of 6.4%.
      - medium
-     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 14, l = 4, drawn A B B A in common centroid. The ratio itself is not printed. Its effect, the threshold's drift from 1.0 to 2.0 MHz, is 0.34 to 3.05 codes over the 40 seeds (sigma 0.68), against 0.8 to 3.7 before.
+     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 14, l = 4, drawn A B B A in common centroid. The ratio itself is not printed. Its effect, the threshold's drift from 1.0 to 2.0 MHz, is 0.31 to 3.14 codes over the 40 seeds (sigma 0.70, CI), against 0.8 to 3.7 before.
      - threshold.start_code_1mhz, start_code_2mhz and start_code_drift per seed
    * - F4
      - The limiter pair rested off balance at ff_hot and added 3.1% second harmonic: THD 3.28%.
      - high
-     - The limiter pair is gone; the expander is odd by construction. THD after calibration is in the README's results (CI).
+     - The limiter pair is gone; the expander is odd by construction. THD after calibration is 1.99% at tt but 4.23% at ss_cold and 4.16% at ff_hot, where the settle run lands in the large state of J2 (``signoff sim signoff/cintone.toml calib --corner CORNER``). Open.
      - calib.thd_pct at every corner
    * - F5
      - A loop lag of 13.8 ns left tune_high at 2.13 MHz at ss_cold and linearity at 3.63% at ff_hot.
      - medium
-     - The lag is now larger (18.3, 17.9 and 20.8 ns at tt, ss_cold and ff_hot, loop bench), but the law was re-centred: VC from 1.15 to 1.60 V covers 1.0 to 2.0 MHz at every corner, and the sweep is 10 mV wide inside the band. tune_high and linearity are in the README's results (CI). The lag stays above the plan's 10 ns.
+     - The lag is now larger (18.3, 17.9 and 20.8 ns at tt, ss_cold and ff_hot, loop bench), but the law was re-centred: VC from 1.15 to 1.60 V covers 1.0 to 2.0 MHz at every corner, and the sweep is 10 mV wide inside the band. tune_high is 2.83, 2.98 and 2.36 MHz and linearity 1.06% at tt (0.37% and 1.47% at ss_cold and ff_hot) on the extracted core (``signoff sim signoff/cintone.toml calib``). The lag stays above the plan's 10 ns.
      - calib.f_high_mhz, calib.lin_err_pct; loop.lag_total_ns
    * - F6
      - The start-up figure was the enable transient kicking the loop, not growth from rest.
      - medium
-     - The start-up bench also starts from the enabled operating point, kicked at Y by the rms noise of OUT from ``.noise`` (598 uV at tt), and reports the longer time: 0.62 us from enable and 2.85 us from rest at tt.
+     - The start-up bench also starts from the enabled operating point, kicked at Y by the rms noise of OUT from ``.noise`` (598 uV at tt), and reports the longer time: 0.58, 0.48 and 0.75 us from enable and 2.89, 1.75 and 3.93 us from rest at tt, ss_cold and ff_hot (CI).
      - startup.t_start_enable_us, t_start_rest_us, t_start_us
    * - F7
      - Tracking raised FAIL at ff_hot, 1.0 MHz, with 101 mV at OUT.
@@ -165,7 +165,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - G4
      - With Z a mirror, its DC current error put about 35 mV on OUT.
      - high
-     - A DC loop (NMOS OTA, 27.4 um square MIM integrator, crossover near 15 kHz) holds OUT's mean at VCM and is preset while EN is low. OUT's offset at rest is -2.74 to +11.87 mV over the 40 seeds at ss_cold (sigma 2.7 mV).
+     - A DC loop (NMOS OTA, 27.4 um square MIM integrator, crossover near 15 kHz) holds OUT's mean at VCM and is preset while EN is low. OUT's offset at rest is -2.74 to +11.87 mV over the 40 seeds at ss_cold (sigma 2.7 mV, CI).
      - threshold.out_offset_mv per seed; startup at every corner
    * - G5
      - A balanced tanh pair that conveys the whole Z current moved the threshold 26 to 30 codes between corners.
@@ -210,7 +210,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - J3
      - A search trial that kills the oscillation from a large amplitude is judged inside the window, or above it, while VPK bleeds at about 2 mV/us: DONE on a dead code at tt, DONE and FAIL at ff_hot.
      - high
-     - Open: tracking after DONE steps up to a live code. Clearing the detector at every trial is being tried (doc/notes/search-dead-code-done.md).
+     - The FSM clears the detector at every trial and tracking step down, and the searches end on live codes 19, 17 and 23 at tt, ss_cold and ff_hot (``signoff sim signoff/cintone.toml calib``). Not yet run over the seeds (doc/notes/search-dead-code-done.md).
      - calib.code_done and code_search; band_low and band_high
    * - J4
      - At ff_hot a 1.33 MHz mode of about 190 mV appears for VC above 1.8 V.
