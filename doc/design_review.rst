@@ -150,7 +150,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - G1
      - Two spare codes at the top of the bank were not enough: a late threshold left code 31 inside the window.
      - high
-     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and every seed reaches far above VTHH by code 31. Three codes inside the window are not shown for every seed, because 16 of the 40 seeds leave the window for a large state within four codes (J2).
+     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and every seed reaches far above VTHH by code 31. Three codes inside the window are not shown for every seed, because 15 of the 40 seeds leave the window for a large state within four codes (J2).
      - threshold.in_window_code per seed
    * - G2
      - A 65 to 90 mV window with a 15 mV reading budget let THD reach 3.8 to 4.7% at ss_cold.
@@ -203,7 +203,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - The tails are w = 28, l = 4: 1.74 to 4.40 uS at rest and 10.3 to 19.7 uS at 70 mV over the same seeds (doc/notes/expander-rest-mismatch.md).
      - expander bench with ``--samples 40``
    * - J2
-     - 16 of the 40 seeds at ss_cold grow to a second state of 130 to 223 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
+     - 15 of the 40 seeds at ss_cold grow to a second state of 130 to 223 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
      - high
      - Open (doc/notes/expander-large-state.md). The search starts in that state at code 31 and steps down through it.
      - threshold.amplitude_slope_mv per seed
