@@ -203,7 +203,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - The tails are w = 28, l = 4: 1.74 to 4.40 uS at rest and 10.3 to 19.7 uS at 70 mV over the same seeds (doc/notes/expander-rest-mismatch.md).
      - expander bench with ``--samples 40``
    * - J2
-     - 15 of the 40 seeds at ss_cold grow to a second state of 130 to 223 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
+     - 15 of the 40 seeds at ss_cold grow to a second state of 133 to 219 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
      - high
      - Open (doc/notes/expander-large-state.md). The search starts in that state at code 31 and steps down through it.
      - threshold.amplitude_slope_mv per seed
