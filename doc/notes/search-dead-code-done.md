@@ -6,4 +6,8 @@ The normal band bench at ff_hot (`signoff sim signoff/cintone.toml band --corner
 
 The cause is the detector's settling after a large fall of the amplitude, the same blind T_SETTLE that finding F9 of the design review ("Review of the first cut") describes for the release of CLEAR. A trial that kills the oscillation from a high amplitude reads inside the window, or above it, for tens of microseconds after OUT has stopped.
 
-No fix has been made yet. The detector fix of F9 covers the release of CLEAR only. The FSM could also pulse CLEAR at the start of every trial, so that VPK acquires the new amplitude instead of bleeding from the old one, or confirm a trial inside the window with further VTHL checks before DONE, at the cost of a longer search. Either must be run at all three corners with the transistors before it lands.
+Fix: the FSM holds CLEAR high for the first 15 us of every search trial and of every tracking step down, so VPK acquires the new code's amplitude instead of bleeding from the old one. Low readings count only from 35 us into the trial, because the clear shares the hold capacitor's charge with the mean node, which then takes about 20 us to settle. The comparator keeps sampling through the clear and the quiet time, and only its result is ignored: a version that paused it left charge on its sampling capacitors, and the first sample after the pause read a dead code at 158 mV. After a failed trial or an undone step down the FSM waits for the restored code to read again before it goes on. The FSM bench case trial_kill (408 mV at code 31, threshold 20.3) fails on the earlier FSM and passes on this one.
+
+With it the calibration searches end on live codes 19, 17 and 23 at tt, ss_cold and ff_hot, DONE at 249.5, 315.5 and 186.5 us (`signoff sim signoff/cintone.toml calib --corner CORNER`).
+
+Still open: a code just above VTHL can read low at its first counted check while the mean node settles, and a later revision of the FSM, not yet run on transistors at every corner, waits after a failed trial for a reading above VTHL rather than VTHH, because the start-up clear can leave a first reading far above the true amplitude.
