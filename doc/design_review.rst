@@ -105,7 +105,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F2
      - The detector read VPK - VCM, so OUT's offset (-77 to +43 mV over the seeds) went straight into the reading.
      - high
-     - The detector and comparator read OUT's peak above its own mean, the comparator has an auto-zeroed preamplifier, and the detector's loads are 32 um2. The window bench gives -6.68 to +5.04 mV over the 40 seeds at ss_cold before the VCM sink change (``signoff sim signoff/cintone.toml window --corner ss_cold --samples 40``); CI gives the figure with it.
+     - The detector and comparator read OUT's peak above its own mean, the comparator has an auto-zeroed preamplifier, and the detector's loads are 32 um2. The window bench gives -6.68 to +5.04 mV over the 40 seeds at ss_cold, and -1.29, +2.93 and -5.74 mV at tt, ss_cold and ff_hot (CI). Met.
      - window.reading_error_mv, rows reading_error and reading_error_corners
    * - F3
      - The VCRs were 0.84 and 3.6 um2, and G(R1)/G(R2) had a sigma of 6.4%.
@@ -130,12 +130,12 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F7
      - Tracking raised FAIL at ff_hot, 1.0 MHz, with 101 mV at OUT.
      - low
-     - A floor that held the window and later reads above VTHH turns stale, and the code under it is tried again, with FAIL held low while it is judged. The FSM bench passes its 20 checks, with the cases stale_floor, stale_floor_deep, dead_retry and vc_dip_dead. A VC dip to 1.15 V and back at tt is recorded in doc/vc_dip.md.
+     - A floor that held the window and later reads above VTHH turns stale, and the code under it is tried again, with FAIL held low while it is judged. The FSM bench passes its 20 checks, with the cases stale_floor, stale_floor_deep, dead_retry and vc_dip_dead. A VC dip to 1.15 V and back at tt is recorded in doc/vc_dip.md. With the FSM tracking, FAIL stays low in band_low and band_high at every corner, at 56.6 to 65.1 mV at 1.0 MHz and 74.7 to 82.4 mV at 2.0 MHz (CI).
      - tests/test_fsm.py; band_low and band_high with fail_any
    * - F8
      - A clean-clone .ci/run took 37 minutes.
      - medium
-     - Open. The band bench is split into two runs side by side, the calibration runs one search and one settle run with no repeated search, and the sweep is shorter. The CI time is in the README (CI); it stays above 30 minutes until the model carries the long records.
+     - Open. The band bench is split into two runs side by side, the calibration runs one search and one settle run with no repeated search, and the sweep is shorter. A clean-clone .ci/run now takes 46 min 47 s on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
      - the CI time in the README
    * - F9
      - VPK overshot to about 240 mV when CLEAR fell, and VCM took a kick.
@@ -150,7 +150,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - G1
      - Two spare codes at the top of the bank were not enough: a late threshold left code 31 inside the window.
      - high
-     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and every seed reaches far above VTHH by code 31. Three codes inside the window are not shown for every seed, because 15 of the 40 seeds leave the window for a large state within four codes (J2).
+     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and each seed's two amplitude points put VTHH at code 21 or lower (CI). Three codes inside the window are not shown for every seed, because 15 of the 40 seeds leave the window for a large state within four codes (J2).
      - threshold.in_window_code per seed
    * - G2
      - A 65 to 90 mV window with a 15 mV reading budget let THD reach 3.8 to 4.7% at ss_cold.
@@ -220,7 +220,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - J5
      - At ff, 70 C and 1.62 V the enable transient latched the core with X at VDD, because the VCM buffer could sink only 17 uA against the Z copy's 20 uA.
      - high
-     - The VCM sink is doubled, and the crossing is kept as the row startup_low_supply (doc/notes/crossing-vcm-latch.md, doc/crossings.md).
+     - The VCM sink is doubled, and the crossing is kept as the row startup_low_supply: 0.75 us from enable and 12.84 us from rest (CI; doc/notes/crossing-vcm-latch.md, doc/crossings.md).
      - startup_low_supply
    * - J6
      - The first comparator check after power-up dumps the preamplifier inputs' charge onto VPK.

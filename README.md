@@ -57,7 +57,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-The figures below come from `signoff sim signoff/cintone.toml BENCH --corner CORNER` runs of the design as committed (calib, band_low at ff_hot, band_high at ff_hot, window at each corner and over 40 seeds), from the threshold, startup and loop benches of a clean-clone `.ci/run` of the same circuit, and from `signoff run signoff/core.toml`. The clean-clone `.ci/run` that closes the work is named below the table, with its time.
+The figures below come from `.ci/run` on a clean clone of commit 361a56b with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after 46 min 47 s on 8 cores. The same benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER` gave the same figures. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 22 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,18 +72,18 @@ The figures below come from `signoff sim signoff/cintone.toml BENCH --corner COR
 | linearity | 3% | 1.06% | (0.37%) | (1.47%) | calib |
 | linearity_stretch | 1% (stretch) | 1.06% | | | calib |
 | supply_current | 280 uA | 256.8 uA | | | calib |
-| band_amplitude_low (project) | 50 to 120 mV | | | 65.1 mV | band_low |
-| band_amplitude_high (project) | 50 to 120 mV | | | 82.4 mV | band_high |
+| band_amplitude_low (project) | 50 to 120 mV | 56.6 mV | 58.5 mV | 65.1 mV | band_low |
+| band_amplitude_high (project) | 50 to 120 mV | 74.7 mV | 81.3 mV | 82.4 mV | band_high |
 | threshold_range | codes 2 to 29 | | 9.46 to 16.14 over 40 seeds | | threshold |
 | xbuffer_phase_margin | 45 deg | 51.0 deg | 48.9 deg | 55.4 deg | loop |
 | follower_phase_margin | 45 deg | 51.6 deg | 48.6 deg | 56.7 deg | loop |
 | vcm_phase_margin | 45 deg | 62.3 deg | 66.0 deg | 59.3 deg | loop |
 | startup | 50 us | 2.89 us | 1.75 us | 3.93 us | startup |
-| startup_low_supply (project) | 50 us | | | see below | startup |
-| reading_error (project) | -7 to 7 mV, 40 seeds | | READING40 | | window |
+| startup_low_supply (project) | 50 us, ff_hot at 1.62 V | | | 12.84 us | startup |
+| reading_error (project) | -7 to 7 mV, 40 seeds | | -6.68 to +5.04 mV | | window |
 | reading_error_corners (project) | -7 to 7 mV | -1.29 mV | +2.93 mV | -5.74 mV | window |
 
-The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 17 and 23 at tt, ss_cold and ff_hot, at 1.62, 1.65 and 1.64 MHz. VC is then corrected from the sweep with the code held (1.449, 1.435 and 1.441 V), and a run that starts one code above gives the calibrated figures: 1.502 and 1.507 MHz at tt and ss_cold. At ff_hot that run lands in the large state of finding J2 of the design review (214 mV at 1.64 MHz), so THD, settle_amplitude and settle_time miss there. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 to 1.60 V, 50 mV steps and 10 mV inside the band, code held) at which the oscillation is sustained; below about 1.35 V the core does not oscillate. The start-up time is the longer of two starts at code 31: from enable (0.58, 0.48 and 0.75 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.60, 0.52 and 0.74 mV).
+The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 17 and 23 at tt, ss_cold and ff_hot, at 1.62, 1.65 and 1.64 MHz. VC is then corrected from the sweep with the code held (1.449, 1.435 and 1.441 V), and a run that starts one code above gives the calibrated figures: 1.502 and 1.507 MHz at tt and ss_cold. At ff_hot that run lands in the large state of finding J2 of the design review (214 mV at 1.64 MHz), so THD, settle_amplitude and settle_time miss there. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 to 1.60 V, 50 mV steps and 10 mV inside the band, code held) at which the oscillation is sustained; below about 1.35 V the core does not oscillate. The start-up time is the longer of two starts at code 31: from enable (0.58, 0.48 and 0.75 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.60, 0.52 and 0.74 mV). At ff_hot and 1.62 V the start from rest takes 12.84 us (2.6 mV of noise), and from enable 0.75 us.
 
 The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest, the threshold at 1.0, 1.5 and 2.0 MHz, the detector's reading against the true peak, and the lowest code whose amplitude reaches VTHL (from two kicked runs above threshold):
 
