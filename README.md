@@ -110,7 +110,7 @@ layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shap
 | follower nmos | mirror, output sink and the 120 kOhm gain resistor |
 | follower pair | A B B A, n-well at the tail, mirrored |
 | X buffer pair | A B B A, n-well at the tail |
-| X stage nmos | mirror, X stage and Z copy side by side, cascodes, references, the 250 kOhm gain resistor, mirrored |
+| X stage nmos | mirror, X stage and Z copy side by side, cascodes, references, the 200 kOhm gain resistor, mirrored |
 | DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion, the expander mirror sinks and Z cascode |
 | expander nmos | load diode, up and down A B B A with four of their eight replicas on each side, follower, inverter and bleed of the common source |
 | pmos | tails, X stage and Z copy sources and cascodes side by side, bias |
