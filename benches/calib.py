@@ -115,7 +115,7 @@ def sweep(code, vdd, band):
     runs = [{"vc": float(vc)} for vc in points]
     records, _ = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
     table = []
-    for vc, (t, signal) in zip(points, records):
+    for vc, (t, signal, _) in zip(points, records):
         tail = t > SWEEP_RUN_S - SWEEP_MEASURE_S
         swing = (signal[tail].max() - signal[tail].min()) / 2
         if swing < SUSTAINED_V:

@@ -160,22 +160,24 @@ def measured(output, name):
     return float(match.group(1))
 
 
-def kicked(name, runs, params, length, kick_current, kick_time=1e-6, extra="", after=""):
+def kicked(name, runs, params, length, kick_current, kick_time=1e-6, extra="", after="", probes=()):
     """Runs that start enabled from the operating point and kick Y once.
 
     Every run is in one ngspice process, so every run sees the same mismatch
     draw. runs is a list of parameter dicts applied in turn. extra adds
-    circuit lines and after adds control lines at the end. Returns a list of
-    (t, OUT - VCM) and the ngspice log.
+    circuit lines, after adds control lines at the end, and probes names
+    more vectors to record. Returns a list of (t, OUT - VCM, probe values)
+    and the ngspice log.
     """
     from measure import waveform
 
     env = corner()
     body = circuit(fixed_codes(), f"ikick 0 xdut.y pulse(0 {kick_current} {{kick}} 1n 1n 50n 1)\n{extra}")
-    lines = ["save v(out) v(xdut.vcm)"]
+    vectors = " ".join(["v(out)", "v(xdut.vcm)", *probes])
+    lines = [f"save {vectors}"]
     for index, values in enumerate(runs):
         lines += [f"alterparam {key} = {value}" for key, value in values.items()]
-        lines += ["reset", f"tran 10n {length} 0 10n", f"wrdata {name}{index}.txt v(out) v(xdut.vcm)"]
+        lines += ["reset", f"tran 10n {length} 0 10n", f"wrdata {name}{index}.txt {vectors}"]
     if after:
         lines.append(after)
     values = {"en0": 1, "ten": 1e-9, "kick": kick_time, "vthl": VTHL, "vthh": VTHH}
@@ -184,8 +186,8 @@ def kicked(name, runs, params, length, kick_current, kick_time=1e-6, extra="", a
     output = run(name, deck(f"cintone {name}", body, "\n".join(lines), values))
     records = []
     for index in range(len(runs)):
-        t, (out, vcm) = waveform.load(os.path.join(env["dir"], f"{name}{index}.txt"))
-        records.append((t, out - vcm))
+        t, (out, vcm, *values) = waveform.load(os.path.join(env["dir"], f"{name}{index}.txt"))
+        records.append((t, out - vcm, values))
     return records, output
 
 

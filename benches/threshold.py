@@ -1,7 +1,5 @@
 """Start-up threshold code at 1.0, 1.5 and 2.0 MHz from kicked short runs."""
 
-import os
-
 import numpy as np
 
 import fixture
@@ -57,7 +55,7 @@ def simulate(name, runs, growth_needed=True, after=""):
     records, output = fixture.kicked(name, runs, {"vc": LAW_VC[0], "cprobe": 1e-18, **fixture.code_params(LAW_CODE)},
                                      RUN_S, KICK_A, extra=ALPHA_PROBE, after=after)
     results = []
-    for index, (t, signal) in enumerate(records):
+    for index, (t, signal, _) in enumerate(records):
         # Take the peaks about the operating point before the kick, since OUT
         # sits a few mV off VCM
         rest = (t > 0.2e-6) & (t < 0.9e-6)
@@ -147,22 +145,13 @@ def amplitude_figures(start, vc):
         print(f"threshold: start code {start:.2f} leaves no two codes above it in the bank")
         print("in_window_code = 32")
         return
-    env = fixture.corner()
-    body = fixture.circuit(fixture.fixed_codes(),
-                           f"ikick 0 xdut.y pulse(0 {AMPLITUDE_KICK_A} {{kick}} 1n 1n 50n 1)\n{ALPHA_PROBE}")
-    lines = ["save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)"]
-    for code in (first, second):
-        lines += [f"alterparam {key} = {value}" for key, value in fixture.code_params(code).items()]
-        lines += ["reset", f"tran 10n {AMPLITUDE_RUN_S} 0 10n",
-                  f"wrdata amplitude{code}.txt v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)"]
-    values = {"en0": 1, "ten": 1e-9, "kick": 1e-6, "vthl": fixture.VTHL, "vthh": fixture.VTHH,
-              "vc": round(vc, 4), "cprobe": 1e-18, **fixture.code_params(first)}
-    fixture.run("amplitude", fixture.deck("cintone amplitude", body, "\n".join(lines), values))
+    codes = (first, second)
+    runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
+    records, _ = fixture.kicked("amplitude", runs, {"cprobe": 1e-18}, AMPLITUDE_RUN_S, AMPLITUDE_KICK_A,
+                                extra=ALPHA_PROBE, probes=("v(xdut.vpk)", "v(xdut.mean)"))
 
     amplitudes = []
-    for code in (first, second):
-        t, (out, vcm, vpk, mean) = waveform.load(os.path.join(env["dir"], f"amplitude{code}.txt"))
-        signal = out - vcm
+    for code, (t, signal, (vpk, mean)) in zip(codes, records):
         tail = t >= AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
         centre = float(np.mean(signal[tail]))
         _, peaks = waveform.peaks(t[tail], signal[tail], centre)

@@ -189,6 +189,16 @@ wrdata release.txt v(out) v(vpk) v(mean) v(vcm)
     return deck("cintone reading release", circuit(vdd, checks), control, params), clear_at
 
 
+def decision_error(output, label, title, threshold):
+    """Decision level of one bisection against its threshold, printed as it is read."""
+    low = fixture.measured(output, f"{label}_lo")
+    high = fixture.measured(output, f"{label}_hi")
+    level, at_end = reading.bisection_level(low, high, threshold - BRACKET_V, threshold + BRACKET_V)
+    note = ", at the end of the bracket, so only a bound" if at_end else ""
+    print(f"window: {title} level {level * 1e3:.2f} mV, error {(level - threshold) * 1e3:+.2f} mV{note}")
+    return level - threshold
+
+
 def main():
     env = fixture.corner()
     vdd = env["vdd"]
@@ -226,22 +236,12 @@ def main():
     errors = {"low": {}, "high": {}}
     comparator = {}
     for label, name, threshold, _, _ in direct:
-        low = fixture.measured(output, f"{label}_lo")
-        high = fixture.measured(output, f"{label}_hi")
-        level, at_end = reading.bisection_level(low, high, threshold - BRACKET_V, threshold + BRACKET_V)
-        note = ", at the end of the bracket, so only a bound" if at_end else ""
-        print(f"window: comparator alone {name} level {level * 1e3:.2f} mV, error {(level - threshold) * 1e3:+.2f} mV{note}")
-        comparator[name] = level - threshold
+        comparator[name] = decision_error(output, label, f"comparator alone {name}", threshold)
 
     detector = {}
     for label, name, threshold, _, f in cases:
-        low = fixture.measured(output, f"{label}_lo")
-        high = fixture.measured(output, f"{label}_hi")
-        level, at_end = reading.bisection_level(low, high, threshold - BRACKET_V, threshold + BRACKET_V)
-        note = ", at the end of the bracket, so only a bound" if at_end else ""
-        print(f"window: {label} level {level * 1e3:.2f} mV, error {(level - threshold) * 1e3:+.2f} mV{note}")
-        errors[name][label] = level - threshold
-        detector[label] = level - threshold - comparator[name]
+        errors[name][label] = decision_error(output, label, label, threshold)
+        detector[label] = errors[name][label] - comparator[name]
         print(f"window: {label} detector share {detector[label] * 1e3:+.2f} mV")
 
     low_label, low_error = waveform.worst_abs_error(errors["low"], 0.0)

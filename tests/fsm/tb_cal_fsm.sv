@@ -213,6 +213,15 @@ module tb;
         return model.amplitude > model.vthl && model.amplitude <= model.vthh;
     endfunction
 
+    // Track for a number of cycles; count the code changes in the last 1000
+    task automatic track(input int cycles, output int changes);
+        int changes_before;
+        repeat (cycles - 1000) @(posedge clk);
+        changes_before = code_changes;
+        repeat (1000) @(posedge clk);
+        changes = code_changes - changes_before;
+    endtask
+
     // Search from EN, then track for a while; report the end state
     task automatic search(input real threshold, input int track_cycles,
                           output int done_cycles, output int late_changes);
@@ -225,10 +234,7 @@ module tb;
         done_cycles = cycles;
         done_code = code;
         done_fail = fail;
-        repeat (track_cycles - 1000) @(posedge clk);
-        late_changes = code_changes;
-        repeat (1000) @(posedge clk);
-        late_changes = code_changes - late_changes;
+        track(track_cycles, late_changes);
     endtask
 
     int done_cycles, late_changes, cycles, first_trial, first_rises;
@@ -332,10 +338,7 @@ module tb;
                      final_code, code, fail, model.amplitude * 1e3);
             check("vc_dip_deep_fail", fail, "no FAIL while no code reads inside the window");
             model.gain = 1.0;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes - late_changes;
+            track(2000, late_changes);
             $display("  code %0d 2 ms after the dip, fail %0d, amplitude %.1f mV, late changes %0d",
                      code, fail, model.amplitude * 1e3, late_changes);
             check("vc_dip_deep", done && !fail && in_window() && late_changes == 0,
@@ -352,10 +355,7 @@ module tb;
                      final_code, code, fail, model.amplitude * 1e3);
             check("vc_dip_dead_fail", fail && code == 31, "no FAIL at code 31 while no code oscillates");
             model.shift = 0.0;
-            repeat (2500) @(posedge clk);
-            late_changes = code_changes;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes - late_changes;
+            track(3500, late_changes);
             $display("  code %0d 3.5 ms after the dip, fail %0d, amplitude %.1f mV, late changes %0d",
                      code, fail, model.amplitude * 1e3, late_changes);
             check("vc_dip_dead", done && !fail && in_window() && late_changes == 0,
@@ -373,10 +373,7 @@ module tb;
             check("stale_floor", done && !fail && in_window(),
                   "FAIL while the code under the floor reads inside the window");
             model.shift = 0.0;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes - late_changes;
+            track(2000, late_changes);
             $display("  back at threshold 7.9: code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
                      code, fail, model.amplitude * 1e3, late_changes);
             check("stale_floor_back", done && !fail && in_window() && late_changes == 0,
@@ -389,10 +386,7 @@ module tb;
             final_code = code;
             first_rises = fail_rises;
             model.shift = -7.0;
-            repeat (2500) @(posedge clk);
-            late_changes = code_changes;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes - late_changes;
+            track(3500, late_changes);
             $display("case stale_floor_deep (threshold 7.9, then 0.9): code %0d at DONE, %0d at the end, fail %0d, %0d FAIL rises, amplitude %.1f mV, late changes %0d",
                      final_code, code, fail, fail_rises - first_rises, model.amplitude * 1e3, late_changes);
             check("stale_floor_deep", done && !fail && fail_rises == first_rises && in_window()
@@ -407,10 +401,7 @@ module tb;
             model.shift = -0.88;
             watch_code = 7;
             watch_visits = 0;
-            repeat (2500) @(posedge clk);
-            late_changes = code_changes;
-            repeat (1000) @(posedge clk);
-            late_changes = code_changes - late_changes;
+            track(3500, late_changes);
             watch_code = -1;
             $display("case dead_retry (154 mV at code 8, threshold 7.02 after DONE): code %0d at DONE, %0d at the end, fail %0d, %0d retries of code 7, code changes in the last 1 ms %0d",
                      final_code, code, fail, watch_visits, late_changes);
