@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of cintone was reviewed before design by working concrete cases through it at the worst corner. Each finding below names its failing case, its severity, the fix that was built (or the reason for none) and the test or run that covers it. A second review of the plan added cases S1 to S4, and the first transistor runs added D1 to D3. Figures name the run that made them: ``signoff sim signoff/cintone.toml BENCH --corner CORNER`` on the schematic, or ``make table``.
+The plan of cintone was reviewed before design by working concrete cases through it at the worst corner. Each finding below names its failing case, its severity, the fix that was built (or the reason for none) and the test or run that covers it. A second review of the plan added cases S1 to S4, and the first transistor runs added D1 to D3. Rows R1 to D3 describe the first cut, whose limiter pair the Z path below replaced; their figures are from that design, and the findings that followed are in the second table. Figures name the run that made them: ``signoff sim signoff/cintone.toml BENCH --corner CORNER`` on the schematic, or ``make table``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of cintone was reviewed before design by working concrete cases through
      - The start-up threshold drifts across the band through lag, VCM output impedance and Z output resistance, so the trimmed code stops oscillating in the VC sweep.
      - high
      - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. At ss_cold the threshold moves by 0.8 to 3.7 codes from 1.0 to 2.0 MHz for 35 of 40 seeds (median 1.8), and the five others show no sensible estimate. Z output resistance open.
-     - threshold.start_code_1mhz, start_code, start_code_2mhz; loop.z_rout_mohm; calib sweep with the code held
+     - threshold.start_code_1mhz, start_code, start_code_2mhz; calib sweep with the code held. The Z output resistance is no longer measured on the extracted core (pending z_output_resistance)
    * - R5
      - A trial a fraction of a code below threshold decays too slowly to be seen in T_SETTLE, so the search ends on a dead code.
      - high
