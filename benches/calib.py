@@ -14,10 +14,11 @@ SEARCH_S = 500e-6
 PAST_DONE_S = 100e-6
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
-# The control input's range; above it the core stops, and at ff_hot a
-# 1.33 MHz mode of about 190 mV appears above 1.8 V
-SWEEP_FROM_V = 1.15
-SWEEP_TO_V = 1.60
+# The control input's range: with the code held where it was trimmed at
+# 1.5 MHz, the oscillation stops below about 1.30 V and, at ff_hot, above
+# about 1.50 V (doc/notes/vc-above-range.md). Both ends must oscillate.
+SWEEP_FROM_V = 1.35
+SWEEP_TO_V = 1.50
 SWEEP_STEP_V = 0.05
 # The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
 BAND_STEP_V = 0.01
@@ -56,18 +57,40 @@ def build_fsm(start_code, start_step):
                     f"START_STEP={start_step}", f"OUT={target}"], check=True)
 
 
-def logic_run(name, vc, start_code, start_step, length, vc_wave=None):
-    """One run from enable with the FSM; returns the waveforms and the log."""
+# The search's record ends PAST_DONE_S after DONE or FAIL rises: a current
+# of 1 uA into 1 nF while either is high, and a stop at the level it reaches
+# then; the record is SEARCH_S + PAST_DONE_S long where neither rises
+STOP_TIMER = """
+* record timer, 1 mV/us while DONE or FAIL is high
+btimer 0 timer i = (v(done) > {vdd/2} || v(fail) > {vdd/2}) ? 1u : 0
+ctimer timer 0 1n
+rtimer timer 0 1e12
+"""
+TIMER_V_PER_S = 1e-6 / 1e-9
+
+
+def logic_run(name, vc, start_code, start_step, length, vc_wave=None, past_done=None):
+    """One run from enable with the FSM; returns the waveforms and the log.
+
+    With past_done (seconds), the run stops that long after DONE or FAIL
+    rises, or at length.
+    """
     env = fixture.corner()
     build_fsm(start_code, start_step)
     params = {"vc": round(vc, 4), "en0": 0, "ten": ENABLE_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}
-    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup)
-tran 10n {length} 0 10n
+    # The stop condition reads only saved vectors
+    timer = " v(timer)" if past_done else ""
+    stop = f"stop when v(timer) > {past_done * TIMER_V_PER_S:.6g}\n" if past_done else ""
+    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsup){timer}
+{stop}tran 10n {length} 0 10n
 wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)
 wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
-meas tran idd_avg avg i(vsup) from={length - 20e-6} to={length}
+let t_end = time[length(time) - 1]
+let t_idd = t_end - 20e-6
+meas tran idd_avg avg i(vsup) from=$&t_idd to=$&t_end
 """
-    output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(FSM_IO, vc_wave=vc_wave), control, params))
+    io = FSM_IO + (STOP_TIMER if past_done else "")
+    output = fixture.run(name, fixture.deck(f"cintone {name}", fixture.circuit(io, vc_wave=vc_wave), control, params))
     run = logic_load(env["dir"], name, env["vdd"])
     run["idd"] = -fixture.measured(output, "idd_avg")
     return run
@@ -161,7 +184,9 @@ def main():
     vc_search, *band = law_estimate((TARGET_HZ, *BAND_EDGES_HZ))
     # Round the record length, so a window that ends on it stays inside the record
     length = round(SEARCH_S + PAST_DONE_S, 9)
-    run = logic_run("search", vc_search, 31, 16, length)
+    run = logic_run("search", vc_search, 31, 16, length, past_done=PAST_DONE_S)
+    # The record ends PAST_DONE_S after DONE or FAIL, or at length
+    length = float(run["t"][-1])
     t_done = done_time(run)
     if t_done is None:
         raise waveform.MeasureError(f"the search at VC {vc_search:.3f} V never raised DONE")
@@ -181,10 +206,14 @@ def main():
     print(f"code_done = {code_done}")
     print(f"code_search = {code}")
 
-    # Tuning range and linearity with the code held
+    # Tuning range at the ends of the control range, and linearity, with the code held
     f_values = table[:, 1]
-    print(f"f_low_mhz = {f_values[np.argmin(table[:, 0])] / 1e6:.4f}")
-    print(f"f_high_mhz = {f_values[np.argmax(table[:, 0])] / 1e6:.4f}")
+    for end, name in ((SWEEP_FROM_V, "f_low_mhz"), (SWEEP_TO_V, "f_high_mhz")):
+        at_end = np.isclose(table[:, 0], end)
+        if at_end.any():
+            print(f"{name} = {f_values[at_end][0] / 1e6:.4f}")
+        else:
+            print(f"calib: no {name}, the held code does not oscillate at VC = {end:.2f} V, an end of the control range")
     print(f"sweep_vc_low_v = {table[:, 0].min():.3f}")
     fit = waveform.linearity(table[:, 0], f_values, 1.0e6, 2.0e6)
     print(f"lin_err_pct = {fit.error_pct:.3f}")
@@ -211,6 +240,7 @@ def main():
     tail = settle["t"] >= SETTLE_RUN_S - 50e-6
     reading = float(np.mean(settle["reading"][tail]))
     thd = waveform.thd(settle["t"], settle["signal"], f_cal, SETTLE_RUN_S - 15e-6, SETTLE_RUN_S)
+    levels = waveform.harmonics(settle["t"], settle["signal"], f_cal, SETTLE_RUN_S - 15e-6, SETTLE_RUN_S)
     print(f"out_offset_mv = {offset * 1e3:.2f}")
     print(f"reading_error_mv = {(reading - end_amplitude) * 1e3:.2f}")
     print(f"code_final = {final}")
@@ -218,6 +248,8 @@ def main():
     print(f"f_cal_mhz = {f_cal / 1e6:.4f}")
     print(f"cal_amplitude_mv = {end_amplitude * 1e3:.2f}")
     print(f"thd_pct = {thd:.3f}")
+    print(f"hd2_pct = {levels[2]:.3f}")
+    print(f"hd3_pct = {levels[3]:.3f}")
     print(f"idd_ua = {settle['idd'] * 1e6:.2f}")
 
     # Settling from one code above the final code

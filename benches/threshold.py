@@ -19,10 +19,10 @@ LAW_VC = (1.40, 1.52)
 LAW_CODE = 8
 TARGETS_MHZ = (1.0, 1.5, 2.0)
 FIRST_CODES = (8, 20)
-# Amplitude runs above threshold: a kick of about 5 mV at Y, small enough
-# that the envelope grows to the state that the expander holds. A kick of
-# 30 mV threw some seeds into a second state near 160 to 200 mV, which the
-# X stage's class-A limit holds (doc/notes/expander-large-state.md).
+# Amplitude runs above threshold: a kick of about 5 mV at Y, from which the
+# envelope grows to the state that the expander holds. Before the expander's
+# common source was made stiff, a kick of 30 mV threw some seeds into a second
+# state near 160 to 200 mV (doc/notes/expander-large-state.md).
 AMPLITUDE_KICK_A = 0.5e-6
 AMPLITUDE_RUN_S = 60e-6
 AMPLITUDE_MEASURE_S = 10e-6

@@ -43,8 +43,8 @@ MOS = [
     ("xexp.xlb", "nfet_lvt", "lb lb vss vss", 16, 1, 1, 1),
     ("xexp.xup", "nfet_lvt", "z ob cs vss", 4, 2, 2, 1),
     ("xexp.xdown", "nfet_lvt", "md oa cs vss", 4, 2, 2, 1),
-    ("xexp.xmd", "pfet_lvt", "md md vdd vdd", 4, 2, 1, 1),
-    ("xexp.xmc", "pfet_lvt", "mc md vdd vdd", 4, 2, 1, 1),
+    ("xexp.xmd", "pfet_lvt", "md md vdd vdd", 8, 2, 1, 1),
+    ("xexp.xmc", "pfet_lvt", "mc md vdd vdd", 8, 2, 1, 1),
     ("xexp.xmcc", "pfet_lvt", "z pcas mc vdd", 3, 0.5, 1, 1),
     ("xexp.xmds", "nfet", "md nref vss vss", 0.42, 2, 1, 1),
     ("xexp.xmzs", "nfet", "ms nref vss vss", 0.42, 2, 1, 1),
@@ -53,8 +53,8 @@ MOS = [
     *[(f"xexp.xqr{n}", "nfet_lvt", "rd od cs vss", 4, 2, 2, 1) for n in range(1, 9)],
     ("xexp.xinv", "nfet", "vg rd vss vss", 0.42, 2, 1, 1),
     ("xexp.xinvl", "pfet_lvt", "vg ib vdd vdd", 3, 1, 1, 1),
-    ("xexp.xfol", "nfet_lvt", "vdd vg cs vss", 12, 1, 1, 1),
-    ("xexp.xbleed", "nfet", "cs nref vss vss", 1.2, 2, 1, 1),
+    ("xexp.xfol", "nfet_lvt", "vdd vg cs vss", 24, 1, 1, 1),
+    ("xexp.xbleed", "nfet", "cs nref vss vss", 4, 2, 1, 1),
     # DC loop
     ("xdc.xlsrc", "pfet_lvt", "nlow ib vdd vdd", 1, 1, 1, 1),
     ("xdc.xlref", "nfet", "nlow nlow vss vss", 0.42, 2, 1, 1),
@@ -86,10 +86,10 @@ MOS = [
     ("xr1.xn2", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
     ("xr2.xn1", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
     ("xr2.xn2", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
-    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 14, 4, 1, 1),
-    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 14, 4, 1, 1),
-    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 14, 4, 1, 1),
-    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 14, 4, 1, 1),
+    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 17, 4, 1, 1),
+    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 17, 4, 1, 1),
+    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 17, 4, 1, 1),
+    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 17, 4, 1, 1),
 ]
 
 # res_high_po: name, ends, l, segments (w is 0.35 um throughout)

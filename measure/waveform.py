@@ -222,6 +222,15 @@ def _resample(t, v, grid):
 
 def thd(t, v, f0, t_from, t_to):
     """THD in percent from harmonics 2 to 9, over the whole periods that start at t_from."""
+    levels = harmonics(t, v, f0, t_from, t_to)
+    return float(math.sqrt(sum(levels[k] ** 2 for k in HARMONICS)))
+
+
+def harmonics(t, v, f0, t_from, t_to):
+    """Each harmonic 2 to 9 in percent of the fundamental, as a dict by order.
+
+    The fit is over the whole periods that start at t_from.
+    """
     window, _ = _window(t, v, t_from, t_to)
     if f0 <= 0:
         raise MeasureError(f"fundamental {f0:g} Hz")
@@ -247,8 +256,7 @@ def thd(t, v, f0, t_from, t_to):
     magnitude = np.hypot(coefficients[1::2], coefficients[2::2])
     if magnitude[0] == 0:
         raise MeasureError("no fundamental")
-    harmonic_power = sum(magnitude[k - 1] ** 2 for k in HARMONICS)
-    return float(100 * math.sqrt(harmonic_power) / magnitude[0])
+    return {k: float(100 * magnitude[k - 1] / magnitude[0]) for k in HARMONICS}
 
 
 def linearity(vc, f, f_low, f_high):

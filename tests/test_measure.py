@@ -15,6 +15,7 @@ from measure import (
     peaks,
     settle_time,
     thd,
+    harmonics,
     worst_abs_error,
     worst_max,
     worst_min,
@@ -72,6 +73,16 @@ def test_thd_second_and_third_harmonic():
     w = 2 * math.pi * F0 * t
     v = 0.9 + 0.1 * (np.sin(w) + 0.01 * np.sin(2 * w + 0.4) + 0.02 * np.sin(3 * w + 1.1))
     assert thd(t, v, F0, 1e-6, 11.9e-6) == pytest.approx(math.sqrt(5), abs=0.05)
+
+
+def test_harmonics_one_by_one():
+    t = uneven_time(12e-6, seed=3)
+    w = 2 * math.pi * F0 * t
+    v = 0.9 + 0.1 * (np.sin(w) + 0.01 * np.sin(2 * w + 0.4) + 0.02 * np.sin(3 * w + 1.1))
+    levels = harmonics(t, v, F0, 1e-6, 11.9e-6)
+    assert levels[2] == pytest.approx(1.0, abs=0.03)
+    assert levels[3] == pytest.approx(2.0, abs=0.03)
+    assert levels[5] < 0.01
 
 
 def test_thd_pure_sine():

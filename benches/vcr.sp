@@ -1,0 +1,63 @@
+cintone VCR matching: G(R1)/G(R2) of the drawn core's two resistors
+
+* IB at VDD and EN low leave every amplifier device of the core off, so the
+* current into Z is R1's alone (Z to VCM) and the current from W is R2's
+* alone (W to Y). X, XFB and Y are held at VCM. Z and W move together by
+* +-1 mV about VCM, and the difference of the two operating points takes the
+* junction leakage out. VC = 1.40 and 1.52 V span the band at every corner
+* (the calibration bench's sweep).
+
+vsup vdd 0 {vdd}
+vcm vcm 0 {0.48*vdd}
+vvc vc 0 {vcv}
+vvcb vcb 0 {vdd-vcv}
+vib ib 0 {vdd}
+ven en 0 0
+vx x 0 {0.48*vdd}
+vy y 0 {0.48*vdd}
+vz z 0 {0.48*vdd+dv}
+vw w 0 {0.48*vdd+dv}
+xcore x x y z w w vc vcb vcm ib en vdd 0 osc_core
+
+.param vcv=1.40 dv=1m
+
+.control
+* conductances at VC = 1.40 V
+alterparam dv = 1m
+reset
+op
+let iz = i(vz)
+let iw = i(vw)
+set iz_up = "$&iz"
+set iw_up = "$&iw"
+alterparam dv = -1m
+reset
+op
+let g1 = ($iz_up - i(vz)) / 2e-3
+let g2 = ($iw_up - i(vw)) / 2e-3
+set g1_low = "$&g1"
+set g2_low = "$&g2"
+
+* and at VC = 1.52 V
+alterparam vcv = 1.52
+alterparam dv = 1m
+reset
+op
+let iz = i(vz)
+let iw = i(vw)
+set iz_up = "$&iz"
+set iw_up = "$&iw"
+alterparam dv = -1m
+reset
+op
+let g1_high = ($iz_up - i(vz)) / 2e-3
+let g2_high = ($iw_up - i(vw)) / 2e-3
+
+* set variables carry the first point's figures across the plots that op makes
+let g1_low_us = -$g1_low * 1e6
+let g1_high_us = -g1_high * 1e6
+let ratio_low_pct = ($g1_low / $g2_low - 1) * 100
+let ratio_high_pct = (g1_high / g2_high - 1) * 100
+print g1_low_us g1_high_us ratio_low_pct ratio_high_pct
+.endc
+.end

@@ -23,7 +23,7 @@ i = 2 I_Q sinh(k v / (n U_T)),  k about 2,
 
 an odd function, so even harmonics appear only through mismatch.
 
-The rest current I_Q is set by a replica loop rather than by the absolute level of oa and ob. A current of about 150 nA from IBIAS (three series PMOS units) flows into eight copies of an expander device whose gates sit at the drive pair's replica output (od). An inverter and a follower hold cs where the eight copies take exactly that current, so each expander device rests near 20 nA whatever the threshold voltage and the level of od. The PMOS mirror carries a 2 uA standing current, taken off again at Z by a matched sink, so that it is fast at rest and adds no second harmonic from its own delay.
+The rest current I_Q is set by a replica loop rather than by the absolute level of oa and ob. A current of about 150 nA from IBIAS (three series PMOS units) flows into eight copies of an expander device whose gates sit at the drive pair's replica output (od). An inverter and a follower hold cs where the eight copies take exactly that current, so each expander device rests near 20 nA whatever the threshold voltage and the level of od. The PMOS mirror carries a 2 uA standing current, taken off again at Z by a matched sink, so that it is fast at rest and adds no second harmonic from its own delay. The follower can only source current into cs, while both expander devices sink into it, so a 20 uA bleed under cs sets the most the two can take together; with 6 uA the follower cut off at large swings, cs was pumped up to the peaks, and a second, large oscillation state appeared (doc/notes/expander-large-state.md).
 
 | Property | Target | Built |
 |---|---|---|
@@ -40,6 +40,6 @@ An OTA with an NMOS input pair (w = 8, l = 4, for a residual offset of a few mV)
 
 ## Other changes that followed
 
-- The VCRs grew to nfet halves of w = 2, l = 4.8 and pfet halves of w = 14, l = 4, for a G(R1)/G(R2) sigma of 1.5% or less. Each VCR is drawn as two halves of each device, so R1 and R2 are interleaved in common centroid.
+- The VCRs grew to nfet halves of w = 2, l = 4.8 and pfet halves of w = 17, l = 4, for a G(R1)/G(R2) sigma of 1.5% or less (the vcr bench prints the ratio per seed). The pfet width sets the second harmonic; W = 17 sits between the widths that null it at ss_cold and at ff_hot (doc/notes/vcr-second-harmonic.md). Each VCR is drawn as two halves of each device, so R1 and R2 are interleaved in common centroid.
 - The fixed part of C3 was re-centred to 59 units (8.85 pF) on the measured spread of the threshold over corners and seeds.
-- The window (VTHL = 57 mV, VTHH = 90 mV) was set from amplitude tables at all three corners.
+- The window was set from amplitude tables at all three corners as VTHL = 57 mV and VTHH = 90 mV, and VTHH was later lowered to 85 mV so that the search lands lower, for THD (doc/notes/thd-z-path-attempts.md).
