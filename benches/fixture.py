@@ -46,20 +46,21 @@ def corner():
     }
 
 
-def circuit(code_source, extra="", vc_wave=None):
+def circuit(code_source, extra="", vc_wave=None, vc_ac=False):
     """cintone with its specified source impedances and load.
 
     code_source is the netlist that drives code0..code4, sel, sample, latch and clear
     (fixed levels, or the calibration logic in d_cosim). Parameters: vc, en0
     and ten (enable level at the start, enable time), vthl, vthh. vc_wave, a
     list of (time, volts), replaces the fixed VC with a piecewise-linear one.
+    vc_ac gives the fixed VC an AC value of 1, as the input of a .noise run.
     """
     if vc_wave:
         points = " ".join(f"{t:.9g} {v:.6g}" for t, v in vc_wave)
         complement = " ".join(f"{t:.9g} {{vdd-{v:.6g}}}" for t, v in vc_wave)
         vc_lines = f"vvc vcs 0 pwl({points})\nvvcb vcbs 0 pwl({complement})"
     else:
-        vc_lines = "vvc vcs 0 {vc}\nvvcb vcbs 0 {vdd-vc}"
+        vc_lines = "vvc vcs 0 {vc}" + (" ac 1" if vc_ac else "") + "\nvvcb vcbs 0 {vdd-vc}"
     return f"""
 * supplies and references, through their specified source impedances
 vsup vsup 0 {{vdd}}

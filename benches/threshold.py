@@ -85,16 +85,19 @@ def crossing(codes, rates):
     return c1 - r1 * (c2 - c1) / (r2 - r1)
 
 
-def law(targets_hz, after=""):
-    """VC for each target frequency from two kicked runs below threshold, OUT's rest offset and the log."""
-    runs = [dict(vc=vc, **fixture.code_params(LAW_CODE)) for vc in LAW_VC]
+def law(targets_hz, after="", points=LAW_VC):
+    """VC for each target frequency from two kicked runs below threshold, OUT's rest offset and the log.
+
+    points are the two VC values of the runs.
+    """
+    runs = [dict(vc=round(vc, 4), **fixture.code_params(LAW_CODE)) for vc in points]
     ((_, f1, offset), (_, f2, _)), output = simulate("law", runs, growth_needed=False, after=after)
-    print(f"law: code {LAW_CODE}, {f1 / 1e6:.3f} MHz at VC {LAW_VC[0]} V, {f2 / 1e6:.3f} MHz at {LAW_VC[1]} V",
+    print(f"law: code {LAW_CODE}, {f1 / 1e6:.3f} MHz at VC {points[0]:g} V, {f2 / 1e6:.3f} MHz at {points[1]:g} V",
           flush=True)
     if f2 <= f1:
         raise waveform.MeasureError("frequency does not rise with VC")
-    slope = (f2 - f1) / (LAW_VC[1] - LAW_VC[0])
-    return [LAW_VC[0] + (target - f1) / slope for target in targets_hz], offset, output
+    slope = (f2 - f1) / (points[1] - points[0])
+    return [points[0] + (target - f1) / slope for target in targets_hz], offset, output
 
 
 def main():
