@@ -47,9 +47,19 @@ test: rtl
 comp:
 	python3 scripts/fill_junctions.py scripts/comp.src > spice/comp.spice
 
-# Record OUT amplitude, THD and frequency against code at tt
-table: rtl
-	python3 scripts/amplitude_table.py doc/amplitude_table_tt.csv
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Record OUT amplitude, harmonics and frequency against code at three corners,
+# on the extracted core (about 10 minutes a corner, side by side)
+TABLE_CORNERS = tt ss_cold ff_hot
+table: layout
+	rm -rf $(BUILD)/table
+	signoff sim signoff/cintone.toml table --corner $(subst $(space),$(comma),$(TABLE_CORNERS)) --samples 0 -j 3 --out $(BUILD)/table
+	for corner in $(TABLE_CORNERS); do \
+	    cp $(BUILD)/table/spec/table/$$corner/amplitude_table.csv doc/amplitude_table_$$corner.csv || exit 1; \
+	done
 
 # Calibrate at typical on transistors and print the figures
 calib: rtl

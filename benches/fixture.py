@@ -26,6 +26,15 @@ set ngbehavior=hsa
 """
 
 
+# d_cosim's Icarus shim prints this when ngspice rejects a time step after
+# the logic has already advanced to it. The run goes on, and the logic's
+# events are then off by at most the rejected step. One such step of
+# 0.15 ns was seen in the band runs at ff_hot; a step above 1 ns, a
+# thousandth of the 1 us clock, fails the run.
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT_S = 1e-9
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left a result out."""
 
@@ -128,6 +137,12 @@ def deck(title, body, control, params):
 """
 
 
+def time_reversals(lines):
+    """The size in seconds of each d_cosim time reversal reported in an ngspice log."""
+    matches = [REVERSAL.search(line) for line in lines]
+    return [float(match.group(1)) - float(match.group(2)) for match in matches if match]
+
+
 def run(name, text):
     """Run one deck in the run folder; return its log, or raise on any failure."""
     env = corner()
@@ -145,9 +160,18 @@ def run(name, text):
         handle.write(output)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    fatal = [line for line in output.splitlines()
+    lines = output.splitlines()
+    steps = time_reversals(lines)
+    if steps:
+        worst = max(steps)
+        print(f"{name}: d_cosim reported {len(steps)} time reversal(s), the largest {worst * 1e9:.3f} ns "
+              f"(limit {REVERSAL_LIMIT_S * 1e9:g} ns)", flush=True)
+        if worst > REVERSAL_LIMIT_S:
+            raise SimulationError(f"{name}: a d_cosim time reversal of {worst * 1e9:.3f} ns, above "
+                                  f"{REVERSAL_LIMIT_S * 1e9:g} ns (see {log})")
+    fatal = [line for line in lines
              if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
-             and "warning" not in line.lower()]
+             and "warning" not in line.lower() and not REVERSAL.search(line)]
     if fatal:
         raise SimulationError(f"{name}: {fatal[0].strip()} (see {log})")
     return output

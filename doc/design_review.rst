@@ -16,7 +16,7 @@ The plan of cintone was reviewed before design by working concrete cases through
      - A hard one-sided clip of a 6 uA class-A X stage sets the amplitude, leaving about 4% THD at the trimmed code and making the frequency depend on the code.
      - high
      - The X stage is class-A at 20 uA and never slews. A PMOS pair near weak inversion conveys the Z current and compresses it as tanh, so the amplitude rises smoothly with code. At typical, codes 9 to 31 give 21 to 118 mV with THD from 0.07 to 5.3% and the frequency stays within 1.9% (``make table``).
-     - calib.thd_pct at every corner; ``make table`` (doc/amplitude_table_tt.csv, typical only)
+     - calib.thd_pct at every corner; ``make table`` (doc/amplitude_table_CORNER.csv, now of the Z path at three corners; this row's figures are from the first cut's table at typical)
    * - R2
      - The window was set against the knee at X, but the detector reads OUT, 1.41 times larger; at ff_hot no code reads inside 70 to 100 mV.
      - high
@@ -86,7 +86,7 @@ The plan of cintone was reviewed before design by working concrete cases through
 Review of the first cut and of the revised plan
 -----------------------------------------------
 
-The first transistor-level cut was reviewed with the project's own benches and two runs over the 40 mismatch seeds at ss_cold (findings F1 to F10), and the plan revised after it was reviewed once more by hand against the kit's mismatch slopes (G1 to G5). The Z path that answers them (a cascoded copy of the X stage, a symmetric expander and a DC loop on OUT, described in doc/z_path.md) was reviewed once before it was built, by a reviewer who had no part in it and read only the specification and the changed plan (H1 to H5). The runs on the built design added J1 to J6. Figures marked CI come from the clean-clone ``.ci/run`` named in the README's results; the others name their own run.
+The first transistor-level cut was reviewed with the project's own benches and two runs over the 40 mismatch seeds at ss_cold (findings F1 to F10), and the plan revised after it was reviewed once more by hand against the kit's mismatch slopes (G1 to G5). The Z path that answers them (a cascoded copy of the X stage, a symmetric expander and a DC loop on OUT, described in doc/z_path.md) was reviewed once before it was built, by a reviewer who had no part in it and read only the specification and the changed plan (H1 to H5). The runs on the built design added J1 to J6, and the runs after the expander's large state was traced added K1 to K7. Figures marked CI come from the clean-clone ``.ci/run`` named in the README's results; the others name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -100,27 +100,27 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F1
      - Alpha was the gm of a weak-inversion pair against a sense diode: 0.45 to 0.83 over 40 seeds at ss_cold, about 0.8 code per percent.
      - high
-     - Z is a cascoded copy of the X stage at a ratio of 1, with the sinks sized from the nfet_01v8_lvt slope. Over the 40 seeds at ss_cold alpha is 0.964 to 1.044 (sigma 1.8%), and the threshold lies at codes 9.46 to 16.14 (threshold bench, CI). Met.
+     - Z is a cascoded copy of the X stage at a ratio of 1, with the sinks sized from the nfet_01v8_lvt slope. Over the 40 seeds at ss_cold alpha is 0.955 to 1.019 (sigma 1.6%), and the threshold lies at codes 10.07 to 16.21 (threshold bench, CI). Met.
      - threshold.alpha and threshold.start_code per seed; row threshold_range
    * - F2
      - The detector read VPK - VCM, so OUT's offset (-77 to +43 mV over the seeds) went straight into the reading.
      - high
-     - The detector and comparator read OUT's peak above its own mean, the comparator has an auto-zeroed preamplifier, and the detector's loads are 32 um2. The window bench gives -6.68 to +5.04 mV over the 40 seeds at ss_cold, and -1.29, +2.93 and -5.74 mV at tt, ss_cold and ff_hot (CI). Met.
+     - The detector and comparator read OUT's peak above its own mean, the comparator has an auto-zeroed preamplifier, and the detector's loads are 32 um2. The window bench gives -6.68 to +4.81 mV over the 40 seeds at ss_cold, and -1.29, -2.70 and -5.74 mV at tt, ss_cold and ff_hot, with VTHH at 85 mV (CI). Met.
      - window.reading_error_mv, rows reading_error and reading_error_corners
    * - F3
      - The VCRs were 0.84 and 3.6 um2, and G(R1)/G(R2) had a sigma of 6.4%.
      - medium
-     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 14, l = 4, drawn A B B A in common centroid. The ratio itself is not printed. Its effect, the threshold's drift from 1.0 to 2.0 MHz, is 0.31 to 3.14 codes over the 40 seeds (sigma 0.70, CI), against 0.8 to 3.7 before.
-     - threshold.start_code_1mhz, start_code_2mhz and start_code_drift per seed
+     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 17, l = 4, drawn A B B A in common centroid. The vcr bench gives a sigma of G(R1)/G(R2) of 0.84% at VC = 1.40 V and 0.39% at 1.52 V over the 40 seeds at ss_cold, and the threshold's drift from 1.0 to 2.0 MHz is 0.47 to 4.63 codes (sigma 0.79, CI). Met.
+     - rows vcr_ratio_low and vcr_ratio_high; threshold.start_code_drift per seed
    * - F4
      - The limiter pair rested off balance at ff_hot and added 3.1% second harmonic: THD 3.28%.
      - high
-     - The limiter pair is gone; the expander is odd by construction. THD after calibration is 1.99% at tt but 4.23% at ss_cold and 4.16% at ff_hot, where the settle run lands in the large state of J2 (``signoff sim signoff/cintone.toml calib --corner CORNER``). Open.
+     - The limiter pair is gone; the expander is odd by construction. THD after calibration is 1.52% at tt, 3.60% at ss_cold and 2.70% at ff_hot, where HD2 is 0.25, 2.81 and 2.25%: the VCRs' square term (K2). Open at ss_cold (CI).
      - calib.thd_pct at every corner
    * - F5
      - A loop lag of 13.8 ns left tune_high at 2.13 MHz at ss_cold and linearity at 3.63% at ff_hot.
      - medium
-     - The lag is now larger (18.3, 17.9 and 20.8 ns at tt, ss_cold and ff_hot, loop bench), but the law was re-centred: VC from 1.15 to 1.60 V covers 1.0 to 2.0 MHz at every corner, and the sweep is 10 mV wide inside the band. tune_high is 2.83, 2.98 and 2.36 MHz and linearity 1.06% at tt (0.37% and 1.47% at ss_cold and ff_hot) on the extracted core (``signoff sim signoff/cintone.toml calib``). The lag stays above the plan's 10 ns.
+     - The lag is now larger (18.9, 18.4 and 21.7 ns at tt, ss_cold and ff_hot, loop bench, CI). The control range is 1.35 to 1.50 V (K3), the sweep is 10 mV wide inside the band, and tune_high at VC = 1.50 V is 2.12, 2.31 and 2.13 MHz, 6% above 2 MHz at the least, and linearity 0.29% at tt (0.69% and 0.58% at ss_cold and ff_hot) on the extracted core (CI). The 10% margin on tune_high and the plan's 10 ns lag are not met.
      - calib.f_high_mhz, calib.lin_err_pct; loop.lag_total_ns
    * - F6
      - The start-up figure was the enable transient kicking the loop, not growth from rest.
@@ -135,7 +135,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F8
      - A clean-clone .ci/run took 37 minutes.
      - medium
-     - Open. The band bench is split into two runs side by side, the calibration runs one search and one settle run with no repeated search, and the sweep is shorter. A clean-clone .ci/run now takes 46 min 47 s on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
+     - Open. The band bench is split into two runs side by side, the calibration runs one search, which stops 100 us after DONE, and one settle run, and the sweep covers only the control range. A clean-clone .ci/run now takes {CITIME} on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
      - the CI time in the README
    * - F9
      - VPK overshot to about 240 mV when CLEAR fell, and VCM took a kick.
@@ -145,27 +145,27 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F10
      - After calibration OUT carried more second than third harmonic at every corner.
      - high
-     - The expander is symmetric and the DC loop holds OUT's mean. Without mismatch the expander's own current has 2.7 to 4.0% second harmonic at 70 mV against 23 to 25% third; over the 40 seeds its second harmonic spreads from 0.6 to 16.6% (J1). calib prints THD, not the harmonics one by one.
-     - calib.thd_pct; expander.expander_hd2_70_pct
+     - The expander is symmetric and the DC loop holds OUT's mean. Without mismatch the expander's own current has 2.7 to 4.0% second harmonic at 70 mV against 23 to 25% third; over the 40 seeds its second harmonic spreads from 0.6 to 16.6% (J1). calib prints HD2 and HD3: after calibration HD2 is the larger at ss_cold and ff_hot (2.81 and 2.25% against 2.25 and 1.48%, CI), and it comes from the VCRs (K2).
+     - calib.thd_pct, hd2_pct and hd3_pct; expander.expander_hd2_70_pct
    * - G1
      - Two spare codes at the top of the bank were not enough: a late threshold left code 31 inside the window.
      - high
-     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 19, and each seed's two amplitude points put VTHH at code 21 or lower (CI). Three codes inside the window are not shown for every seed, because 15 of the 40 seeds leave the window for a large state within four codes (J2).
+     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 20 and the slope is 5.5 to 10.8 mV of OUT per code (CI), so the 28 mV window holds about 2.6 codes at the steepest seed; three codes inside the window are not shown seed by seed.
      - threshold.in_window_code per seed
    * - G2
      - A 65 to 90 mV window with a 15 mV reading budget let THD reach 3.8 to 4.7% at ss_cold.
      - high
-     - VTHL = 57 mV and VTHH = 90 mV, set from the amplitude tables at the three corners, with the reading within 7 mV (F2).
+     - VTHL = 57 mV and VTHH = 90 mV were set from the amplitude tables at the three corners, with the reading within 7 mV (F2); VTHH is now 85 mV so the search lands lower (K2). THD at ss_cold still misses. The amplitude tables (``make table``, extracted core) hold 3, 4 and 2 codes inside 57 to 85 mV at tt, ss_cold and ff_hot.
      - window bench; calib.thd_pct
    * - G3
      - A compressor that carries no current at rest acts as a hard limiter.
      - high
-     - The expander is specified by its law and biased by a current ratio from IBIAS. Its rest effect is about two codes (2.9 to 3.0 uS at Z without mismatch), its slope near the window 10 to 12 mV of OUT per code, and its third harmonic 23 to 25% of its current at 70 mV. The rest effect and the slope miss the plan's one code and 4 to 8 mV. Open.
+     - The expander is specified by its law and biased by a current ratio from IBIAS. Its rest effect is about two codes (2.9 to 3.0 uS at Z without mismatch), its slope near the window 5.5 to 10.8 mV of OUT per code over the 40 seeds at ss_cold (CI) since its common source was made stiff (K1), and its third harmonic 23 to 25% of its current at 70 mV. The rest effect, and the slope at the steeper seeds, miss the plan's one code and 4 to 8 mV. Open.
      - expander bench; threshold.amplitude_slope_mv per seed
    * - G4
      - With Z a mirror, its DC current error put about 35 mV on OUT.
      - high
-     - A DC loop (NMOS OTA, 27.4 um square MIM integrator, crossover near 15 kHz) holds OUT's mean at VCM and is preset while EN is low. OUT's offset at rest is -2.74 to +11.87 mV over the 40 seeds at ss_cold (sigma 2.7 mV, CI).
+     - A DC loop (NMOS OTA, 27.4 um square MIM integrator, crossover near 15 kHz) holds OUT's mean at VCM and is preset while EN is low. OUT's offset at rest is -3.21 to +19.58 mV over the 40 seeds at ss_cold (sigma 3.3 mV, CI); the largest is a seed whose trim is at the end of its range (K5).
      - threshold.out_offset_mv per seed; startup at every corner
    * - G5
      - A balanced tanh pair that conveys the whole Z current moved the threshold 26 to 30 codes between corners.
@@ -205,25 +205,60 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - J2
      - 15 of the 40 seeds at ss_cold grow to a second state of 133 to 219 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
      - high
-     - Open (doc/notes/expander-large-state.md). The search starts in that state at code 31 and steps down through it.
+     - Traced to the expander's common source (K1) and removed: held codes up to 31 give one state at every corner, and the settle run at ff_hot lands at 68.2 mV in 2.9 us (CI).
      - threshold.amplitude_slope_mv per seed
    * - J3
      - A search trial that kills the oscillation from a large amplitude is judged inside the window, or above it, while VPK bleeds at about 2 mV/us: DONE on a dead code at tt, DONE and FAIL at ff_hot.
      - high
-     - The FSM clears the detector at every trial and tracking step down, and the searches end on live codes 19, 17 and 23 at tt, ss_cold and ff_hot (``signoff sim signoff/cintone.toml calib``). Not yet run over the seeds (doc/notes/search-dead-code-done.md).
+     - The FSM clears the detector at every trial and tracking step down, and the searches end on live codes 19, 19 and 23 at tt, ss_cold and ff_hot (CI). Not yet run over the seeds (doc/notes/search-dead-code-done.md).
      - calib.code_done and code_search; band_low and band_high
    * - J4
      - At ff_hot a 1.33 MHz mode of about 190 mV appears for VC above 1.8 V.
      - medium
-     - The control range is 1.15 to 1.60 V, which covers the band at every corner; the mode above it is open (doc/notes/vc-above-range.md).
+     - The control range is 1.35 to 1.50 V at the locked corners (K3), far below the mode, which was not looked at again (doc/notes/vc-above-range.md).
      - calib sweep
    * - J5
      - At ff, 70 C and 1.62 V the enable transient latched the core with X at VDD, because the VCM buffer could sink only 17 uA against the Z copy's 20 uA.
      - high
-     - The VCM sink is doubled, and the crossing is kept as the row startup_low_supply: 0.75 us from enable and 12.84 us from rest (CI; doc/notes/crossing-vcm-latch.md, doc/crossings.md).
+     - The VCM sink is doubled, and the crossing is kept as the row startup_low_supply: 0.68 us from enable and 4.91 us from rest at VC = 1.26 V (CI; doc/notes/crossing-vcm-latch.md, doc/crossings.md).
      - startup_low_supply
    * - J6
      - The first comparator check after power-up dumps the preamplifier inputs' charge onto VPK.
      - low
      - Open. The FSM never checks while CLEAR is high, and the 50 fF couplers make the step about four times smaller than with 200 fF (doc/notes/comp-preamp-plate-charge.md).
      - window bench
+   * - K1
+     - The expander's common source is held by an nmos follower that can only source, over a 6 uA bleed. Past that, the follower cut off, cs was pumped up to the peaks, and the expander's conductance fell as the amplitude grew (24.6 uS at 130 mV, 15.5 uS at 300 mV at ss_cold): the cause of J2.
+     - high
+     - The bleed is 20 uA, the follower W = 24 and the down mirror W = 8. On the expander bench in a scratch copy the conductance rises to 46.6 uS at 200 mV at ss_cold and 37.9 uS at 250 mV at ff_hot, and held codes up to 31 give one state at every corner (doc/notes/expander-large-state.md). It costs 14 uA of supply current.
+     - calib.settle_amplitude_mv and settle_us at every corner; threshold.amplitude_slope_mv per seed
+   * - K2
+     - The VCR's second harmonic is nulled by a pfet-to-nfet W/L ratio that moves with the corner and with VC: 13 or more at ss_cold, 8.4 or less at ff_hot near 80 mV at OUT.
+     - high
+     - The ratio is 10.2 (pfet halves W = 17), between the two, and VTHH is 85 mV so the search lands lower. THD after calibration is 1.52% at tt, 3.60% at ss_cold (HD2 2.81%) and 2.70% at ff_hot. A gate that follows the channel through a series resistor did not help (doc/notes/thd-z-path-attempts.md). Open at ss_cold.
+     - calib.thd_pct, hd2_pct and hd3_pct at every corner
+   * - K3
+     - tune_low and tune_high were the frequencies at the lowest and highest VC that oscillated, so a dead end of the stated range (1.15 to 1.60 V) never showed: with the code held, the core stops below about 1.30 V and, at ff_hot, above 1.50 V.
+     - medium
+     - The control range is 1.35 to 1.50 V at the locked corners, and the calibration bench prints f_low_mhz and f_high_mhz at its two ends, or no figure when an end does not oscillate (doc/notes/vc-above-range.md).
+     - calib.f_low_mhz and f_high_mhz
+   * - K4
+     - The start-up bench held VC at 1.5 V, which at ff_hot and 1.62 V is 3.5 MHz, far above the band: the crossing's start-up failed once the VCR grew.
+     - high
+     - The start-up bench takes the VC for 1.5 MHz from the law below threshold, moving the law's points down at a low supply (doc/notes/startup-vc-low-supply.md).
+     - startup and startup_low_supply
+   * - K5
+     - The DC loop's trim has a one-sided range: over the first 18 seeds at ss_cold its gate sits at 0.68 to 1.54 V of 1.62 V, and at seed 17 it is within 80 mV of the rail, so OUT rests 15.7 mV above VCM (19.6 mV in the threshold bench) and the detector reads 12.8 mV above the true peak there.
+     - medium
+     - Open: the trim range is to be widened or centred. The reading error row, which drives OUT's net with a known sine, is met at every seed.
+     - threshold.out_offset_mv and detector_error_mv per seed
+   * - K6
+     - G(R1)/G(R2) was not measured per seed, only through the threshold's drift (F3).
+     - medium
+     - The vcr bench measures both conductances of the drawn core with the amplifier unbiased, at VC = 1.40 and 1.52 V, and rows hold its sigma over the 40 seeds at ss_cold to 1.5%.
+     - vcr_ratio_low and vcr_ratio_high
+   * - K7
+     - d_cosim's Icarus shim reports a time reversal when ngspice rejects a step after the logic advanced; the bench fixture read the report as fatal and failed both band runs at ff_hot, whose ngspice runs had ended normally (0.154 ns).
+     - medium
+     - The fixture prints each reversal and fails a run only above 1 ns, a thousandth of the clock (doc/notes/d_cosim-time-reversal.md).
+     - tests/test_fixture.py; band_low and band_high at ff_hot

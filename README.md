@@ -15,7 +15,7 @@ The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level benc
    |                    |        |
    |          +---------+--------+-----------------------+
    |          |  Y --> X buffer --> X --- C3 (c3bank) <--|--- CODE[4:0]
-   |          |        X current --> limiter pair --> Z  |
+   |          |        X current copy --> Z <-- expander |
    +----------|  W <-- follower <-- Z            cfoa    |
               +------------------------------------------+
    W = OUT (10 pF || 100 kOhm) --> peakdet --> VPK --> comp (VTHL, VTHH) --> cal_fsm
@@ -43,9 +43,9 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage, 1.15 to 1.60 V, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.39 and 1.51 V |
+| VC, VCB | in | control voltage, 1.35 to 1.50 V at the locked corners, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.38 and 1.49 V. The band moves by half of any change of VDD (about 1.26 V for 1.5 MHz at ff, 70 C and 1.62 V) |
 | IBIAS | in | 10 uA into the pin |
-| VTHL, VTHH | in | 57 mV and 90 mV above VSS |
+| VTHL, VTHH | in | 57 mV and 85 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
 | CLK | in | 1 MHz, to the FSM |
 | CODE[4:0], SEL, SAMPLE, LATCH, CLEAR | FSM to analog | C3 code, threshold select, comparator phases, detector clear |
@@ -57,46 +57,51 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-The figures below come from `.ci/run` on a clean clone of commit 361a56b with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after 46 min 47 s on 8 cores. The same benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER` gave the same figures. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 22 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit {COMMIT} with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after {CITIME} on 8 cores. The same benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER --samples 0 -j 1` gave the same figures. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 15 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | search_typical | 2000 us | 249.5 us | | | calib |
-| search_amplitude | 50 to 120 mV | 72.7 mV | 81.6 mV | 90.1 mV | calib |
-| settle_amplitude | 50 to 120 mV | 70.8 mV | 80.6 mV | 238.4 mV (missed) | calib |
-| settle_time | 100 us | 50.1 us | 7.8 us | 245.7 us (missed) | calib |
-| thd | 3% | 1.99% | 4.23% (missed) | 4.16% (missed) | calib |
-| thd_stretch | 1% (stretch) | 1.99% | | | calib |
-| tune_low | 1.0 MHz | 0.56 MHz | 0.72 MHz | 0.37 MHz | calib |
-| tune_high | 2.0 MHz | 2.83 MHz | 2.98 MHz | 2.36 MHz | calib |
-| linearity | 3% | 1.06% | (0.37%) | (1.47%) | calib |
-| linearity_stretch | 1% (stretch) | 1.06% | | | calib |
-| supply_current | 280 uA | 256.8 uA | | | calib |
-| band_amplitude_low (project) | 50 to 120 mV | 56.6 mV | 58.5 mV | 65.1 mV | band_low |
-| band_amplitude_high (project) | 50 to 120 mV | 74.7 mV | 81.3 mV | 82.4 mV | band_high |
-| threshold_range | codes 2 to 29 | | 9.46 to 16.14 over 40 seeds | | threshold |
-| xbuffer_phase_margin | 45 deg | 51.0 deg | 48.9 deg | 55.4 deg | loop |
-| follower_phase_margin | 45 deg | 51.6 deg | 48.6 deg | 56.7 deg | loop |
-| vcm_phase_margin | 45 deg | 62.3 deg | 66.0 deg | 59.3 deg | loop |
-| startup | 50 us | 2.89 us | 1.75 us | 3.93 us | startup |
-| startup_low_supply (project) | 50 us, ff_hot at 1.62 V | | | 12.84 us | startup |
-| reading_error (project) | -7 to 7 mV, 40 seeds | | -6.68 to +5.04 mV | | window |
-| reading_error_corners (project) | -7 to 7 mV | -1.29 mV | +2.93 mV | -5.74 mV | window |
+| search_amplitude | 50 to 120 mV | 62.0 mV | 82.1 mV | 71.6 mV | calib |
+| settle_amplitude | 50 to 120 mV | 58.6 mV | 77.0 mV | 68.2 mV | calib |
+| settle_time | 100 us | 29.4 us | 3.3 us | 2.9 us | calib |
+| thd | 3% | 1.52% | 3.60% (missed) | 2.70% | calib |
+| thd_stretch | 1% (stretch) | 1.52% | | | calib |
+| tune_low, at VC = 1.35 V | 1.0 MHz | 0.63 MHz | 0.78 MHz | 0.80 MHz | calib |
+| tune_high, at VC = 1.50 V | 2.0 MHz | 2.12 MHz | 2.31 MHz | 2.13 MHz | calib |
+| linearity | 3% | 0.29% | (0.69%) | (0.58%) | calib |
+| linearity_stretch | 1% (stretch) | 0.29% | | | calib |
+| supply_current | 280 uA | 273.7 uA | | | calib |
+| band_amplitude_low (project) | 50 to 120 mV | 58.3 mV | 58.4 mV | 66.7 mV | band_low |
+| band_amplitude_high (project) | 50 to 120 mV | 62.0 mV | 80.3 mV | 66.0 mV | band_high |
+| threshold_range | codes 2 to 29 | | 10.07 to 16.21 over 40 seeds | | threshold |
+| vcr_ratio_low (project), sigma at VC = 1.40 V | 1.5% | | 0.84% over 40 seeds | | vcr |
+| vcr_ratio_high (project), sigma at VC = 1.52 V | 1.5% | | 0.39% over 40 seeds | | vcr |
+| xbuffer_phase_margin | 45 deg | 50.8 deg | 48.7 deg | 55.2 deg | loop |
+| follower_phase_margin | 45 deg | 52.1 deg | 48.9 deg | 57.2 deg | loop |
+| vcm_phase_margin | 45 deg | 61.9 deg | 65.7 deg | 58.7 deg | loop |
+| startup | 50 us | 2.91 us | 2.29 us | 4.26 us | startup |
+| startup_low_supply (project) | 50 us, ff_hot at 1.62 V | | | 4.91 us | startup |
+| reading_error (project) | -7 to 7 mV, 40 seeds | | -6.68 to +4.81 mV | | window |
+| reading_error_corners (project) | -7 to 7 mV | -1.29 mV | -2.70 mV | -5.74 mV | window |
 
-The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 17 and 23 at tt, ss_cold and ff_hot, at 1.62, 1.65 and 1.64 MHz. VC is then corrected from the sweep with the code held (1.449, 1.435 and 1.441 V), and a run that starts one code above gives the calibrated figures: 1.502 and 1.507 MHz at tt and ss_cold. At ff_hot that run lands in the large state of finding J2 of the design review (214 mV at 1.64 MHz), so THD, settle_amplitude and settle_time miss there. tune_low and tune_high are the frequencies at the lowest and highest VC of the sweep (1.15 to 1.60 V, 50 mV steps and 10 mV inside the band, code held) at which the oscillation is sustained; below about 1.35 V the core does not oscillate. The start-up time is the longer of two starts at code 31: from enable (0.58, 0.48 and 0.75 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.60, 0.52 and 0.74 mV). At ff_hot and 1.62 V the start from rest takes 12.84 us (2.6 mV of noise), and from enable 0.75 us.
+Figures in brackets are printed beside a row that judges typical alone. The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 19 and 23 at tt, ss_cold and ff_hot. The search record ends 100 us after DONE. VC is then corrected from the sweep with the code held (1.439, 1.423 and 1.427 V), and a run that starts one code above gives the calibrated figures at 1.500, 1.504 and 1.501 MHz. After calibration HD2 and HD3 are 0.25 and 1.49% at tt, 2.81 and 2.25% at ss_cold, and 2.25 and 1.48% at ff_hot. The control range is 1.35 to 1.50 V at the locked corners: with the code held where it was trimmed, the core stops below about 1.30 V and, at ff_hot, above about 1.50 V (doc/notes/vc-above-range.md). tune_low and tune_high are the frequencies at those two ends, and the sweep is 10 mV wide inside the band. The start-up time is the longer of two starts at code 31, at the VC for 1.5 MHz from the law below threshold (1.448, 1.440 and 1.437 V; 1.260 V at ff_hot and 1.62 V): from enable (0.62, 0.84 and 0.76 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.58, 0.51 and 0.71 mV). The noise figures are estimates from `.noise`. At ff_hot and 1.62 V the start from rest takes 4.91 us and from enable 0.68 us.
 
-The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest, the threshold at 1.0, 1.5 and 2.0 MHz, the detector's reading against the true peak, and the lowest code whose amplitude reaches VTHL (from two kicked runs above threshold):
+The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest, the threshold at 1.0, 1.5 and 2.0 MHz, the detector's reading against the true peak, and the lowest code whose amplitude reaches VTHL (from two kicked runs above threshold). The vcr bench measures G(R1) and G(R2) of the drawn core with the amplifier unbiased:
 
 | Figure, 40 seeds at ss_cold | Min | Max | Mean | Sigma |
 |---|---|---|---|---|
-| alpha | 0.964 | 1.044 | 0.998 | 0.018 |
-| OUT offset | -2.74 mV | 11.87 mV | 1.96 mV | 2.67 mV |
-| start_code | 9.46 | 16.14 | 12.67 | 1.49 |
-| start_code_drift, 1.0 to 2.0 MHz | 0.31 | 3.14 | 1.02 | 0.70 |
-| in_window_code | 13 | 19 | 15.8 | 1.5 |
-| detector_error (detector alone) | -3.55 mV | 9.36 mV | 2.35 mV | 3.18 mV |
+| alpha | 0.955 | 1.019 | 0.993 | 0.016 |
+| OUT offset | -3.21 mV | 19.58 mV | 2.02 mV | 3.35 mV |
+| start_code | 10.07 | 16.21 | 13.14 | 1.52 |
+| start_code_drift, 1.0 to 2.0 MHz | 0.47 | 4.63 | 1.18 | 0.79 |
+| amplitude_slope, mV of OUT per code | 5.53 | 10.82 | 7.89 | 1.12 |
+| in_window_code | 13 | 20 | 17.3 | 1.5 |
+| detector_error (detector alone) | -2.85 mV | 12.79 mV | 3.03 mV | 2.83 mV |
+| G(R1)/G(R2) - 1 at VC = 1.40 V | -1.69% | +1.71% | +0.03% | 0.84% |
+| G(R1)/G(R2) - 1 at VC = 1.52 V | -0.59% | +0.88% | +0.08% | 0.39% |
 
-The window bench drives OUT with a sine through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 90 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak. Its error is the decision level of the detector and comparator together; the threshold bench's detector_error leaves out the comparator. When CLEAR falls, VPK ends 2.97, 3.01 and 7.06 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
+The largest OUT offset and detector error are one seed (17), where the DC loop's trim is at the end of its range; signoff/pending lists it. The window bench drives OUT with a sine through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 85 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak. Its error is the decision level of the detector and comparator together; the threshold bench's detector_error leaves out the comparator. When CLEAR falls, VPK ends 2.97, 3.01 and 7.06 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
 
 ## Drawn core
 
@@ -128,12 +133,12 @@ signoff run signoff/core.toml
 
 `signoff extract signoff/core.toml osc_core` runs the LVS match alone and writes build/extracted/osc_core.spice. `make plot` redraws doc/osc_core_layout.png from the built GDS.
 
-The last run (`signoff run signoff/core.toml -j 1`) ended in SIGNOFF PASS. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS. The extraction adds 1846 fF of wiring capacitance to the core.
+The clean-clone CI run named under Results ended in SIGNOFF PASS for signoff/core.toml. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS. The extraction adds 1918 fF of wiring capacitance to the core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_follower_phase_margin | 45 deg | 51.9 deg | 48.5 deg | 57.3 deg |
-| osc_core.area_um2 | | 44,761 um2 (159.2 x 281.2 um) | | |
+| core_follower_phase_margin | 45 deg | 52.4 deg | 48.9 deg | 57.8 deg |
+| osc_core.area_um2 | | 44,323 um2 (159.2 x 278.4 um) | | |
 
 The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. The expander's drive tails (w = 28, l = 4) make the top PMOS row the longest, and it sets the width of the cell; the rows below it leave much of the bounding box empty, so the area can shrink when the rows are rebalanced.
 
@@ -155,7 +160,7 @@ Run the tests (the measurement code and the FSM against a behavioural oscillator
 make test
 ```
 
-`make table` records OUT amplitude, THD and frequency against code at typical into doc/amplitude_table_tt.csv. CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+`make table` records OUT amplitude, THD, HD2, HD3 and frequency against code at tt, ss_cold and ff_hot on the extracted core, at the VC for 1.5 MHz, into doc/amplitude_table_CORNER.csv (benches/table.py, about 10 minutes with the three corners side by side). CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 Some runs are made by hand and never in CI. The crossings of the corner ranges use the configurations in signoff/crossings/ (doc/crossings.md), and a dip of VC to 1.15 V and back with the FSM active is a design run of the band bench (doc/vc_dip.md). doc/z_path.md describes the Z path, doc/design_review.rst the review findings and what covers each, and doc/notes/ each design failure with its cause and fix.
 
@@ -164,9 +169,9 @@ Some runs are made by hand and never in CI. The crossings of the corner ranges u
 | spice/ | one block a file |
 | layout/ | the core's layout script and the script of its picture |
 | rtl/ | calibration FSM |
-| benches/ | testbenches: startup, loop, expander and core_loop are decks; calib, band, threshold and window are scripts that run ngspice |
+| benches/ | testbenches: loop, expander, vcr and core_loop are decks; startup, calib, band, threshold and window are scripts that run ngspice |
 | measure/ | waveform measurements used by the benches |
-| scripts/ | the amplitude table generator, and the comparator source with the script that writes spice/comp.spice from it |
+| scripts/ | the comparator source with the script that writes spice/comp.spice from it |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | design review, design notes and generated tables |

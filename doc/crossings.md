@@ -10,11 +10,37 @@ The locked corners tie slow process to 0 C and 1.62 V, and fast process to 70 C 
 
 `signoff sim` sets res and cap only through a corner, so the two passive crossings live in configurations of their own under signoff/crossings/. Each includes the project's configuration, with its cells, benches and rows, and adds its two corners. CI does not run them, because its loop takes only signoff/*.toml. Both pass `signoff validate`.
 
-The runs were made on the design as it stood before three later changes: the expander's drive tails were enlarged (doc/notes/expander-rest-mismatch.md), the detector and comparator were resized for the reading error, and the expander bench now includes the expander's schematic itself, so it runs without `--schematic`. The crossings have not been run again since.
+The runs were made on the design as it stood before three later changes: the expander's drive tails were enlarged (doc/notes/expander-rest-mismatch.md), the detector and comparator were resized for the reading error, and the expander bench now includes the expander's schematic itself, so it runs without `--schematic`. They were run again after the expander change; the first table below gives those runs.
 
 The benches are startup (the whole circuit), loop (the X buffer, follower and VCM loops), expander, window (detector and comparator) and core_loop (the extracted core, in signoff/core.toml). The calib, band and threshold benches were not run, because each takes too long for a single pass. Every run used one core (`-j 1`) and no mismatch (`--samples 0`). You can repeat any of them with the command in its row.
 
-## Results on the current design
+## Results after the expander's common source was made stiff
+
+These runs were made on commit c0a48e1 (the 20 uA bleed under the expander's common source, the VCR pfets at W = 17, VTHH = 85 mV), and the start-up runs on 7a8730c, whose start-up bench takes its VC from the law below threshold (doc/notes/startup-vc-low-supply.md). Each is one `signoff sim` run with `--samples 0 -j 1`; the output folders were outside the project. The start-up bench runs both start-up rows, so the rc cases also show the row at 1.62 V.
+
+| Case | Bench | Command | Figures | Limit | Result |
+|---|---|---|---|---|---|
+| ff_hot at 1.62 V | startup | `signoff sim signoff/cintone.toml startup --corner ff_hot --at vdd=1.62` | startup_vc_v = 1.26, t_start_enable_us = 0.68, t_start_rest_us = 4.912 | t_start_us at most 50 us | startup_low_supply met |
+| ss_cold_rc_low | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ss_cold_rc_low` | startup_vc_v = 1.4134, t_start_enable_us = 0.809, t_start_rest_us = 2.911 | t_start_us at most 50 us | startup met |
+| ff_hot_rc_high | startup | `signoff sim signoff/crossings/cintone.toml startup --corner ff_hot_rc_high` | startup_vc_v = 1.4665, t_start_enable_us = 0.767, t_start_rest_us = 3.585; at 1.62 V 1.2923, 0.661 and 3.603 | t_start_us at most 50 us | startup and startup_low_supply met |
+| ff_hot at 1.62 V | loop | `signoff sim signoff/cintone.toml loop --corner ff_hot --at vdd=1.62` | xbuffer_pm_deg = 59.031, follower_pm_deg = 60.61, vcm_pm_deg = 57.823, xbuffer_lag_ns = 16.724 | each phase margin at least 45 deg | all three met |
+| ss_cold_rc_low | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ss_cold_rc_low` | xbuffer_pm_deg = 52.03, follower_pm_deg = 59.721, vcm_pm_deg = 62.101 | each phase margin at least 45 deg | all three met |
+| ff_hot_rc_high | loop | `signoff sim signoff/crossings/cintone.toml loop --corner ff_hot_rc_high` | xbuffer_pm_deg = 52.226, follower_pm_deg = 46.754, vcm_pm_deg = 62.157 | each phase margin at least 45 deg | all three met |
+| ff_hot at 1.62 V | expander | `signoff sim signoff/cintone.toml expander --corner ff_hot --at vdd=1.62` | expander_rest_us = 2.6702, expander_g70_us = 7.5666, expander_hd2_70_pct = 3.5625, expander_hd3_70_pct = 22.537 | no row | figures only |
+| ss_cold_rc_low | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ss_cold_rc_low` | expander_rest_us = 2.5509, expander_g70_us = 10.139, expander_hd2_70_pct = 1.9375, expander_hd3_70_pct = 27.099 | no row | figures only |
+| ff_hot_rc_high | expander | `signoff sim signoff/crossings/cintone.toml expander --corner ff_hot_rc_high` | expander_rest_us = 3.6644, expander_g70_us = 15.236, expander_hd2_70_pct = 3.045, expander_hd3_70_pct = 25.954 | no row | figures only |
+| ff_hot at 1.62 V | window | `signoff sim signoff/cintone.toml window --corner ff_hot --at vdd=1.62` | reading_error_low_mv = -7.852, reading_error_high_mv = -5.742, comparator_error_mv = -1.523, detector_error_mv = -6.328, overshoot_mv = 2.884 | reading_error_mv within -7 to 7 mV | reading_error_corners missed |
+| ss_cold_rc_low | window | `signoff sim signoff/crossings/cintone.toml window --corner ss_cold_rc_low` | reading_error_low_mv = -2.695, reading_error_high_mv = 2.461, overshoot_mv = 5.676 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot_rc_high | window | `signoff sim signoff/crossings/cintone.toml window --corner ff_hot_rc_high` | reading_error_low_mv = -5.742, reading_error_high_mv = -4.805, overshoot_mv = 6.221 | reading_error_mv within -7 to 7 mV | reading_error_corners met |
+| ff_hot at 1.62 V | core_loop | `signoff sim signoff/core.toml core_loop --corner ff_hot --at vdd=1.62` | follower_pm_deg = 60.924, follower_ugf_mhz = 33.964 | at least 45 deg | core_follower_phase_margin met |
+| ss_cold_rc_low | core_loop | `signoff sim signoff/crossings/core.toml core_loop --corner ss_cold_rc_low` | follower_pm_deg = 59.687, follower_ugf_mhz = 35.857 | at least 45 deg | core_follower_phase_margin met |
+| ff_hot_rc_high | core_loop | `signoff sim signoff/crossings/core.toml core_loop --corner ff_hot_rc_high` | follower_pm_deg = 47.325, follower_ugf_mhz = 39.338 | at least 45 deg | core_follower_phase_margin met |
+
+One case still misses a row: the reading error at ff_hot and 1.62 V, -7.85 mV against -7 mV, at the VTHL decision (it was -8.56 mV before the reading path changed). Its detector part is -6.33 mV. The case ff_hot_rc_high, which missed before at -8.32 mV, now meets it at -5.74 mV. The follower's margin at ff_hot_rc_high stays the thinnest, 46.8 deg on the schematic and 47.3 deg on the extracted core. The calib, band and threshold benches were not run at the crossings.
+
+The tables below are the earlier passes, kept as they were.
+
+## Results on the design before the expander change
 
 The fix described under Start-up latch below is included. core_loop simulates the extracted core alone, which the fix does not touch, so its rows are the first pass.
 
