@@ -135,7 +135,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F8
      - A clean-clone .ci/run took 37 minutes.
      - medium
-     - Open. The band bench is split into two runs side by side, the calibration runs one search, which stops 100 us after DONE, and one settle run, and the sweep covers only the control range. A clean-clone .ci/run now takes {CITIME} on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
+     - Open. The band bench is split into two runs side by side, the calibration runs one search, which stops 100 us after DONE, and one settle run, and the sweep covers only the control range. A clean-clone .ci/run now takes 50 min 26 s (commit 2135c2a) on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
      - the CI time in the README
    * - F9
      - VPK overshot to about 240 mV when CLEAR fell, and VCM took a kick.

@@ -57,7 +57,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-The figures below come from `.ci/run` on a clean clone of commit {COMMIT} with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after {CITIME} on 8 cores. The same benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER --samples 0 -j 1` gave the same figures. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 15 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 2135c2a with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after 50 min 26 s on 8 cores. The calibration, start-up and ff_hot band benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER --samples 0 -j 1`, and the threshold and window benches over their 40 seeds at ss_cold, gave the same figures; the loop bench was run only in CI. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 15 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
