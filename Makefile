@@ -47,17 +47,12 @@ test: rtl
 comp:
 	python3 scripts/fill_junctions.py scripts/comp.src > spice/comp.spice
 
-comma := ,
-empty :=
-space := $(empty) $(empty)
-
 # Record OUT amplitude, harmonics and frequency against code at three corners,
-# on the extracted core (about 10 minutes a corner, side by side)
-TABLE_CORNERS = tt ss_cold ff_hot
+# on the extracted core (about 15 minutes, the corners side by side)
 table: layout
 	rm -rf $(BUILD)/table
-	signoff sim signoff/cintone.toml table --corner $(subst $(space),$(comma),$(TABLE_CORNERS)) --samples 0 -j 3 --out $(BUILD)/table
-	for corner in $(TABLE_CORNERS); do \
+	signoff sim signoff/cintone.toml table --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/table
+	for corner in tt ss_cold ff_hot; do \
 	    cp $(BUILD)/table/spec/table/$$corner/amplitude_table.csv doc/amplitude_table_$$corner.csv || exit 1; \
 	done
 

@@ -239,8 +239,8 @@ def main():
     end_amplitude, offset = amplitude(settle, SETTLE_RUN_S - 50e-6, SETTLE_RUN_S)
     tail = settle["t"] >= SETTLE_RUN_S - 50e-6
     reading = float(np.mean(settle["reading"][tail]))
-    thd = waveform.thd(settle["t"], settle["signal"], f_cal, SETTLE_RUN_S - 15e-6, SETTLE_RUN_S)
     levels = waveform.harmonics(settle["t"], settle["signal"], f_cal, SETTLE_RUN_S - 15e-6, SETTLE_RUN_S)
+    thd = waveform.thd_of(levels)
     print(f"out_offset_mv = {offset * 1e3:.2f}")
     print(f"reading_error_mv = {(reading - end_amplitude) * 1e3:.2f}")
     print(f"code_final = {final}")

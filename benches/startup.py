@@ -91,12 +91,11 @@ def main():
     body = fixture.circuit(fixture.fixed_codes(), "ikick 0 xdut.y pulse(0 {kicka} {ten} 1n 1n 50n 1)", vc_ac=True)
     params = {"vc": round(vc, 4), "en0": 1, "ten": ENABLE_S, "kicka": 0,
               "vthl": fixture.VTHL, "vthh": fixture.VTHH, **fixture.code_params(31)}
-    fixture.run("startup", fixture.deck("cintone start-up at the high-gain code", body, CONTROL, params))
+    output = fixture.run("startup", fixture.deck("cintone start-up at the high-gain code", body, CONTROL, params))
 
     # Start from enable, and from the enabled operating point kicked by the noise of OUT
     enable, enable_last = start_time("startup_out.txt")
     rest, rest_last = start_time("startup_rest.txt")
-    output = open(os.path.join(fixture.corner()["dir"], "startup.log")).read()
     print(f"onoise_total_mv = {fixture.measured(output, 'onoise_total') * 1e3:.3f}")
     print(f"t_start_enable_us = {enable * 1e6:.3f}")
     print(f"t_start_rest_us = {rest * 1e6:.3f}")

@@ -40,8 +40,8 @@ def main():
         centre = float(np.mean(signal[tail]))
         _, peaks = waveform.peaks(t[tail], signal[tail], centre)
         f = waveform.frequency(t, signal, RUN_S - MEASURE_S, RUN_S)
-        thd = waveform.thd(t, signal, f, RUN_S - MEASURE_S, RUN_S)
         levels = waveform.harmonics(t, signal, f, RUN_S - MEASURE_S, RUN_S)
+        thd = waveform.thd_of(levels)
         amplitude = float(np.mean(peaks)) - centre
         rows.append((code, amplitude * 1e3, thd, levels[2], levels[3], f / 1e6))
         print(f"table: code {code:2d}, {amplitude * 1e3:6.1f} mV, THD {thd:5.2f}% "

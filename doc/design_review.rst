@@ -250,7 +250,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - K5
      - The DC loop's trim has a one-sided range: over the first 18 seeds at ss_cold its gate sits at 0.68 to 1.54 V of 1.62 V, and at seed 17 it is within 80 mV of the rail, so OUT rests 15.7 mV above VCM (19.6 mV in the threshold bench) and the detector reads 12.8 mV above the true peak there.
      - medium
-     - Open: the trim range is to be widened or centred. The reading error row, which drives OUT's net with a known sine, is met at every seed.
+     - Open: the trim range is to be widened or centred (doc/notes/dc-loop-trim-range.md). The reading error row, which drives OUT's net with a known sine, is met at every seed.
      - threshold.out_offset_mv and detector_error_mv per seed
    * - K6
      - G(R1)/G(R2) was not measured per seed, only through the threshold's drift (F3).

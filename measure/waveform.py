@@ -222,7 +222,11 @@ def _resample(t, v, grid):
 
 def thd(t, v, f0, t_from, t_to):
     """THD in percent from harmonics 2 to 9, over the whole periods that start at t_from."""
-    levels = harmonics(t, v, f0, t_from, t_to)
+    return thd_of(harmonics(t, v, f0, t_from, t_to))
+
+
+def thd_of(levels):
+    """THD in percent from the harmonics that harmonics() returns."""
     return float(math.sqrt(sum(levels[k] ** 2 for k in HARMONICS)))
 
 

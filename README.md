@@ -43,7 +43,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage, 1.35 to 1.50 V at the locked corners, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.38 and 1.49 V. The band moves by half of any change of VDD (about 1.26 V for 1.5 MHz at ff, 70 C and 1.62 V) |
+| VC, VCB | in | control voltage, 1.35 to 1.50 V at the locked corners, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.38 and 1.49 V. The band moves by half of any change of VDD (1.26 V for 1.5 MHz at ff, 70 C and 1.62 V, from the start-up bench in the same CI run) |
 | IBIAS | in | 10 uA into the pin |
 | VTHL, VTHH | in | 57 mV and 85 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
@@ -160,7 +160,7 @@ Run the tests (the measurement code and the FSM against a behavioural oscillator
 make test
 ```
 
-`make table` records OUT amplitude, THD, HD2, HD3 and frequency against code at tt, ss_cold and ff_hot on the extracted core, at the VC for 1.5 MHz, into doc/amplitude_table_CORNER.csv (benches/table.py, about 10 minutes with the three corners side by side). CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+`make table` records OUT amplitude, THD, HD2, HD3 and frequency against code at tt, ss_cold and ff_hot on the extracted core, at the VC for 1.5 MHz, into doc/amplitude_table_CORNER.csv (benches/table.py, about 15 minutes with the three corners side by side). CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 Some runs are made by hand and never in CI. The crossings of the corner ranges use the configurations in signoff/crossings/ (doc/crossings.md), and a dip of VC to 1.15 V and back with the FSM active is a design run of the band bench (doc/vc_dip.md). doc/z_path.md describes the Z path, doc/design_review.rst the review findings and what covers each, and doc/notes/ each design failure with its cause and fix.
 
