@@ -17,9 +17,9 @@ module cintone_model (
     localparam int MAX_TOKENS = 8;
     localparam real PI = 3.14159265358979;
 
-    // Forward step of the envelope and detector
-    // 50 ns is short against 1/sigma, which is 0.3 us at code 31 with the
-    // threshold at code 0 and growth = 1.1e5.
+    // Envelope and detector step
+    // 50 ns is short against 1/sigma, which is 0.3 us at the fastest (code 31,
+    // threshold at code 0, growth = 1.1e5).
     localparam real STEP_NS = 50.0;
     localparam real DT = STEP_NS * 1e-9;
 
@@ -137,9 +137,9 @@ module cintone_model (
     endfunction
 
     // Settled amplitude, 0 at or below threshold
-    // The lower of the two lines: the rise from threshold to amp_ref at
-    // amp_above codes, then the expander's slope. The amplitude tables bend
-    // this way (42 mV one code above the knee, about 10 mV a code after).
+    // Take the lower of the two lines, because the amplitude tables bend
+    // that way: a steep rise to amp_ref at amp_above codes, then the
+    // expander's slope of about 10 mV a code.
     function automatic real settled_amplitude(input real c, input real f);
         real d, linear, proportional;
         d = distance(c, f);
@@ -401,7 +401,7 @@ module cintone_model (
             if (envelope < floor)
                 envelope = floor;
 
-            // Detector: VPK at the mean while CLEAR, else peak hold with bleed
+            // Detector reading, 0 while CLEAR ties VPK to the mean
             if (clear)
                 reading = 0.0;
             else if (reading - bleed * DT > envelope + detector_error)
