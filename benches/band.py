@@ -9,10 +9,12 @@ import calib
 import fixture
 from measure import waveform
 
-# The two ends run as separate benches, so they run side by side
-SEARCH_DWELL_S = 400e-6
-TRACK_DWELL_S = 400e-6
-RETURN_DWELL_S = 300e-6
+# The two ends run as separate benches, so they run side by side. The search
+# ends by 252 us at every corner, and tracking settles within 130 us of a
+# step of VC (clean-clone CI of 5bfc5c5).
+SEARCH_DWELL_S = 300e-6
+TRACK_DWELL_S = 300e-6
+RETURN_DWELL_S = 250e-6
 RAMP_S = 10e-6
 WINDOW_S = 40e-6
 ENDS = {"low": (1.5e6, 1.0e6, 1.5e6), "high": (1.5e6, 2.0e6)}
@@ -120,7 +122,10 @@ def main():
     print("band: VC steps " + ", ".join(f"{vc:.4f} V" for vc in vcs), flush=True)
     run = calib.logic_run(f"band_{end_name}", vcs[0], 31, 16, length, vc_wave=wave)
 
-    # Measure the end of each dwell
+    # Measure the end of each dwell, once the search is over
+    _, _, done = logic_at(run, ends[0])
+    if not done:
+        raise waveform.MeasureError(f"no DONE by the first step of VC at {ends[0] * 1e6:.0f} us")
     figures = []
     for target, end in zip(targets, ends):
         amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)

@@ -1,4 +1,4 @@
-"""Start-up threshold code at 1.0, 1.5 and 2.0 MHz from kicked short runs."""
+"""Start-up threshold code at 1.5 MHz from kicked short runs."""
 
 import numpy as np
 
@@ -17,7 +17,7 @@ LINEAR_V = 0.03
 # linear; at code 31 the large amplitude pulls the frequency by 20 to 30%
 LAW_VC = (1.40, 1.52)
 LAW_CODE = 8
-TARGETS_MHZ = (1.0, 1.5, 2.0)
+TARGET_HZ = 1.5e6
 FIRST_CODES = (8, 20)
 # Amplitude runs above threshold: a kick of about 5 mV at Y, from which the
 # envelope grows to the state that the expander holds. Before the expander's
@@ -26,7 +26,6 @@ FIRST_CODES = (8, 20)
 AMPLITUDE_KICK_A = 0.5e-6
 AMPLITUDE_RUN_S = 60e-6
 AMPLITUDE_MEASURE_S = 10e-6
-AMPLITUDE_CODES_ABOVE = (2, 6)
 ALPHA_HZ = 20e3
 
 # Alpha probe: X driven and Z held at VCM through 1 F in the AC run only.
@@ -97,12 +96,13 @@ def law(targets_hz, after="", points=LAW_VC):
     if f2 <= f1:
         raise waveform.MeasureError("frequency does not rise with VC")
     slope = (f2 - f1) / (points[1] - points[0])
-    return [points[0] + (target - f1) / slope for target in targets_hz], offset, output
+    measured = [(points[0], LAW_CODE, f1), (points[1], LAW_CODE, f2)]
+    return [points[0] + (target - f1) / slope for target in targets_hz], offset, output, measured
 
 
 def main():
     # Find the tuning law below threshold, and alpha at its second VC
-    vcs, offset, output = law([target * 1e6 for target in TARGETS_MHZ], after=ALPHA_CONTROL)
+    vcs, offset, output, _ = law([TARGET_HZ], after=ALPHA_CONTROL)
 
     # Report the DC offset of OUT from VCM at rest, which the DC loop holds
     print(f"out_offset_mv = {offset * 1e3:.3f}")
@@ -111,50 +111,23 @@ def main():
     print(f"threshold: alpha at {ALPHA_HZ / 1e3:.0f} kHz {alpha:.4f}, quadrature part {quadrature:.2e}")
     print(f"alpha = {alpha:.4f}")
 
-    # Threshold at 1.5 MHz first, the figure that the row judges
-    figures = {}
-    for target, vc in sorted(zip(TARGETS_MHZ, vcs), key=lambda pair: pair[0] != 1.5):
-        try:
-            figures[target] = threshold_at(target, vc, figures.get(1.5))
-        except waveform.MeasureError as error:
-            if target == 1.5:
-                raise
-            # The band ends are reported beside the row and judged by none
-            print(f"threshold: no threshold at {target} MHz, {error}")
-
-    print(f"start_code = {figures[1.5]:.3f}")
-    names = {1.0: "start_code_1mhz", 2.0: "start_code_2mhz"}
-    for target, name in names.items():
-        if target in figures:
-            print(f"{name} = {figures[target]:.3f}")
-    if len(figures) == 3:
-        print(f"start_code_drift = {max(figures.values()) - min(figures.values()):.3f}")
-
-    # Amplitude above threshold at 1.5 MHz, for the lowest code in the window
-    amplitude_figures(figures[1.5], vcs[TARGETS_MHZ.index(1.5)])
+    # Bracket, then refine, at 1.5 MHz
+    start, _, _ = threshold_at(TARGET_HZ, vcs[0])
+    print(f"start_code = {start:.3f}")
 
 
-def amplitude_figures(start, vc):
-    """Lowest code whose OUT amplitude reaches VTHL, and the detector's reading there.
+def amplitude_runs(points, name="amplitude"):
+    """OUT amplitude about its own mean, detector reading, frequency and THD at (code, VC) points held above threshold.
 
-    Two codes above threshold are run from a large kick, and the amplitude is
-    taken as a line in code between them. The detector reading is VPK less
-    the mean node against the true peak of OUT about its own mean, without
-    the comparator, whose share the window bench measures.
+    Each run starts from a kick of about 5 mV at Y and grows to the state
+    that the expander holds. The detector reading is VPK less the mean node,
+    without the comparator.
     """
-    first = int(np.clip(np.ceil(start) + AMPLITUDE_CODES_ABOVE[0], 0, 31))
-    second = int(np.clip(np.ceil(start) + AMPLITUDE_CODES_ABOVE[1], 0, 31))
-    if first == second:
-        print(f"threshold: start code {start:.2f} leaves no two codes above it in the bank")
-        print("in_window_code = 32")
-        return
-    codes = (first, second)
-    runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
-    records, _ = fixture.kicked("amplitude", runs, {"cprobe": 1e-18}, AMPLITUDE_RUN_S, AMPLITUDE_KICK_A,
+    runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code, vc in points]
+    records, _ = fixture.kicked(name, runs, {"cprobe": 1e-18}, AMPLITUDE_RUN_S, AMPLITUDE_KICK_A,
                                 extra=ALPHA_PROBE, probes=("v(xdut.vpk)", "v(xdut.mean)"))
-
-    amplitudes = []
-    for code, (t, signal, (vpk, mean)) in zip(codes, records):
+    results = []
+    for (code, vc), (t, signal, (vpk, mean)) in zip(points, records):
         tail = t >= AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
         centre = float(np.mean(signal[tail]))
         _, peaks = waveform.peaks(t[tail], signal[tail], centre)
@@ -162,18 +135,13 @@ def amplitude_figures(start, vc):
             raise waveform.MeasureError(f"code {code}: {len(peaks)} peaks in the last {AMPLITUDE_MEASURE_S * 1e6:.0f} us")
         amplitude = float(np.mean(peaks)) - centre
         reading = float(np.mean((vpk - mean)[tail]))
-        print(f"threshold: code {code}, OUT {amplitude * 1e3:.1f} mV about its mean, "
-              f"detector reads {reading * 1e3:.1f} mV", flush=True)
-        amplitudes.append((code, amplitude, reading))
-
-    (c1, a1, r1), (c2, a2, r2) = amplitudes
-    slope = (a2 - a1) / (c2 - c1)
-    print(f"amplitude_slope_mv = {slope * 1e3:.2f}")
-    print(f"detector_error_mv = {(r1 - a1) * 1e3:.2f}")
-    if slope <= 0:
-        raise waveform.MeasureError(f"amplitude falls with code between codes {c1} and {c2}")
-    lowest = int(np.ceil(c1 + (fixture.VTHL - a1) / slope - 1e-9))
-    print(f"in_window_code = {max(lowest, int(np.ceil(start)))}")
+        start = AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
+        f = waveform.frequency(t, signal, start, AMPLITUDE_RUN_S)
+        thd = waveform.thd_of(waveform.harmonics(t, signal, f, start, AMPLITUDE_RUN_S))
+        print(f"{name}: code {code} at VC {vc:.4f} V, OUT {amplitude * 1e3:.1f} mV about its mean, detector reads "
+              f"{reading * 1e3:.1f} mV, {f / 1e6:.4f} MHz, THD {thd:.2f}%", flush=True)
+        results.append({"code": code, "vc": vc, "amplitude": amplitude, "reading": reading, "f": f, "thd": thd})
+    return results
 
 
 def threshold_at(target, vc, estimate=None):
@@ -185,16 +153,16 @@ def threshold_at(target, vc, estimate=None):
     """
     if estimate is None:
         runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in FIRST_CODES]
-        first, _ = simulate(f"bracket_{target}", runs)
+        first, _ = simulate(f"bracket_{target / 1e6:g}", runs)
         estimate = crossing(FIRST_CODES, [rate for rate, _, _ in first])
     low = int(np.clip(np.floor(estimate) - 1, 0, 29))
     codes = (low, low + 2)
     runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
-    second, _ = simulate(f"refine_{target}", runs)
+    second, _ = simulate(f"refine_{target / 1e6:g}", runs)
     threshold = crossing(codes, [rate for rate, _, _ in second])
     print(f"threshold: {threshold:.2f} at {second[0][1] / 1e6:.3f} MHz (VC {vc:.3f} V), "
           f"rates {second[0][0]:.3g} and {second[1][0]:.3g} per s at codes {codes}")
-    return threshold
+    return threshold, codes, second
 
 
 if __name__ == "__main__":

@@ -58,8 +58,16 @@ def phases(checks, level, before=0):
                       pulses("latch", latches, CLOCK_S, level)])
 
 
-def circuit(vdd, checks, before=0):
-    """The reading blocks with the real bias and vcm, OUT driven by a sine about VCM plus an offset."""
+def circuit(vdd, checks, before=0, stop=False):
+    """The reading blocks with the real bias and vcm, OUT driven by a sine about VCM plus an offset.
+
+    With stop, the sine ends at the parameter stopat.
+    """
+    if stop:
+        sine = (f"bsine outs outref v = {OUT_OFFSET_V} + {{amp/gain}}*sin(6.283185307*{{freq}}*time)"
+                "*(1 - u(time - {stopat}))")
+    else:
+        sine = f"vsine outs outref sin({OUT_OFFSET_V} {{amp/gain}} {{freq}} 0 0 0)"
     return f"""
 * supplies: the reading blocks on their own source for the current
 vsup vsup 0 {vdd}
@@ -82,7 +90,7 @@ xcfoa_load ib_cfoa ib_cfoa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 a
 
 * out, a sine about vcm plus an offset through 100 Ohm into its load
 eout outref 0 vcm 0 1
-vsine outs outref sin({OUT_OFFSET_V} {{amp/gain}} {{freq}} 0 0 0)
+{sine}
 rout outs out {SOURCE_OHM}
 cload out 0 {LOAD_F}
 rload out 0 {LOAD_OHM}
@@ -199,6 +207,25 @@ def decision_error(output, label, title, threshold):
     return level - threshold
 
 
+def levels(name, vdd, cases, direct=()):
+    """One ngspice run of the bisections, every one in one process so that they share one mismatch draw.
+
+    cases and direct are lists of (label, name, threshold, select, f).
+    """
+    control = "\n".join([search(label, threshold, select, f, vdd)
+                         for label, _, threshold, select, f in cases]
+                        + [search(label, threshold, select, f, vdd, direct=1)
+                           for label, _, threshold, select, f in direct])
+    first = cases[0]
+    params = {"amp": first[2], "gain": f"{out_gain(first[4]):.8f}", "freq": first[4],
+              "selv": first[3], "direct": 0, "clearat": clear_time(first[4])}
+    # Run the comparator through CLEAR as well, so that its plates hold the
+    # charge of a running search; the first check after a cold start would
+    # otherwise dump its arbitrary plate charge onto the mean node
+    body = circuit(vdd, CHECKS, PRECHECKS)
+    return fixture.run(name, deck("cintone reading levels", body, control, params))
+
+
 def main():
     env = fixture.corner()
     vdd = env["vdd"]
@@ -220,18 +247,7 @@ def main():
     # Add the comparator alone on a held level, once a threshold
     direct = [(f"comp_{name}", name, threshold, select, FREQUENCIES[0])
               for name, threshold, select in (("low", VTHL, 0), ("high", VTHH, 1))]
-    control = "\n".join([search(label, threshold, select, f, vdd)
-                         for label, _, threshold, select, f in cases]
-                        + [search(label, threshold, select, f, vdd, direct=1)
-                           for label, _, threshold, select, f in direct])
-    first = cases[0]
-    params = {"amp": first[2], "gain": f"{out_gain(first[4]):.8f}", "freq": first[4],
-              "selv": first[3], "direct": 0, "clearat": clear_time(first[4])}
-    # Run the comparator through CLEAR as well, so that its plates hold the
-    # charge of a running search; the first check after a cold start would
-    # otherwise dump its arbitrary plate charge onto the mean node
-    body = circuit(vdd, CHECKS, PRECHECKS)
-    output = fixture.run("levels", deck("cintone reading levels", body, control, params))
+    output = levels("levels", vdd, cases, direct)
 
     errors = {"low": {}, "high": {}}
     comparator = {}

@@ -412,7 +412,8 @@ module cintone_model (
 
         f_lin = f;
         amplitude = envelope;
-        frequency = f * (1.0 + pull * amplitude);
+        // f = f_lin + pull * A, with pull in Hz per volt of amplitude
+        frequency = f + pull * amplitude;
         thd_pct = thd_at(amplitude);
     endtask
 

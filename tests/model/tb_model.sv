@@ -38,7 +38,7 @@ module tb_model;
         code = 5'd14;
         #3000000;
         $display("settled_14 = %.6e", amplitude);
-        $display("pull_ratio = %.6e", frequency / model.f_lin);
+        $display("pull_hz = %.6e", frequency - model.f_lin);
         $display("thd_14 = %.6e", thd_pct);
         $finish;
     end

@@ -1,0 +1,131 @@
+"""Model bench: search, linearity and agreement with the transistors at one corner."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+import characterise
+import fixture
+import threshold
+from measure import waveform
+
+ROOT = fixture.ROOT
+SOURCES = ["benches/model_tb.sv", "model/cintone_model.sv", "rtl/cal_fsm.sv"]
+SWEEP_FROM_V = 1.30
+SWEEP_TO_V = 1.60
+SWEEP_STEP_V = 0.01
+BAND_HZ = (1.0e6, 2.0e6)
+# Agreement points apart from the frequencies that the characterisation fits at
+AGREEMENT_HZ = (1.25e6, 1.6e6, 1.9e6)
+# Half swing below which a point counts as not oscillating, as in the calibration bench
+SUSTAINED_V = 0.02
+
+
+def build(folder):
+    """Compile the model bench with the FSM."""
+    binary = os.path.join(folder, "model.vvp")
+    command = ["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, path) for path in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise fixture.SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
+    return binary
+
+
+def simulate(folder, params_path, vc, points, extra=()):
+    """Run the search from enable at vc, then the calibrated code held at each point's VC.
+
+    extra adds plusargs, such as +point_code=N to hold another code at the points.
+    """
+    binary = build(folder)
+    points_path = os.path.join(folder, "model_points.txt")
+    with open(points_path, "w") as handle:
+        handle.write("".join(f"{point:.5f}\n" for point in points))
+    print("model: running the model in Icarus", flush=True)
+    result = subprocess.run(["vvp", "-n", binary, f"+params={params_path}", f"+vc={vc:.5f}",
+                             f"+points={points_path}", *extra], capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or "model bench: end" not in output or re.search(r"FATAL|ERROR", output):
+        raise fixture.SimulationError("the model bench did not finish, see model.log:\n" + output[-2000:])
+    table = np.array([[float(value) for value in line.split()[1:]]
+                      for line in output.splitlines() if line.startswith("point ")])
+    if len(table) != len(points):
+        raise fixture.SimulationError(f"{len(table)} of {len(points)} points in the model's output")
+    return output, table
+
+
+def main():
+    env = fixture.corner()
+    folder = env["dir"]
+
+    # Parameters from the transistors at this corner
+    params, law_vc, figures = characterise.parameters(band=True)
+    params_path = os.path.join(folder, "model_params.txt")
+    characterise.write(params_path, params, f"{env['name']} corner, {env['vdd']} V")
+    for (f, code) in params["threshold"]:
+        print(f"model: threshold {code:.2f} at {f / 1e6:.3f} MHz")
+
+    # Search at the law's VC for 1.5 MHz, then sweep the calibrated code
+    sweep = np.arange(SWEEP_FROM_V, SWEEP_TO_V + 1e-9, SWEEP_STEP_V)
+    agreement = characterise.law_points(law_vc, AGREEMENT_HZ)
+    points = list(sweep) + agreement
+    output, table = simulate(folder, params_path, law_vc[1.5e6], points)
+
+    done = fixture.measured(output, "search_done")
+    fail = int(fixture.measured(output, "search_fail"))
+    cycles = fixture.measured(output, "search_us")
+    code = int(fixture.measured(output, "calibrated_code"))
+    amplitude = fixture.measured(output, "calibrated_amplitude")
+    print(f"model: search ends on code {code}, fail {fail}, "
+          f"{amplitude * 1e3:.1f} mV, {fixture.measured(output, 'calibrated_frequency') / 1e6:.4f} MHz")
+
+    # Print the search time only for a search that calibrates
+    if done and not fail:
+        print(f"search_ms = {cycles / 1e3:.4f}")
+    else:
+        print(f"model: no calibration after {cycles:.0f} us (DONE {int(done)}, FAIL {fail}), so no search time")
+    print(f"calibrated_code = {code}")
+    print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"calibrated_thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")
+
+    # Oscillation of the calibrated code at the band ends
+    swept = table[:len(sweep)]
+    live = swept[:, 2] >= SUSTAINED_V
+    for vc, f, amp, _ in swept:
+        print(f"model: VC {vc:.3f} V, {f / 1e6:.4f} MHz, {amp * 1e3:.1f} mV")
+    band = True
+    for f_end, name in zip(BAND_HZ, ("1mhz", "2mhz")):
+        beyond = swept[:, 1] <= f_end if f_end == BAND_HZ[0] else swept[:, 1] >= f_end
+        alive = bool(np.any(beyond & live))
+        order = np.argsort(swept[:, 1])
+        at_end = float(np.interp(f_end, swept[order, 1], swept[order, 2]))
+        print(f"model: code {code} at {f_end / 1e6:.1f} MHz, {at_end * 1e3:.1f} mV, "
+              f"{'oscillates' if alive else 'does not oscillate'}")
+        print(f"oscillates_{name} = {int(alive)}")
+        print(f"amp_{name}_mv = {at_end * 1e3:.2f}")
+        band = band and alive
+
+    # Linearity over 1.0 to 2.0 MHz, only where the calibrated code covers the band
+    if band:
+        fit = waveform.linearity(swept[live, 0], swept[live, 1], *BAND_HZ)
+        print(f"lin_err_pct = {fit.error_pct:.3f}")
+    else:
+        print(f"model: code {code} does not oscillate over the whole band, so no linearity")
+
+    # Agreement with three transistor runs at the calibrated code
+    model_f = table[len(sweep):, 1]
+    runs = threshold.amplitude_runs([(code, vc) for vc in agreement], name="agreement")
+    errors = []
+    for target, f_model, run in zip(AGREEMENT_HZ, model_f, runs):
+        error = (f_model / run["f"] - 1) * 100
+        errors.append(error)
+        print(f"model: VC {run['vc']:.4f} V (law for {target / 1e6:.2f} MHz), transistors {run['f'] / 1e6:.4f} MHz "
+              f"{run['amplitude'] * 1e3:.1f} mV, model {f_model / 1e6:.4f} MHz, error {error:+.2f}%")
+    print(f"f_err_pct = {max(abs(error) for error in errors):.3f}")
+
+
+if __name__ == "__main__":
+    fixture.guarded(main)

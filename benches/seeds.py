@@ -1,0 +1,53 @@
+"""Seeds bench: one mismatch draw from transistors, calibrated by the model."""
+
+import os
+
+import characterise
+import fixture
+import model
+
+# Mid-scale code for the run without trim
+MID_CODE = 16
+WINDOW_V = (0.050, 0.120)
+
+
+def main():
+    env = fixture.corner()
+    folder = env["dir"]
+
+    # This draw's threshold, offsets and reading errors from transistors
+    params, law_vc, figures = characterise.parameters(band=False)
+    params_path = os.path.join(folder, "model_params.txt")
+    characterise.write(params_path, params, f"{env['name']} corner, seed {env['seed']}")
+    print(f"start_code = {figures['threshold']:.3f}")
+    print(f"alpha = {figures['alpha']:.4f}")
+    print(f"out_offset_mv = {figures['out_offset'] * 1e3:.3f}")
+    print(f"detector_error_mv = {figures['detector_error'] * 1e3:.3f}")
+    print(f"reading_error_low_mv = {params['offset_low'] * 1e3:.3f}")
+    print(f"reading_error_high_mv = {params['offset_high'] * 1e3:.3f}")
+    print(f"amplitude_slope_mv = {params['amp_slope'] * 1e3:.3f}")
+
+    # Calibrate on the model, then hold the mid-scale code
+    vc = law_vc[1.5e6]
+    output, table = model.simulate(folder, params_path, vc, [vc], extra=[f"+point_code={MID_CODE}"])
+    done = fixture.measured(output, "search_done")
+    fail = fixture.measured(output, "search_fail")
+    code = int(fixture.measured(output, "calibrated_code"))
+    amplitude = fixture.measured(output, "calibrated_amplitude")
+    low, high = WINDOW_V
+    calibrated = int(done == 1 and fail == 0 and low <= amplitude <= high)
+    print(f"seeds: DONE {int(done)} after {fixture.measured(output, 'search_us'):.0f} us, code {code}, "
+          f"fail {int(fail)}, true peak {amplitude * 1e3:.1f} mV")
+    print(f"calibrated_code = {code}")
+    print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")
+    print(f"calibrated = {calibrated}")
+
+    untrimmed = table[0, 2]
+    print(f"seeds: code {MID_CODE} held, {untrimmed * 1e3:.1f} mV")
+    print(f"untrimmed_amplitude_mv = {untrimmed * 1e3:.2f}")
+    print(f"untrimmed_in_window = {int(low <= untrimmed <= high)}")
+
+
+if __name__ == "__main__":
+    fixture.guarded(main)
