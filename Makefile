@@ -16,7 +16,7 @@ else
 OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
 endif
 
-.PHONY: all rtl layout plot test table calib comp clean
+.PHONY: all rtl layout plot test table calib comp flow clean
 
 all: rtl layout
 
@@ -60,5 +60,10 @@ table: layout
 calib: rtl
 	signoff sim signoff/cintone.toml calib --corner tt
 
+# Take the FSM through the kit's OpenROAD flow and print its route and slack
+# figures (a few minutes on one core)
+flow:
+	python3 benches/flow.py $(BUILD)/flow
+
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/table $(BUILD)/layout
+	rm -rf $(BUILD)/rtl $(BUILD)/table $(BUILD)/layout $(BUILD)/flow
