@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import tempfile
 
 import numpy as np
 
@@ -57,7 +59,39 @@ def simulate(folder, params_path, vc, points, extra=()):
     return output, table
 
 
+def outcome(output):
+    """The search's figures from the model bench's log."""
+    return {"done": int(fixture.measured(output, "search_done")),
+            "done_us": fixture.measured(output, "search_us"),
+            "fail_at_done": int(fixture.measured(output, "fail_at_done")),
+            "calibrated_us": fixture.measured(output, "calibrated_us"),
+            "fail": int(fixture.measured(output, "search_fail")),
+            "code": int(fixture.measured(output, "calibrated_code")),
+            "amplitude": fixture.measured(output, "calibrated_amplitude")}
+
+
+def quick(params_path):
+    """The model's calibration from a parameter file, in seconds: search trace, then the band at the calibrated code."""
+    params = characterise.read(params_path)
+    vc = characterise.vc_for(params, 1.5e6)
+    points = [characterise.vc_for(params, f) for f in (1.0e6, 1.25e6, 1.5e6, 1.75e6, 2.0e6)]
+    print(f"model: {params_path}, VC {vc:.4f} V for 1.5 MHz below threshold", flush=True)
+    folder = tempfile.mkdtemp(prefix="cintone_model_")
+    output, table = simulate(folder, os.path.abspath(params_path), vc, points, extra=["+trace"])
+    for line in output.splitlines():
+        if line.startswith("trace "):
+            print("model: " + line[len("trace "):])
+        elif line.startswith("search: "):
+            print("model: " + line[len("search: "):])
+    for vc_point, f, amplitude, thd in table:
+        print(f"model: calibrated code at VC {vc_point:.4f} V, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
+              f"THD {thd:.2f}%")
+
+
 def main():
+    if sys.argv[1:2] == ["--params"] and len(sys.argv) == 3:
+        quick(sys.argv[2])
+        return
     env = fixture.corner()
     folder = env["dir"]
 
@@ -74,19 +108,18 @@ def main():
     points = list(sweep) + agreement
     output, table = simulate(folder, params_path, law_vc[1.5e6], points)
 
-    done = fixture.measured(output, "search_done")
-    fail = int(fixture.measured(output, "search_fail"))
-    cycles = fixture.measured(output, "search_us")
-    code = int(fixture.measured(output, "calibrated_code"))
-    amplitude = fixture.measured(output, "calibrated_amplitude")
-    print(f"model: search ends on code {code}, fail {fail}, "
-          f"{amplitude * 1e3:.1f} mV, {fixture.measured(output, 'calibrated_frequency') / 1e6:.4f} MHz")
+    result = outcome(output)
+    print(f"model: DONE after {result['done_us']:.0f} us with FAIL {result['fail_at_done']}; at 2 ms code "
+          f"{result['code']}, FAIL {result['fail']}, {result['amplitude'] * 1e3:.1f} mV, "
+          f"{fixture.measured(output, 'calibrated_frequency') / 1e6:.4f} MHz")
+    code, amplitude = result["code"], result["amplitude"]
+    print(f"fail_at_done = {result['fail_at_done']}")
 
     # Print the search time only for a search that calibrates
-    if done and not fail:
-        print(f"search_ms = {cycles / 1e3:.4f}")
+    if result["calibrated_us"] > 0:
+        print(f"search_ms = {result['calibrated_us'] / 1e3:.4f}")
     else:
-        print(f"model: no calibration after {cycles:.0f} us (DONE {int(done)}, FAIL {fail}), so no search time")
+        print("model: no DONE without FAIL within 2 ms, so no search time")
     print(f"calibrated_code = {code}")
     print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
     print(f"calibrated_thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")

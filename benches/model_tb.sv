@@ -4,10 +4,9 @@
 
 module model_tb;
     localparam real PERIOD = 1000.0;
-    // Longest search, in clock cycles, before the bench gives up
-    localparam int SEARCH_CYCLES = 5000;
-    // Cycles after DONE before the calibrated amplitude is read
-    localparam int AFTER_CYCLES = 200;
+    // Cycles from enable to the end of the calibration, the 2 ms that the
+    // search is given
+    localparam int SEARCH_CYCLES = 2000;
     // Cycles that each fixed-code point runs from enable
     localparam int POINT_CYCLES = 400;
 
@@ -39,9 +38,23 @@ module model_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // Print the search as it runs, with +trace
+    bit trace = 1'b0;
+    initial trace = $test$plusargs("trace");
+
+    always @(code)
+        if (trace && en)
+            $display("trace %0.1f us: code %0d, OUT %.1f mV", $realtime / 1000.0, code, amplitude * 1e3);
+
+    always @(posedge done)
+        if (trace)
+            $display("trace %0.1f us: DONE, code %0d, FAIL %0d, OUT %.1f mV",
+                     $realtime / 1000.0, code, fail, amplitude * 1e3);
+
     initial begin : run
         string points_file;
-        int points, cycles, status, held_code;
+        int points, status, held_code;
+        int done_cycle, calibrated_cycle, fail_at_done;
         real point_value;
 
         if (!$value$plusargs("vc=%f", vc))
@@ -49,25 +62,32 @@ module model_tb;
         if (!$value$plusargs("points=%s", points_file))
             $fatal(1, "model bench: +points=FILE missing");
 
-        // Search from enable
+        // Search from enable for 2 ms
+        // DONE can rise with FAIL on a code that then dies, and tracking
+        // climbs back to the window later, so the calibration counts from
+        // the first cycle with DONE and no FAIL.
         repeat (2) @(posedge clk);
         en = 1'b1;
-        cycles = 0;
-        while (!done && cycles < SEARCH_CYCLES) begin
+        done_cycle = -1;
+        calibrated_cycle = -1;
+        fail_at_done = 0;
+        for (int cycle = 1; cycle <= SEARCH_CYCLES; cycle++) begin
             @(posedge clk);
-            cycles++;
+            #1;
+            if (done && done_cycle < 0) begin
+                done_cycle = cycle;
+                fail_at_done = fail;
+            end
+            if (done && !fail && calibrated_cycle < 0)
+                calibrated_cycle = cycle;
         end
-        if (!done) begin
-            $display("search: no DONE within %0d cycles", SEARCH_CYCLES);
-            $display("search_done = 0");
-        end else begin
-            $display("search: DONE after %0d cycles, code %0d, fail %0d", cycles, code, fail);
-            $display("search_done = 1");
-        end
-        $display("search_us = %0d", cycles);
-        $display("search_code = %0d", code);
+        $display("search: DONE after %0d cycles with FAIL %0d, DONE without FAIL after %0d, at %0d cycles code %0d, FAIL %0d",
+                 done_cycle, fail_at_done, calibrated_cycle, SEARCH_CYCLES, code, fail);
+        $display("search_done = %0d", done);
+        $display("search_us = %0d", done_cycle);
+        $display("fail_at_done = %0d", fail_at_done);
+        $display("calibrated_us = %0d", calibrated_cycle);
         $display("search_fail = %0d", fail);
-        repeat (AFTER_CYCLES) @(posedge clk);
         $display("calibrated_code = %0d", code);
         $display("calibrated_amplitude = %.6e", amplitude);
         $display("calibrated_frequency = %.6e", frequency);

@@ -23,21 +23,27 @@ def main():
     print(f"alpha = {figures['alpha']:.4f}")
     print(f"out_offset_mv = {figures['out_offset'] * 1e3:.3f}")
     print(f"detector_error_mv = {figures['detector_error'] * 1e3:.3f}")
-    print(f"reading_error_low_mv = {params['offset_low'] * 1e3:.3f}")
-    print(f"reading_error_high_mv = {params['offset_high'] * 1e3:.3f}")
+    print(f"comparator_low_mv = {params['offset_low'] * 1e3:.3f}")
+    print(f"comparator_high_mv = {params['offset_high'] * 1e3:.3f}")
+
+    # The reading error is the level at which CMP flips, less the true peak
+    for name in ("low", "high"):
+        error = params[f"offset_{name}"] - params["detector_error"]
+        print(f"reading_error_{name}_mv = {error * 1e3:.3f}")
     print(f"amplitude_slope_mv = {params['amp_slope'] * 1e3:.3f}")
 
     # Calibrate on the model, then hold the mid-scale code
     vc = law_vc[1.5e6]
     output, table = model.simulate(folder, params_path, vc, [vc], extra=[f"+point_code={MID_CODE}"])
-    done = fixture.measured(output, "search_done")
-    fail = fixture.measured(output, "search_fail")
-    code = int(fixture.measured(output, "calibrated_code"))
-    amplitude = fixture.measured(output, "calibrated_amplitude")
+    result = model.outcome(output)
+    code, amplitude = result["code"], result["amplitude"]
     low, high = WINDOW_V
-    calibrated = int(done == 1 and fail == 0 and low <= amplitude <= high)
-    print(f"seeds: DONE {int(done)} after {fixture.measured(output, 'search_us'):.0f} us, code {code}, "
-          f"fail {int(fail)}, true peak {amplitude * 1e3:.1f} mV")
+    calibrated = int(result["done"] == 1 and result["fail"] == 0 and low <= amplitude <= high)
+    print(f"seeds: DONE after {result['done_us']:.0f} us with FAIL {result['fail_at_done']}; at 2 ms code {code}, "
+          f"FAIL {result['fail']}, true peak {amplitude * 1e3:.1f} mV")
+    print(f"fail_at_done = {result['fail_at_done']}")
+    if result["calibrated_us"] > 0:
+        print(f"search_ms = {result['calibrated_us'] / 1e3:.4f}")
     print(f"calibrated_code = {code}")
     print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
     print(f"thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")

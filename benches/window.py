@@ -216,7 +216,7 @@ def levels(name, vdd, cases, direct=()):
                          for label, _, threshold, select, f in cases]
                         + [search(label, threshold, select, f, vdd, direct=1)
                            for label, _, threshold, select, f in direct])
-    first = cases[0]
+    first = (list(cases) + list(direct))[0]
     params = {"amp": first[2], "gain": f"{out_gain(first[4]):.8f}", "freq": first[4],
               "selv": first[3], "direct": 0, "clearat": clear_time(first[4])}
     # Run the comparator through CLEAR as well, so that its plates hold the

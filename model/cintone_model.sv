@@ -30,7 +30,7 @@ module cintone_model (
     real vcr_g2 [0:MAX_ROWS-1];
     int  vcr_rows = 0;
     real lag_t0, lag_per_code;
-    real pull;
+    real pull_onset, pull_per_code;
     real threshold_f [0:MAX_ROWS-1];
     real threshold_code [0:MAX_ROWS-1];
     int  threshold_rows = 0;
@@ -163,9 +163,10 @@ module cintone_model (
     function automatic int value_count(input string name);
         if (name == "vcr")
             return 3;
-        if (name == "lag" || name == "threshold" || name == "amp_scale" || name == "thd")
+        if (name == "lag" || name == "pull" || name == "threshold" || name == "amp_scale"
+            || name == "thd")
             return 2;
-        if (name == "c1" || name == "c2" || name == "pull" || name == "growth"
+        if (name == "c1" || name == "c2" || name == "growth"
             || name == "amp_ref" || name == "amp_above" || name == "amp_slope"
             || name == "start" || name == "floor" || name == "detector_error"
             || name == "bleed" || name == "vthl" || name == "vthh"
@@ -269,7 +270,8 @@ module cintone_model (
                 lag_t0 = values[0];
                 lag_per_code = values[1];
             end else if (name == "pull") begin
-                pull = values[0];
+                pull_onset = values[0];
+                pull_per_code = values[1];
             end else if (name == "threshold") begin
                 threshold_f[threshold_rows] = values[0];
                 threshold_code[threshold_rows] = values[1];
@@ -377,7 +379,7 @@ module cintone_model (
     end
 
     task automatic advance();
-        real f, d, sigma, a_ss;
+        real f, d, sigma, a_ss, pulled;
 
         f = small_signal_frequency(vc, code);
         d = distance(code, f);
@@ -410,10 +412,19 @@ module cintone_model (
                 reading = envelope + detector_error;
         end
 
+        // f = f_lin + (pull_onset + pull_per_code * d) * A / A_ss
+        // The frequency rises once the expander holds the amplitude, and more
+        // with each code of excess gain that it takes out.
+        pulled = 0.0;
+        if (en && d > 0.0) begin
+            a_ss = settled_amplitude(code, f);
+            if (a_ss > 0.0)
+                pulled = (pull_onset + pull_per_code * d) * envelope / a_ss;
+        end
+
         f_lin = f;
         amplitude = envelope;
-        // f = f_lin + pull * A, with pull in Hz per volt of amplitude
-        frequency = f + pull * amplitude;
+        frequency = f + pulled;
         thd_pct = thd_at(amplitude);
     endtask
 

@@ -59,9 +59,9 @@ def test_settled_amplitude(hand_run):
     assert hand_run["settled_14"] == pytest.approx(0.035, rel=1e-4)
 
 
-# 5e5 Hz/V * 0.035 V, and THD 1.0 + (0.035 - 0.02) / 0.04 = 1.375 %
+# 2e4 Hz + 1e4 Hz per code * 4 codes at the settled amplitude, and THD 1.0 + (0.035 - 0.02) / 0.04 = 1.375 %
 def test_pull_and_thd(hand_run):
-    assert hand_run["pull_hz"] == pytest.approx(17500, rel=1e-5)
+    assert hand_run["pull_hz"] == pytest.approx(60000, rel=1e-4)
     assert hand_run["thd_14"] == pytest.approx(1.375, rel=1e-4)
 
 
@@ -79,7 +79,7 @@ def test_missing_file_is_fatal(binary, tmp_path):
 
 # Damage one line of the hand file at a time
 @pytest.mark.parametrize("old, new, message", [
-    ("pull 5e5", "push 5e5", "unknown name 'push'"),
+    ("pull 2e4 1e4", "push 2e4 1e4", "unknown name 'push'"),
     ("lag 50e-9 0", "lag 50e-9", "'lag' takes 2 values, found 1"),
     ("vcr 2.0 30e-6 30e-6", "vcr 0.5 30e-6 30e-6", "'vcr' is not rising"),
     ("thd 0.06 2.0", "thd 0.01 2.0", "'thd' is not rising"),
