@@ -16,7 +16,7 @@ else
 OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
 endif
 
-.PHONY: all rtl layout plot test table calib comp flow clean
+.PHONY: all rtl layout plot test table calib model model-calib plots comp flow clean
 
 all: rtl layout
 
@@ -60,10 +60,25 @@ table: layout
 calib: rtl
 	signoff sim signoff/cintone.toml calib --corner tt
 
+# Fit the model at typical on transistors (about 4 minutes) and keep its
+# parameter file for model-calib
+model: layout
+	rm -rf $(BUILD)/model
+	signoff sim signoff/cintone.toml model --corner tt --samples 0 -j 1 --out $(BUILD)/model
+	cp $(BUILD)/model/spec/model/tt/model_params.txt doc/model_params_tt.txt
+
+# Calibrate the model from doc/model_params_tt.txt, in seconds
+model-calib:
+	python3 benches/model.py --params doc/model_params_tt.txt
+
+# Redraw the datasheet's plots from the last whole signoff run
+plots:
+	python3 scripts/datasheet_plots.py $(BUILD)/signoff/cintone/spec
+
 # Take the FSM through the kit's OpenROAD flow and print its route and slack
 # figures (a few minutes on one core)
 flow:
 	python3 benches/flow.py $(BUILD)/flow
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/table $(BUILD)/layout $(BUILD)/flow
+	rm -rf $(BUILD)/rtl $(BUILD)/table $(BUILD)/layout $(BUILD)/flow $(BUILD)/model

@@ -65,6 +65,7 @@ def outcome(output):
             "done_us": fixture.measured(output, "search_us"),
             "fail_at_done": int(fixture.measured(output, "fail_at_done")),
             "calibrated_us": fixture.measured(output, "calibrated_us"),
+            "outside_us": fixture.measured(output, "outside_after_done"),
             "fail": int(fixture.measured(output, "search_fail")),
             "code": int(fixture.measured(output, "calibrated_code")),
             "amplitude": fixture.measured(output, "calibrated_amplitude")}
@@ -114,12 +115,13 @@ def main():
           f"{fixture.measured(output, 'calibrated_frequency') / 1e6:.4f} MHz")
     code, amplitude = result["code"], result["amplitude"]
     print(f"fail_at_done = {result['fail_at_done']}")
+    print(f"outside_after_done_us = {result['outside_us']:.0f}")
 
     # Print the search time only for a search that calibrates
     if result["calibrated_us"] > 0:
         print(f"search_ms = {result['calibrated_us'] / 1e3:.4f}")
     else:
-        print("model: no DONE without FAIL within 2 ms, so no search time")
+        print("model: no DONE without FAIL and inside the window at 2 ms, so no search time")
     print(f"calibrated_code = {code}")
     print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
     print(f"calibrated_thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")

@@ -7,6 +7,9 @@ module model_tb;
     // Cycles from enable to the end of the calibration, the 2 ms that the
     // search is given
     localparam int SEARCH_CYCLES = 2000;
+    // OUT amplitude window of a calibrated part, V
+    localparam real LOW_V = 0.050;
+    localparam real HIGH_V = 0.120;
     // Cycles that each fixed-code point runs from enable
     localparam int POINT_CYCLES = 400;
 
@@ -54,7 +57,8 @@ module model_tb;
     initial begin : run
         string points_file;
         int points, status, held_code;
-        int done_cycle, calibrated_cycle, fail_at_done;
+        int done_cycle, calibrated_cycle, fail_at_done, outside_after_done;
+        bit settled;
         real point_value;
 
         if (!$value$plusargs("vc=%f", vc))
@@ -63,14 +67,17 @@ module model_tb;
             $fatal(1, "model bench: +points=FILE missing");
 
         // Search from enable for 2 ms
-        // DONE can rise with FAIL on a code that then dies, and tracking
-        // climbs back to the window later, so the calibration counts from
-        // the first cycle with DONE and no FAIL.
+        // DONE can rise on a code a fraction below threshold, which dies
+        // slowly, and tracking climbs back to the window later. The
+        // calibration therefore counts from the last cycle at which DONE
+        // without FAIL and a true amplitude inside the window began to hold
+        // to the end.
         repeat (2) @(posedge clk);
         en = 1'b1;
         done_cycle = -1;
         calibrated_cycle = -1;
         fail_at_done = 0;
+        outside_after_done = 0;
         for (int cycle = 1; cycle <= SEARCH_CYCLES; cycle++) begin
             @(posedge clk);
             #1;
@@ -78,11 +85,17 @@ module model_tb;
                 done_cycle = cycle;
                 fail_at_done = fail;
             end
-            if (done && !fail && calibrated_cycle < 0)
+            settled = done && !fail && amplitude >= LOW_V && amplitude <= HIGH_V;
+            if (!settled)
+                calibrated_cycle = -1;
+            else if (calibrated_cycle < 0)
                 calibrated_cycle = cycle;
+            if (done && !settled)
+                outside_after_done++;
         end
-        $display("search: DONE after %0d cycles with FAIL %0d, DONE without FAIL after %0d, at %0d cycles code %0d, FAIL %0d",
-                 done_cycle, fail_at_done, calibrated_cycle, SEARCH_CYCLES, code, fail);
+        $display("search: DONE after %0d cycles with FAIL %0d, calibrated from %0d, %0d cycles after DONE outside the window or with FAIL, at %0d cycles code %0d, FAIL %0d",
+                 done_cycle, fail_at_done, calibrated_cycle, outside_after_done, SEARCH_CYCLES, code, fail);
+        $display("outside_after_done = %0d", outside_after_done);
         $display("search_done = %0d", done);
         $display("search_us = %0d", done_cycle);
         $display("fail_at_done = %0d", fail_at_done);

@@ -42,6 +42,7 @@ def main():
     print(f"seeds: DONE after {result['done_us']:.0f} us with FAIL {result['fail_at_done']}; at 2 ms code {code}, "
           f"FAIL {result['fail']}, true peak {amplitude * 1e3:.1f} mV")
     print(f"fail_at_done = {result['fail_at_done']}")
+    print(f"outside_after_done_us = {result['outside_us']:.0f}")
     if result["calibrated_us"] > 0:
         print(f"search_ms = {result['calibrated_us'] / 1e3:.4f}")
     print(f"calibrated_code = {code}")
