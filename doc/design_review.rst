@@ -262,3 +262,58 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - medium
      - The fixture prints each reversal and fails a run only above 1 ns, a thousandth of the clock (doc/notes/d_cosim-time-reversal.md).
      - tests/test_fixture.py; band_low and band_high at ff_hot
+
+Model, logic and flow
+---------------------
+
+The real-number model, the seeds bench, the FSM's bench and reset test and its OpenROAD flow were built on the design above. Their runs added M1 to M8. Figures marked CI come from the clean-clone ``.ci/run`` named in the README's results; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The model pulled the frequency in proportion to the amplitude, fitted at two held codes near threshold. At ss_cold the held runs sat seven codes above threshold and rose 219 to 264 kHz above the small-signal law where the model gave 130 to 170 kHz, so model_agreement missed with 6.44%.
+     - high
+     - The pull follows the excess gain: (onset + per_code d) A / A_ss, fitted to two held codes at 1.5 MHz and one at each band end, with the agreement points at 1.25, 1.6 and 1.9 MHz, apart from every frequency of the fit (doc/notes/model-frequency-pull.md). model_agreement is 0.90, 1.94 and 1.22% at tt, ss_cold and ff_hot (CI).
+     - model_agreement at every corner
+   * - M2
+     - The settled amplitude was drawn as the higher of two lines in the codes above threshold, which rises 32 mV a code past the first held code, so the calibrated amplitude and the band ends came out far too high.
+     - high
+     - The lower of the two lines, in the model and in the characterisation's own copy of the law (doc/notes/model-settled-amplitude.md).
+     - tests/test_model.py, figures worked by hand
+   * - M3
+     - Over the 40 seeds at ss_cold on the model, seed 2 (threshold 15.07) asserts DONE without FAIL at 114 us on code 15, which decays over about 130 us. Its true peak leaves the window for 133 us before tracking settles on code 19 (``signoff sim signoff/cintone.toml seeds --corner ss_cold -j 5 --samples 40``, and the same in CI).
+     - medium
+     - Open: the part calibrates, and a user is told to wait about 300 us after DONE (doc/notes/search-done-on-dying-code.md). The model bench counts the calibration only from the last cycle from which DONE without FAIL and a true peak inside the window hold to 2 ms, so the search time includes the recovery.
+     - seeds.outside_after_done_us and model.outside_after_done_us; seeds_calibrated; model_search_time
+   * - M4
+     - The calibrated THD at ss_cold on the model, read at each seed's landing amplitude from that seed's two transistor amplitude runs, is 1.70 to 6.47%, above 3% for 21 of the 40 seeds.
+     - high
+     - Open, with the thd row at ss_cold (K2). The seeds bench prints it per seed (thd_pct).
+     - seeds.thd_pct; thd
+   * - M5
+     - The model's VCR law comes from osc_core alone with VCM held by an ideal source, so a slip in the VCM divider is invisible to it, and only the whole-circuit runs can show it.
+     - medium
+     - The model agreement compares the model with three whole-circuit runs at every corner. The planted fault tests/faults/vcm_buffer_on_upper_tap.patch moves VCM to 13/25 of VDD and model_agreement misses with 1.98, 3.43 and 17.21% at tt, ss_cold and ff_hot (doc/notes/fault-vcm-divider-tap.md).
+     - model_agreement; the fault entry in signoff/cintone.toml
+   * - M6
+     - The first flow constraints set the clock uncertainty for hold as well as setup, and the hold repair put 104 delay cells on short paths.
+     - low
+     - Hold takes 0.1 ns and setup 0.5 ns: 556 cells and no delay cell (doc/notes/flow-hold-uncertainty.md).
+     - flow_hold_slow, flow_hold_fast
+   * - M7
+     - The timing script read the worst slack in seconds with four decimals, so every slack printed as 0.0000 and met its row whatever the timing.
+     - high
+     - The flow bench reads ``report_worst_slack`` in nanoseconds and stops on a missing or unparsed line (doc/notes/flow-slack-units.md).
+     - flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
+   * - M8
+     - The ss view at 100 C was taken as the slow corner of the flow, but at 1.60 V the cold view is slower by about 0.7 ns on the worst path.
+     - medium
+     - The slow view is ss at -40 C and 1.60 V (doc/notes/flow-slow-corner.md).
+     - flow_setup_slow

@@ -2,7 +2,7 @@
 
 cintone is a self-calibrating linear sine VCO macro for 1.0 to 2.0 MHz on SKY130, the excitation source of a bioimpedance channel in a wearable chip. One class-A current-feedback amplifier (CFOA), three grounded MIM capacitors and two matched voltage-controlled resistors form the oscillator. The resistors set the frequency as a product, f = 1/(2 pi sqrt(R1 R2 C1 C2)), and enter the oscillation condition only as a ratio, so the control voltage tunes the frequency without touching the loop gain. At enable, a successive-approximation FSM trims the X-port capacitor C3 with a 5-bit bank until a peak detector and one latched comparator read the output amplitude inside a window.
 
-The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level bench simulates its extracted netlist. The other analog blocks are transistors on the schematic, and the FSM runs in ngspice through d_cosim. The real-number model, the FSM bench around it and the FSM's OpenROAD flow are still to come, and signoff/pending lists them with every figure not yet met.
+The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level bench simulates its extracted netlist. The other analog blocks are transistors on the schematic, and the FSM runs in ngspice through d_cosim. A real-number SystemVerilog model, fitted at each corner to block simulations of the same netlists, carries the full linearity sweep and the calibration of 40 mismatch seeds. The FSM has a self-checking bench around the model, a reset test, and a run through the kit's OpenROAD flow. doc/datasheet.md is the datasheet, and signoff/pending lists every figure not yet met.
 
 ## Block diagram
 
@@ -35,6 +35,7 @@ The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level benc
 | comp | spice/comp.spice | switched-capacitor threshold subtraction against the mean of OUT and a StrongARM latch |
 | cintone | spice/cintone.spice | analog top level |
 | cal_fsm | rtl/cal_fsm.sv | calibration search and tracking |
+| cintone_model | model/cintone_model.sv | real-number model of the analog part, for Icarus |
 
 The Z current is a cascoded copy of the X stage current at a ratio of 1, so the X-to-Z gain (alpha) is a ratio of matched devices. A symmetric expander at Z absorbs the excess gain and sets the amplitude, and a slow loop holds the mean of OUT at VCM. doc/z_path.md describes both.
 
@@ -57,7 +58,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
-The figures below come from `.ci/run` on a clean clone of commit 2135c2a with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml and SIGNOFF PASS for signoff/core.toml after 50 min 26 s on 8 cores. The calibration, start-up and ff_hot band benches run one at a time with `signoff sim signoff/cintone.toml BENCH --corner CORNER --samples 0 -j 1`, and the threshold and window benches over their 40 seeds at ss_cold, gave the same figures; the loop bench was run only in CI. The CI time is above the 30 minutes aimed at, because 40 threshold seeds, 43 window runs, three calibrations (about 15 minutes each) and six band runs (12 to 17 minutes each) share the cores, and stays in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 72ebf50 with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml (thd alone missed) and SIGNOFF PASS for signoff/core.toml after 55 min 40 s on 8 cores. Every planted fault was caught in that run. The CI time is above the 30 minutes aimed at and stays in signoff/pending (ci_time), with the CPU time of each bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,8 +73,8 @@ The figures below come from `.ci/run` on a clean clone of commit 2135c2a with an
 | linearity | 3% | 0.29% | (0.69%) | (0.58%) | calib |
 | linearity_stretch | 1% (stretch) | 0.29% | | | calib |
 | supply_current | 280 uA | 273.7 uA | | | calib |
-| band_amplitude_low (project) | 50 to 120 mV | 58.3 mV | 58.4 mV | 66.7 mV | band_low |
-| band_amplitude_high (project) | 50 to 120 mV | 62.0 mV | 80.3 mV | 66.0 mV | band_high |
+| band_amplitude_low (project) | 50 to 120 mV | 60.1 mV | 58.7 mV | 67.8 mV | band_low |
+| band_amplitude_high (project) | 50 to 120 mV | 65.7 mV | 79.2 mV | 65.5 mV | band_high |
 | threshold_range | codes 2 to 29 | | 10.07 to 16.21 over 40 seeds | | threshold |
 | vcr_ratio_low (project), sigma at VC = 1.40 V | 1.5% | | 0.84% over 40 seeds | | vcr |
 | vcr_ratio_high (project), sigma at VC = 1.52 V | 1.5% | | 0.39% over 40 seeds | | vcr |
@@ -87,21 +88,56 @@ The figures below come from `.ci/run` on a clean clone of commit 2135c2a with an
 
 Figures in brackets are printed beside a row that judges typical alone. The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz, and ends with DONE on codes 19, 19 and 23 at tt, ss_cold and ff_hot. The search record ends 100 us after DONE. VC is then corrected from the sweep with the code held (1.439, 1.423 and 1.427 V), and a run that starts one code above gives the calibrated figures at 1.500, 1.504 and 1.501 MHz. After calibration HD2 and HD3 are 0.25 and 1.49% at tt, 2.81 and 2.25% at ss_cold, and 2.25 and 1.48% at ff_hot. The control range is 1.35 to 1.50 V at the locked corners: with the code held where it was trimmed, the core stops below about 1.30 V and, at ff_hot, above about 1.50 V (doc/notes/vc-above-range.md). tune_low and tune_high are the frequencies at those two ends, and the sweep is 10 mV wide inside the band. The start-up time is the longer of two starts at code 31, at the VC for 1.5 MHz from the law below threshold (1.448, 1.440 and 1.437 V; 1.260 V at ff_hot and 1.62 V): from enable (0.62, 0.84 and 0.76 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.58, 0.51 and 0.71 mV). The noise figures are estimates from `.noise`. At ff_hot and 1.62 V the start from rest takes 4.91 us and from enable 0.68 us.
 
-The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest, the threshold at 1.0, 1.5 and 2.0 MHz, the detector's reading against the true peak, and the lowest code whose amplitude reaches VTHL (from two kicked runs above threshold). The vcr bench measures G(R1) and G(R2) of the drawn core with the amplifier unbiased:
+The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven and Z held through 1 F at 20 kHz), OUT's offset from VCM at rest and the start-up threshold at 1.5 MHz. The seeds bench repeats those on the same seeds and adds the detector's reading against the true peak (from two held runs above threshold), the comparator's offsets at VTHL and VTHH (the comparator alone), the amplitude slope, and the model's calibration of the draw. The window bench gives the reading error of the detector and comparator together with OUT's net driven by a sine. The vcr bench measures G(R1) and G(R2) of the drawn core with the amplifier unbiased:
 
-| Figure, 40 seeds at ss_cold | Min | Max | Mean | Sigma |
-|---|---|---|---|---|
-| alpha | 0.955 | 1.019 | 0.993 | 0.016 |
-| OUT offset | -3.21 mV | 19.58 mV | 2.02 mV | 3.35 mV |
-| start_code | 10.07 | 16.21 | 13.14 | 1.52 |
-| start_code_drift, 1.0 to 2.0 MHz | 0.47 | 4.63 | 1.18 | 0.79 |
-| amplitude_slope, mV of OUT per code | 5.53 | 10.82 | 7.89 | 1.12 |
-| in_window_code | 13 | 20 | 17.3 | 1.5 |
-| detector_error (detector alone) | -2.85 mV | 12.79 mV | 3.03 mV | 2.83 mV |
-| G(R1)/G(R2) - 1 at VC = 1.40 V | -1.69% | +1.71% | +0.03% | 0.84% |
-| G(R1)/G(R2) - 1 at VC = 1.52 V | -0.59% | +0.88% | +0.08% | 0.39% |
+| Figure, 40 seeds at ss_cold | Min | Max | Mean | Sigma | Bench |
+|---|---|---|---|---|---|
+| alpha | 0.955 | 1.019 | 0.993 | 0.016 | threshold |
+| OUT offset | -3.21 mV | 19.58 mV | 2.02 mV | 3.35 mV | threshold |
+| start_code | 10.07 | 16.21 | 13.14 | 1.52 | threshold |
+| reading error, driven OUT | -6.68 mV | 4.81 mV | -1.64 mV | 3.79 mV | window |
+| detector error, in the whole circuit | -2.85 mV | 12.79 mV | 3.03 mV | 2.83 mV | seeds |
+| comparator offset at VTHL | -2.23 mV | 1.29 mV | -0.28 mV | 0.87 mV | seeds |
+| amplitude slope, mV of OUT per code | 5.53 | 10.82 | 7.89 | 1.12 | seeds |
+| calibrated code, model | 13 | 19 | 18.3 | 1.5 | seeds |
+| calibrated true peak, model | 55.3 mV | 85.3 mV | 68.7 mV | 8.4 mV | seeds |
+| THD at the calibrated peak | 1.70% | 6.47% | 3.29% | 1.17% | seeds |
+| G(R1)/G(R2) - 1 at VC = 1.40 V | -1.69% | +1.71% | +0.03% | 0.84% | vcr |
+| G(R1)/G(R2) - 1 at VC = 1.52 V | -0.59% | +0.88% | +0.08% | 0.39% | vcr |
 
-The largest OUT offset and detector error are one seed (17), where the DC loop's trim is at the end of its range; signoff/pending lists it. The window bench drives OUT with a sine through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 85 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak. Its error is the decision level of the detector and comparator together; the threshold bench's detector_error leaves out the comparator. When CLEAR falls, VPK ends 2.97, 3.01 and 7.06 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
+The largest OUT offset and detector error are one seed (17), where the DC loop's trim is at the end of its range; signoff/pending lists it. The window bench drives OUT and so does not see that offset, while the seeds bench, which composes the comparator's offset with the detector's error in the whole circuit, puts seed 17's decision 11.7 mV below the true peak. The window bench drives OUT with a sine through 100 Ohm and bisects the amplitude at which CMP flips, for VTHL = 57 mV and VTHH = 85 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak. Its error is the decision level of the detector and comparator together. When CLEAR falls, VPK ends 2.97, 3.01 and 7.06 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
+
+## Model and logic results
+
+The model bench fits the real-number model at each corner to block simulations of the same netlists (extracted core, other blocks as schematics), calibrates it in Icarus with the FSM, sweeps VC over the band with the calibrated code held, and compares its frequency with three whole-circuit transistor runs. The seeds bench does the same fit for each of the 40 seeds at ss_cold and calibrates each draw on the model. The figures come from the CI run named above.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| model_linearity | 3% | 0.91% | 1.90% | 0.62% | model |
+| model_search_time | 2 ms | 0.249 ms | 0.249 ms | 0.183 ms | model |
+| model_agreement | 3% | 0.90% | 1.94% | 1.22% | model |
+| seeds_calibrated | 1 at each of 40 seeds | | 40 of 40 | | seeds |
+| untrimmed_in_window (reported) | | | 19 of 40 at code 16 | | seeds |
+| fsm_bench | 0 failed checks | 0 of 36 | | | fsm |
+| fsm_reset | 0 unknown outputs | 0 in 937 checks of 11 bits | | | reset |
+| flow_violations | 0 | 0 | | | flow |
+| flow_setup_slow, ss, -40 C, 1.60 V | 0 ns or more | 4.59 ns | | | flow |
+| flow_hold_slow | 0 ns or more | 0.32 ns | | | flow |
+| flow_setup_fast, ff, -40 C, 1.95 V | 0 ns or more | 8.43 ns | | | flow |
+| flow_hold_fast | 0 ns or more | 0.097 ns | | | flow |
+
+The model's start-up thresholds at 1.5 MHz are 16.5, 11.8 and 20.7 codes at tt, ss_cold and ff_hot, and its searches end on codes 19, 19 and 23 with true peaks of 63.9, 81.9 and 76.1 mV, the same codes as the transistor searches. The calibrated code still oscillates at 1.0 MHz (48.0, 61.9 and 65.4 mV) and at 2.0 MHz (67.8, 91.6 and 69.8 mV). The agreement runs sit at the VC that the law below threshold gives for 1.25, 1.6 and 1.9 MHz, none of which the fit uses. The transistors' own linearity at tt is 0.29%, against the model's 0.91%.
+
+The FSM bench runs rtl/cal_fsm.sv against the model with the typical parameters of tests/cases/model_base.txt, in the cases normal, slow_decay, no_window, trial_kill, slow_kill, dead, top_code, vc_dip, restart and, in a second build, one code above the final code. The flow takes the FSM through the kit's stock OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5% derate; it builds 556 cells with 62 flip-flops (`make flow`, doc/notes/flow-hold-uncertainty.md).
+
+The planted faults are:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/z_copy_gate_on_d1.patch | the Z copy's sink gate on the wrong side of the X buffer mirror, in the schematic and the layout | startup |
+| tests/faults/vcm_buffer_on_upper_tap.patch | the VCM buffer's input one divider unit above its tap | model_agreement (1.98, 3.43 and 17.21% at tt, ss_cold and ff_hot, doc/notes/fault-vcm-divider-tap.md) |
+| tests/faults/vcr_finger_crossed.patch | one R2 nfet half's drain wired to Z in the layout | LVS of signoff/core.toml |
+| tests/faults/search_stops_at_step_one.patch | the search stops before its last step of one code | fsm_bench |
 
 ## Drawn core
 
@@ -146,21 +182,30 @@ The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3
 
 ## Using cintone
 
-You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The project is judged by `signoff run signoff/cintone.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog, GNU make, Python 3 with numpy and pytest, KLayout with its Python module, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command. The project is judged by `signoff run signoff/cintone.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run a calibration at typical on transistors, which prints its figures:
-
-```
-make calib
-```
-
-Run the tests (the measurement code and the FSM against a behavioural oscillator in Icarus):
+To see a calibration in seconds, run it on the model from the typical parameters kept in doc/model_params_tt.txt:
 
 ```
-make test
+make model-calib
 ```
 
-`make table` records OUT amplitude, THD, HD2, HD3 and frequency against code at tt, ss_cold and ff_hot on the extracted core, at the VC for 1.5 MHz, into doc/amplitude_table_CORNER.csv (benches/table.py, about 15 minutes with the three corners side by side). CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+It prints each step of the search (the code and the true OUT peak), the cycle at which DONE rose, and the calibrated code's frequency, amplitude and THD across the band. The same search on transistors, with the extracted core, the FSM in ngspice through d_cosim and the VC correction after it, is `make calib`. It runs for 12 to 15 minutes on one core and prints its figures only at the end.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make all` | compiles the FSM for d_cosim and draws the core | about 10 s |
+| `make test` | unit tests: measurement code, the FSM against a behavioural oscillator, the model against hand-worked figures | about 2.5 min |
+| `make model-calib` | calibration on the model from doc/model_params_tt.txt | about 7 s |
+| `make model` | fits the model at tt on transistors and keeps doc/model_params_tt.txt | about 4 min |
+| `make calib` | calibration at tt on transistors | 12 to 15 min |
+| `make table` | OUT amplitude, THD, HD2, HD3 and frequency against code at three corners into doc/amplitude_table_CORNER.csv | about 15 min on three cores |
+| `make flow` | the FSM through the kit's OpenROAD flow, with route and slack figures | about 4 min |
+| `make plots` | the datasheet's plots from the last whole `signoff run` (needs matplotlib) | about 10 s |
+| `signoff run signoff/core.toml` | DRC, LVS and extraction of the core, and its loop bench | under a minute |
+| `signoff run signoff/cintone.toml` | every bench at every corner, the seeds and the planted faults | about 53 minutes on 8 cores (CI, with the faults) |
+
+CI runs `.ci/run`, which builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 Some runs are made by hand and never in CI. The crossings of the corner ranges use the configurations in signoff/crossings/ (doc/crossings.md), and a dip of VC to 1.15 V and back with the FSM active is a design run of the band bench (doc/vc_dip.md). doc/z_path.md describes the Z path, doc/design_review.rst the review findings and what covers each, and doc/notes/ each design failure with its cause and fix.
 
@@ -169,9 +214,11 @@ Some runs are made by hand and never in CI. The crossings of the corner ranges u
 | spice/ | one block a file |
 | layout/ | the core's layout script and the script of its picture |
 | rtl/ | calibration FSM |
-| benches/ | testbenches: loop, expander, vcr and core_loop are decks; startup, calib, band, threshold and window are scripts that run ngspice |
+| model/ | real-number model of the analog part |
+| flow/ | the FSM's OpenROAD flow configuration, constraints and timing script |
+| benches/ | testbenches: loop, expander, vcr and core_loop are decks; startup, calib, band, threshold, window and table are scripts that run ngspice; model and seeds fit the model (characterise.py) and run it in Icarus; fsm, reset and flow judge the FSM |
 | measure/ | waveform measurements used by the benches |
-| scripts/ | the comparator source with the script that writes spice/comp.spice from it |
+| scripts/ | the comparator source with the script that writes spice/comp.spice from it, and the datasheet's plot script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | design review, design notes and generated tables |

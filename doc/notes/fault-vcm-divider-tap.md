@@ -1,20 +1,17 @@
 # Planted fault: VCM buffer on the wrong divider tap
 
-The model takes the conductance of R1 and R2 from osc_core alone, with VCM held at 0.48 of VDD by an ideal source, and C1 and C2 from osc_caps alone. Only the lag is fitted to whole-circuit runs. A slip that moves VCM in the whole circuit is therefore invisible to the VCR law, and the model agreement row is the one that must catch it.
+The model takes the conductance of R1 and R2 from osc_core alone, with VCM held at 0.48 of VDD by an ideal source, and C1 and C2 from osc_caps alone. Only the lag and the frequency pull are fitted to whole-circuit runs. A slip that moves VCM in the whole circuit is therefore invisible to the VCR law, and the model agreement row is the one that must catch it.
 
-The planted fault connects the input of the VCM buffer to upper12, one unit above the ref tap of the 13 over 12 divider. VCM then sits at 13/25 of VDD (0.93 V at tt in place of 0.86 V). The pfet halves, which carry most of each VCR's conductance, get 72 mV more gate drive, and the nfet halves lose the same. The whole circuit then runs faster than the VCR law predicts, by the most at the low end of the band, because there the pfets are closest to threshold. The lag fit tries to take up the difference and cannot, because the missing conductance does not follow the form of a lag. At tt the fitted lag points spread from 0.6 to 14 ns between 1 and 2 MHz (17 to 22 ns without the fault), and the model then misses the transistors at the three held-out VCs. The calibrated code still oscillates at both band ends and the search still ends with DONE, so the linearity and search figures are printed and met.
+The planted fault connects the input of the VCM buffer to upper12, one unit above the ref tap of the 13 over 12 divider. VCM then sits at 13/25 of VDD (0.93 V at tt in place of 0.86 V). The pfet halves, which carry most of each VCR's conductance, get 72 mV more gate drive, and the nfet halves lose the same. The whole circuit then runs faster than the VCR law predicts, and the lag fit tries to take up the difference and cannot, because the missing conductance does not follow the form of a lag. At ff_hot the fitted lag points spread from -29 to +15 ns, and the model lies 17.2% below the transistors at 1.25 MHz and 10.9% above them at 1.9 MHz. The calibrated code still oscillates at both band ends and the search still ends with DONE, so the linearity and search figures are printed and met.
 
 | Corner | f_err_pct, no fault | f_err_pct, fault | lin_err_pct, no fault | lin_err_pct, fault | search_ms, no fault | search_ms, fault |
 |---|---|---|---|---|---|---|
-| tt | 1.363 | 4.623 | 1.551 | 1.813 | 0.250 | 0.319 |
-| ss_cold | 6.437 | 4.071 | 2.126 | 1.705 | 0.250 | 0.115 |
-| ff_hot | 0.746 | 18.842 | 1.280 | 2.013 | 0.184 | 0.184 |
+| tt | 0.903 | 1.984 | 0.913 | 1.154 | 0.249 | 0.318 |
+| ss_cold | 1.940 | 3.427 | 1.899 | 1.509 | 0.249 | 0.114 |
+| ff_hot | 1.220 | 17.211 | 0.618 | 1.455 | 0.183 | 0.384 |
 
-The limit of f_err_pct is 3%. Note that the clean core already misses it at ss_cold, where the model reads 4.7 to 6.4% below the transistors at all three VCs. The fault therefore turns the row from met to missed at tt and ff_hot only, until the agreement at ss_cold is restored.
+The limit of f_err_pct is 3%, so the row turns from met to missed at ss_cold and ff_hot. At tt the fault moves the agreement from 0.903 to 1.98% and stays inside the limit.
 
-Every figure comes from the model bench in a copy of the tree, with the patch applied for the fault columns:
+The fault columns come from the model bench in a copy of the tree with the patch applied (`signoff sim signoff/cintone.toml model --corner tt,ff_hot -j 2 --samples 0` and `--corner ss_cold -j 1`), after `make all`; the faults check of the clean-clone CI run named in the README gave the same 1.984 to 17.211%. The no-fault columns are the model rows of that CI run.
 
-    make rtl layout
-    signoff sim signoff/cintone.toml model --corner CORNER -j 1 --samples 0 --out build/m
-
-A fault one unit below the ref tap (lower1, VCM at 11/25 of VDD) was tried first and rejected. It gave 12.2% at tt, but only 1.7% at ff_hot, where the lag fit absorbed it, and at ss_cold the fitted lag went negative and the bench stopped on a frequency that was not a number.
+A fault one unit below the ref tap (lower1, VCM at 11/25 of VDD) was tried first, on an earlier model whose pull followed the amplitude alone, and rejected. It gave 12.2% at tt, but only 1.7% at ff_hot, where the lag fit absorbed it, and at ss_cold the fitted lag went negative and the bench stopped on a frequency that was not a number.
