@@ -55,20 +55,6 @@ print onoise_total
 """
 
 
-def header_deck(title, body, control):
-    """A deck with the corner's models and cells, without cintone's top level."""
-    env = fixture.corner()
-    return f"""{title}
-.include {env['header']}
-.include {env['netlist']}
-{body}
-.control
-{control}
-.endc
-.end
-"""
-
-
 def vcr_law(points=VCR_POINTS_V):
     """G1 and G2 of the drawn core at each VC, from two operating points 2 mV apart."""
     lines = []
@@ -79,7 +65,7 @@ def vcr_law(points=VCR_POINTS_V):
                   f"let g1_{index} = -($iz_up - i(vz)) / 2e-3",
                   f"let g2_{index} = -($iw_up - i(vw)) / 2e-3",
                   f"print g1_{index} g2_{index}"]
-    output = fixture.run("vcr_law", header_deck("cintone model: VCR conductances", VCR_DECK, "\n".join(lines)))
+    output = fixture.run("vcr_law", fixture.deck("cintone model: VCR conductances", VCR_DECK, "\n".join(lines), {}, top_level=False))
     table = []
     for index, vc in enumerate(points):
         g1, g2 = (fixture.measured(output, f"g{side}_{index}") for side in (1, 2))
@@ -96,7 +82,7 @@ def capacitors():
     omega = 2 * math.pi * CAPACITOR_HZ
     control = (f"ac lin 1 {CAPACITOR_HZ:g} {CAPACITOR_HZ:g}\n"
                f"let c1 = -imag(i(vz)) / {omega:.8g}\nlet c2 = -imag(i(vy)) / {omega:.8g}\nprint c1 c2")
-    output = fixture.run("caps", header_deck("cintone model: C1 and C2", CAPS_DECK, control))
+    output = fixture.run("caps", fixture.deck("cintone model: C1 and C2", CAPS_DECK, control, {}, top_level=False))
     c1, c2 = fixture.measured(output, "c1"), fixture.measured(output, "c2")
     print(f"characterise: C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF", flush=True)
     return c1, c2

@@ -118,23 +118,16 @@ def code_params(code):
     return {f"c{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def deck(title, body, control, params):
-    """A whole deck with the corner's models and cells."""
+def deck(title, body, control, params, top_level=True):
+    """A whole deck with the corner's models and cells, and cintone's top level unless told not to."""
     env = corner()
-    includes = "\n".join(f".include {os.path.join(ROOT, path)}" for path in TOP_LEVELS)
-    parameters = " ".join(f"{name}={value}" for name, value in params.items())
-    return f"""{title}
-.option method=gear
-.include {env['header']}
-.include {env['netlist']}
-{includes}
-.param {parameters}
-{body}
-.control
-{control}
-.endc
-.end
-"""
+    lines = [title, ".option method=gear", f".include {env['header']}", f".include {env['netlist']}"]
+    if top_level:
+        lines += [f".include {os.path.join(ROOT, path)}" for path in TOP_LEVELS]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    lines += [body, ".control", control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def time_reversals(lines):

@@ -159,7 +159,6 @@ module fsm_tb;
 
     // Search from EN and note the state at DONE
     task automatic search(input int limit);
-        restore();
         power_up();
         wait_done(limit, cycles);
         done_code = code;
@@ -176,6 +175,7 @@ module fsm_tb;
 
         if ($test$plusargs("one_above")) begin
             // Start one code above the normal search's result
+            restore();
             search(ONE_ABOVE_LIMIT);
             repeat (2) @(posedge clk);
             $display("case one_above: START_CODE %0d START_STEP %0d, DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV",
@@ -193,6 +193,7 @@ module fsm_tb;
                   "1.5 MHz lies outside the control law");
 
             // Normal search at 1.5 MHz
+            restore();
             search(SEARCH_LIMIT);
             hold(1500, late_changes);
             final_code = code;
@@ -211,9 +212,7 @@ module fsm_tb;
             model.threshold_code[0] = 23.1;
             watched_code = 23;
             visits = 0;
-            power_up();
-            wait_done(SEARCH_LIMIT, cycles);
-            done_code = code;
+            search(SEARCH_LIMIT);
             hold(2500, late_changes);
             watched_code = -1;
             $display("case slow_decay (threshold 23.1): code 23 tried %0d times, DONE after %0d us on code %0d, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
@@ -231,10 +230,7 @@ module fsm_tb;
             model.threshold_code[0] = 23.7;
             model.amp_ref = 0.05;
             model.amp_slope = 0.05;
-            power_up();
-            wait_done(SEARCH_LIMIT, cycles);
-            done_code = code;
-            done_fail = fail;
+            search(SEARCH_LIMIT);
             hold(2000, late_changes);
             $display("case no_window (threshold 23.7, 50 mV at the knee and a code): DONE after %0d us on code %0d, fail %0d at DONE, %0d at the end, code %0d, amplitude %.1f mV, late changes %0d",
                      cycles, done_code, done_fail, fail, code, amplitude * 1e3, late_changes);
@@ -246,10 +242,7 @@ module fsm_tb;
             restore();
             model.threshold_code[0] = 20.0;
             model.amp_slope = 0.033;
-            power_up();
-            wait_done(SEARCH_LIMIT, cycles);
-            done_code = code;
-            done_fail = fail;
+            search(SEARCH_LIMIT);
             hold(2000, late_changes);
             $display("case trial_kill (threshold 20.0, 33 mV a code): DONE after %0d us on code %0d, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
                      cycles, done_code, done_fail, code, fail, amplitude * 1e3, late_changes);
@@ -265,10 +258,7 @@ module fsm_tb;
             restore();
             model.threshold_code[0] = 15.5;
             model.amp_slope = 0.027;
-            power_up();
-            wait_done(SEARCH_LIMIT, cycles);
-            done_code = code;
-            done_fail = fail;
+            search(SEARCH_LIMIT);
             hold(2000, late_changes);
             $display("case slow_kill (threshold 15.5, 27 mV a code): DONE after %0d us on code %0d, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
                      cycles, done_code, done_fail, code, fail, amplitude * 1e3, late_changes);
@@ -279,8 +269,7 @@ module fsm_tb;
             // No oscillation at any code
             restore();
             model.threshold_code[0] = 40.0;
-            power_up();
-            wait_done(DEAD_LIMIT, cycles);
+            search(DEAD_LIMIT);
             $display("case dead (threshold 40): DONE after %0d us, code %0d, fail %0d, amplitude %.3f mV",
                      cycles, code, fail, amplitude * 1e3);
             check("dead_done", done && cycles < DEAD_LIMIT, "no DONE within the timeout");
@@ -289,8 +278,7 @@ module fsm_tb;
             // Only code 31 inside the window
             restore();
             model.threshold_code[0] = 27.8;
-            power_up();
-            wait_done(SEARCH_LIMIT, cycles);
+            search(SEARCH_LIMIT);
             hold(1500, late_changes);
             $display("case top_code (threshold 27.8): DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV",
                      cycles, code, fail, amplitude * 1e3);
@@ -298,6 +286,7 @@ module fsm_tb;
                   "not in the window at code 31");
 
             // VC ramps to the bottom of the law and back after DONE
+            restore();
             search(SEARCH_LIMIT);
             hold(1000, late_changes);
             done_code = code;

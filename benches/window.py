@@ -117,19 +117,7 @@ cw_vpk vpk 0 5f
 
 
 def deck(title, body, control, params):
-    env = fixture.corner()
-    values = " ".join(f"{name}={value}" for name, value in params.items())
-    return f"""{title}
-.option method=gear
-.include {env['header']}
-.include {env['netlist']}
-.param {values}
-{body}
-.control
-{control}
-.endc
-.end
-"""
+    return fixture.deck(title, body, control, params, top_level=False)
 
 
 def clear_time(f):

@@ -31,7 +31,7 @@ The plan of cintone was reviewed before design by working concrete cases through
      - The start-up threshold drifts across the band through lag, VCM output impedance and Z output resistance, so the trimmed code stops oscillating in the VC sweep.
      - high
      - VCM output impedance is 123 Ohm at 2 MHz. The Z output resistance is only 0.72 MOhm, because the limiter pair drives Z without a cascode; no cascode bias fits the headroom at ss_cold yet. At ss_cold the threshold moves by 0.8 to 3.7 codes from 1.0 to 2.0 MHz for 35 of 40 seeds (median 1.8), and the five others show no sensible estimate. Z output resistance open.
-     - threshold.start_code_1mhz, start_code, start_code_2mhz; calib sweep with the code held. The Z output resistance is no longer measured on the extracted core (pending z_output_resistance)
+     - The model bench's thresholds at 1.0, 1.5 and 2.0 MHz at every corner and model.oscillates_1mhz and oscillates_2mhz; threshold.start_code; calib sweep with the code held. The drift is no longer measured per seed, since the threshold and seeds benches take the 1.5 MHz threshold alone. The Z output resistance is no longer measured on the extracted core (pending z_output_resistance)
    * - R5
      - A trial a fraction of a code below threshold decays too slowly to be seen in T_SETTLE, so the search ends on a dead code.
      - high
@@ -110,8 +110,8 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F3
      - The VCRs were 0.84 and 3.6 um2, and G(R1)/G(R2) had a sigma of 6.4%.
      - medium
-     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 17, l = 4, drawn A B B A in common centroid. The vcr bench gives a sigma of G(R1)/G(R2) of 0.84% at VC = 1.40 V and 0.39% at 1.52 V over the 40 seeds at ss_cold, and the threshold's drift from 1.0 to 2.0 MHz is 0.47 to 4.63 codes (sigma 0.79, CI). Met.
-     - rows vcr_ratio_low and vcr_ratio_high; threshold.start_code_drift per seed
+     - Each VCR is two nfet halves of w = 2, l = 4.8 and two pfet halves of w = 17, l = 4, drawn A B B A in common centroid. The vcr bench gives a sigma of G(R1)/G(R2) of 0.84% at VC = 1.40 V and 0.39% at 1.52 V over the 40 seeds at ss_cold, and the threshold's drift from 1.0 to 2.0 MHz was 0.47 to 4.63 codes (sigma 0.79, in the CI run of 2135c2a, on the same circuit and layout). Met.
+     - rows vcr_ratio_low and vcr_ratio_high. The drift per seed was printed by the threshold bench up to 2135c2a and is no longer measured
    * - F4
      - The limiter pair rested off balance at ff_hot and added 3.1% second harmonic: THD 3.28%.
      - high
@@ -135,8 +135,8 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - F8
      - A clean-clone .ci/run took 37 minutes.
      - medium
-     - Open. The band bench is split into two runs side by side, the calibration runs one search, which stops 100 us after DONE, and one settle run, and the sweep covers only the control range. A clean-clone .ci/run now takes 50 min 26 s (commit 2135c2a) on 8 cores, with the extracted core, 40 threshold seeds and 43 window runs; it stays above 30 minutes until the model carries the long records.
-     - the CI time in the README
+     - Open. The band bench is split into two runs side by side, the calibration runs one search, which stops 100 us after DONE, and one settle run, and the sweep covers only the control range. A clean-clone .ci/run took 50 min 26 s on 8 cores at commit 2135c2a, and 55 min 40 s at 72ebf50 once the model and the 40-seed seeds bench were added (CI). The model now carries the full linearity sweep and the band-end thresholds, but the three 40-seed benches alone take 12800 s of CPU time (doc/notes/ci-time.md).
+     - the CI time in the README; signoff/pending (ci_time) and doc/notes/ci-time.md
    * - F9
      - VPK overshot to about 240 mV when CLEAR fell, and VCM took a kick.
      - medium
@@ -150,8 +150,8 @@ The first transistor-level cut was reviewed with the project's own benches and t
    * - G1
      - Two spare codes at the top of the bank were not enough: a late threshold left code 31 inside the window.
      - high
-     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL is 13 to 20 and the slope is 5.5 to 10.8 mV of OUT per code (CI), so the 28 mV window holds about 2.6 codes at the steepest seed; three codes inside the window are not shown seed by seed.
-     - threshold.in_window_code per seed
+     - The fixed C3 is 59 units. Over the 40 seeds at ss_cold the lowest code whose amplitude reaches VTHL was 13 to 20 (CI run of 2135c2a, same circuit and layout) and the slope is 5.5 to 10.8 mV of OUT per code (CI), so the 28 mV window holds about 2.6 codes at the steepest seed; three codes inside the window are not shown seed by seed.
+     - seeds.amplitude_slope_mv and seeds.calibrated_code per seed. The lowest in-window code per seed was printed by the threshold bench up to 2135c2a and is no longer printed (pending amplitude_law)
    * - G2
      - A 65 to 90 mV window with a 15 mV reading budget let THD reach 3.8 to 4.7% at ss_cold.
      - high
@@ -161,7 +161,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - A compressor that carries no current at rest acts as a hard limiter.
      - high
      - The expander is specified by its law and biased by a current ratio from IBIAS. Its rest effect is about two codes (2.9 to 3.0 uS at Z without mismatch), its slope near the window 5.5 to 10.8 mV of OUT per code over the 40 seeds at ss_cold (CI) since its common source was made stiff (K1), and its third harmonic 23 to 25% of its current at 70 mV. The rest effect, and the slope at the steeper seeds, miss the plan's one code and 4 to 8 mV. Open.
-     - expander bench; threshold.amplitude_slope_mv per seed
+     - expander bench; seeds.amplitude_slope_mv per seed
    * - G4
      - With Z a mirror, its DC current error put about 35 mV on OUT.
      - high
@@ -196,7 +196,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - The law targets (one code of rest effect, 4 to 8 mV per code) were not shown to be reachable.
      - medium
      - Open, see G3.
-     - expander bench; threshold.amplitude_slope_mv
+     - expander bench; seeds.amplitude_slope_mv
    * - J1
      - The expander's rest conductance spread from 0.50 to 9.75 uS over the 40 seeds at ss_cold, because the mismatch of its 2 uA drive tails moved oa and ob against od through the 200 kOhm loads.
      - high
@@ -206,7 +206,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - 15 of the 40 seeds at ss_cold grow to a second state of 133 to 219 mV within four codes of their lowest in-window code, held by the X stage's class-A limit rather than by the expander.
      - high
      - Traced to the expander's common source (K1) and removed: held codes up to 31 give one state at every corner, and the settle run at ff_hot lands at 68.2 mV in 2.9 us (CI).
-     - threshold.amplitude_slope_mv per seed
+     - seeds.amplitude_slope_mv per seed
    * - J3
      - A search trial that kills the oscillation from a large amplitude is judged inside the window, or above it, while VPK bleeds at about 2 mV/us: DONE on a dead code at tt, DONE and FAIL at ff_hot.
      - high
@@ -231,7 +231,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - The expander's common source is held by an nmos follower that can only source, over a 6 uA bleed. Past that, the follower cut off, cs was pumped up to the peaks, and the expander's conductance fell as the amplitude grew (24.6 uS at 130 mV, 15.5 uS at 300 mV at ss_cold): the cause of J2.
      - high
      - The bleed is 20 uA, the follower W = 24 and the down mirror W = 8. On the expander bench in a scratch copy the conductance rises to 46.6 uS at 200 mV at ss_cold and 37.9 uS at 250 mV at ff_hot, and held codes up to 31 give one state at every corner (doc/notes/expander-large-state.md). It costs 14 uA of supply current.
-     - calib.settle_amplitude_mv and settle_us at every corner; threshold.amplitude_slope_mv per seed
+     - calib.settle_amplitude_mv and settle_us at every corner; seeds.amplitude_slope_mv per seed
    * - K2
      - The VCR's second harmonic is nulled by a pfet-to-nfet W/L ratio that moves with the corner and with VC: 13 or more at ss_cold, 8.4 or less at ff_hot near 80 mV at OUT.
      - high
@@ -251,7 +251,7 @@ The first transistor-level cut was reviewed with the project's own benches and t
      - The DC loop's trim has a one-sided range: over the first 18 seeds at ss_cold its gate sits at 0.68 to 1.54 V of 1.62 V, and at seed 17 it is within 80 mV of the rail, so OUT rests 15.7 mV above VCM (19.6 mV in the threshold bench) and the detector reads 12.8 mV above the true peak there.
      - medium
      - Open: the trim range is to be widened or centred (doc/notes/dc-loop-trim-range.md). The reading error row, which drives OUT's net with a known sine, is met at every seed.
-     - threshold.out_offset_mv and detector_error_mv per seed
+     - threshold.out_offset_mv and seeds.detector_error_mv per seed
    * - K6
      - G(R1)/G(R2) was not measured per seed, only through the threshold's drift (F3).
      - medium
@@ -290,7 +290,7 @@ The real-number model, the seeds bench, the FSM's bench and reset test and its O
    * - M3
      - Over the 40 seeds at ss_cold on the model, seed 2 (threshold 15.07) asserts DONE without FAIL at 114 us on code 15, which decays over about 130 us. Its true peak leaves the window for 133 us before tracking settles on code 19 (``signoff sim signoff/cintone.toml seeds --corner ss_cold -j 5 --samples 40``, and the same in CI).
      - medium
-     - Open: the part calibrates, and a user is told to wait about 300 us after DONE (doc/notes/search-done-on-dying-code.md). The model bench counts the calibration only from the last cycle from which DONE without FAIL and a true peak inside the window hold to 2 ms, so the search time includes the recovery.
+     - Open: the part calibrates, and a user is told to wait about 200 us after DONE (doc/notes/search-done-on-dying-code.md). The model bench counts the calibration only from the last cycle from which DONE without FAIL and a true peak inside the window hold to 2 ms, so the search time includes the recovery.
      - seeds.outside_after_done_us and model.outside_after_done_us; seeds_calibrated; model_search_time
    * - M4
      - The calibrated THD at ss_cold on the model, read at each seed's landing amplitude from that seed's two transistor amplitude runs, is 1.70 to 6.47%, above 3% for 21 of the 40 seeds.

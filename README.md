@@ -56,7 +56,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 
 ## Results
 
-Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
+Every top-level bench simulates the drawn core from its extracted layout (C-only extraction) and the other blocks as transistors on the schematic, with junction areas and estimated wire loads. In the table below only reading_error and reading_error_corners (the window bench, which drives OUT's net without the core) and vcm_phase_margin (the VCM buffer's own loop) are figures of schematic blocks alone; every other row includes the extracted core. Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
 The figures below come from `.ci/run` on a clean clone of commit 72ebf50 with an empty HOME, which ended in SIGNOFF OPEN for signoff/cintone.toml (thd alone missed) and SIGNOFF PASS for signoff/core.toml after 55 min 40 s on 8 cores. Every planted fault was caught in that run. The CI time is above the 30 minutes aimed at and stays in signoff/pending (ci_time), with the CPU time of each bench.
 
@@ -109,7 +109,7 @@ The largest OUT offset and detector error are one seed (17), where the DC loop's
 
 ## Model and logic results
 
-The model bench fits the real-number model at each corner to block simulations of the same netlists (extracted core, other blocks as schematics), calibrates it in Icarus with the FSM, sweeps VC over the band with the calibrated code held, and compares its frequency with three whole-circuit transistor runs. The seeds bench does the same fit for each of the 40 seeds at ss_cold and calibrates each draw on the model. The figures come from the CI run named above.
+The model bench fits the real-number model at each corner to block simulations of the same netlists (extracted core, other blocks as schematics), calibrates it in Icarus with the FSM, sweeps VC over the band with the calibrated code held, and compares its frequency with three whole-circuit transistor runs. The seeds bench does the same fit for each of the 40 seeds at ss_cold and calibrates each draw on the model. The figures come from the CI run named above. The model rows are figures of the model, fsm_bench runs the FSM's RTL against the model, fsm_reset the RTL alone, and the flow rows time the routed netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ signoff run signoff/core.toml
 
 `signoff extract signoff/core.toml osc_core` runs the LVS match alone and writes build/extracted/osc_core.spice. `make plot` redraws doc/osc_core_layout.png from the built GDS.
 
-The clean-clone CI run named under Results ended in SIGNOFF PASS for signoff/core.toml. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS. The extraction adds 1918 fF of wiring capacitance to the core.
+The clean-clone CI run named under Results ended in SIGNOFF PASS for signoff/core.toml. The planted fault tests/faults/vcr_finger_crossed.patch, which wires one R2 nfet half to Z, is caught by LVS. The extraction adds 1918 fF of wiring capacitance to the core (the sum of the capacitors in that CI run's extracted netlist).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -8,6 +8,8 @@ and the resistors enter the oscillation condition only as the ratio R2/R1, so th
 
 ![Frequency against VC](datasheet_frequency.png)
 
+Frequency against VC with the calibrated code held, at the three corners: the calibration bench's sweep on the extracted core (points) and the model bench's sweep on the model (dashed), both from the CI run named under Specification. The shaded band is 1.0 to 2.0 MHz.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -88,15 +90,15 @@ The tt column's linearity and search time rows on the extracted core judge typic
 
 ![OUT amplitude and THD against code](datasheet_amplitude.png)
 
-OUT peak amplitude about its mean and THD against the C3 code, with VC held for 1.5 MHz, on the extracted core (`make table`, doc/amplitude_table_CORNER.csv). The shaded band is the reading window.
+OUT peak amplitude about its mean and THD against the C3 code, with VC held for 1.5 MHz, on the extracted core (`make table` on commit 2135c2a, doc/amplitude_table_CORNER.csv; the circuit and the layout are unchanged since then). The shaded band is the reading window.
 
 ![OUT spectrum after calibration](datasheet_spectrum.png)
 
-The spectrum of OUT at tt after calibration, from the last 40 us of the calibration bench's settle run on the extracted core, Hann window.
+The spectrum of OUT at tt after calibration, from the last 40 us of the calibration bench's settle run on the extracted core in the CI run, Hann window.
 
 ![Calibration trace](datasheet_trace.png)
 
-The calibration search at tt on the extracted core: OUT peak in 2 us bins and the C3 code against time from enable.
+The calibration search at tt on the extracted core in the CI run: OUT peak in 2 us bins and the C3 code against time from enable.
 
 ![Layout of osc_core](osc_core_layout.png)
 
