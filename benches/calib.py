@@ -14,12 +14,15 @@ SEARCH_S = 500e-6
 PAST_DONE_S = 100e-6
 SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
-# The control input's range: with the code held where it was trimmed at
-# 1.5 MHz, the oscillation stops below about 1.30 V and, at ff_hot, above
-# about 1.50 V (doc/notes/vc-above-range.md). Both ends must oscillate.
-SWEEP_FROM_V = 1.35
-SWEEP_TO_V = 1.50
+# The control input's range, stated as VC - VDD/2 because the resistors'
+# conductance follows 2 VC - VDD. One range holds 1.0 to 2.0 MHz with margin
+# at every supply and temperature, so at each end of it the code trimmed at
+# 1.5 MHz can lie below the threshold there; the FSM's tracking then steps
+# the code up, and the sweep does the same at such a point.
+CONTROL_FROM_V = 0.30
+CONTROL_TO_V = 0.70
 SWEEP_STEP_V = 0.05
+TRACK_CODES = 8
 # The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
 BAND_STEP_V = 0.01
 BAND_EDGES_HZ = (0.9e6, 2.1e6)
@@ -125,35 +128,69 @@ def amplitude(run, t_from, t_to):
     return float(np.mean(peaks)), centre
 
 
-def sweep(code, vdd, band):
-    """Frequency and amplitude against VC with the code held, each point kicked from its operating point.
+def control_range(vdd):
+    """The ends of the control range, as VC at this supply."""
+    return round(vdd / 2 + CONTROL_FROM_V, 4), round(vdd / 2 + CONTROL_TO_V, 4)
 
-    band is the VC range, from the law estimate, that is swept in fine steps.
-    """
-    top = min(SWEEP_TO_V, vdd)
-    coarse = np.arange(SWEEP_FROM_V, top + 1e-9, SWEEP_STEP_V)
-    fine = np.arange(band[0], band[1] + 1e-9, BAND_STEP_V)
-    points = np.unique(np.round(np.concatenate([coarse, fine]), 4))
-    points = points[(points >= SWEEP_FROM_V) & (points <= top)]
-    runs = [{"vc": float(vc)} for vc in points]
-    records, _ = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
-    table = []
+
+def sustained(records, points, label=""):
+    """(VC, f, half swing) of each record that holds its oscillation, and the VC of the others."""
+    table, dead = [], []
     for vc, (t, signal, _) in zip(points, records):
         tail = t > SWEEP_RUN_S - SWEEP_MEASURE_S
         swing = (signal[tail].max() - signal[tail].min()) / 2
         if swing < SUSTAINED_V:
-            print(f"calib: VC {vc:.3f} V, no sustained oscillation ({swing * 1e3:.1f} mV)")
+            print(f"calib: VC {vc:.3f} V, no sustained oscillation ({swing * 1e3:.1f} mV){label}")
+            dead.append(float(vc))
             continue
         try:
             f = waveform.frequency(t, signal, SWEEP_RUN_S - SWEEP_MEASURE_S, SWEEP_RUN_S)
         except waveform.MeasureError as error:
-            print(f"calib: VC {vc:.3f} V, below the sweep's frequency range ({error})")
+            print(f"calib: VC {vc:.3f} V, below the sweep's frequency range ({error}){label}")
+            dead.append(float(vc))
             continue
-        print(f"calib: VC {vc:.3f} V, {f / 1e6:.4f} MHz, {swing * 1e3:.1f} mV")
+        print(f"calib: VC {vc:.3f} V, {f / 1e6:.4f} MHz, {swing * 1e3:.1f} mV{label}")
         table.append((float(vc), f, swing))
+    return table, dead
+
+
+def sweep(code, vdd, band):
+    """Frequency and amplitude against VC with the code held, each point kicked from its operating point.
+
+    band is the VC range, from the law estimate, that is swept in fine
+    steps. Returns the held code's table and, for each end of the control
+    range, the code and frequency at which it oscillates, the code raised
+    one step at a time as the FSM's tracking raises it.
+    """
+    low, high = control_range(vdd)
+    coarse = np.arange(low, high + 1e-9, SWEEP_STEP_V)
+    fine = np.arange(band[0], band[1] + 1e-9, BAND_STEP_V)
+    points = np.unique(np.round(np.concatenate([coarse, fine, [low, high]]), 4))
+    points = points[(points >= low - 1e-6) & (points <= high + 1e-6)]
+    runs = [{"vc": float(vc)} for vc in points]
+    records, _ = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
+    table, _ = sustained(records, points)
     if len(table) < 3:
         raise waveform.MeasureError(f"code {code}: only {len(table)} sweep points oscillate")
-    return np.array(table)
+
+    # Raise the code at a dead end of the range until it oscillates
+    ends = {}
+    for end in (low, high):
+        held = [row for row in table if abs(row[0] - end) < 1e-6]
+        if held:
+            ends[end] = (code, held[0][1])
+            continue
+        top = min(code + TRACK_CODES, 31)
+        for raised in range(code + 1, top + 1):
+            records, _ = fixture.kicked(f"track_{raised}_", [{"vc": end}], fixture.code_params(raised),
+                                        SWEEP_RUN_S, SWEEP_KICK_A)
+            found, _ = sustained(records, [end], f" at code {raised}, raised as tracking would")
+            if found:
+                ends[end] = (raised, found[0][1])
+                break
+        else:
+            print(f"calib: VC {end:.3f} V, an end of the control range, oscillates at no code up to {top}")
+    return np.array(table), ends
 
 
 def law_estimate(targets=(TARGET_HZ,)):
@@ -196,7 +233,7 @@ def main():
     print(f"calib: search at VC {vc_search:.4f} V, DONE at {(t_done - ENABLE_S) * 1e6:.1f} us, "
           f"code {code_done} at DONE, {code} at the end, fail {int(run['fail'][-1])}, "
           f"{f_search / 1e6:.4f} MHz", flush=True)
-    table = sweep(code, vdd, band)
+    table, ends = sweep(code, vdd, band)
 
     # Figures of the search
     search_amplitude, _ = amplitude(run, length - 50e-6, length)
@@ -206,15 +243,20 @@ def main():
     print(f"code_done = {code_done}")
     print(f"code_search = {code}")
 
-    # Tuning range at the ends of the control range, and linearity, with the code held
-    f_values = table[:, 1]
-    for end, name in ((SWEEP_FROM_V, "f_low_mhz"), (SWEEP_TO_V, "f_high_mhz")):
-        at_end = np.isclose(table[:, 0], end)
-        if at_end.any():
-            print(f"{name} = {f_values[at_end][0] / 1e6:.4f}")
+    # Tuning range at the ends of the control range, and linearity over the
+    # band with the code held
+    for end, name in zip(control_range(vdd), ("low", "high")):
+        if end in ends:
+            end_code, f_end = ends[end]
+            print(f"f_{name}_mhz = {f_end / 1e6:.4f}")
+            print(f"code_{name} = {end_code}")
         else:
-            print(f"calib: no {name}, the held code does not oscillate at VC = {end:.2f} V, an end of the control range")
+            print(f"calib: no f_{name}_mhz, VC = {end:.3f} V, an end of the control range, does not oscillate")
+    print(f"control_low_v = {CONTROL_FROM_V:.3f}")
+    print(f"control_high_v = {CONTROL_TO_V:.3f}")
+    f_values = table[:, 1]
     print(f"sweep_vc_low_v = {table[:, 0].min():.3f}")
+    print(f"sweep_vc_high_v = {table[:, 0].max():.3f}")
     fit = waveform.linearity(table[:, 0], f_values, 1.0e6, 2.0e6)
     print(f"lin_err_pct = {fit.error_pct:.3f}")
 

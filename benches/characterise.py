@@ -181,7 +181,7 @@ def parameters(band=True):
     params["c1"], params["c2"] = capacitors()
 
     # Law below threshold, OUT's rest offset and alpha
-    vcs, offset, output, measured = threshold.law(list(BAND_HZ), after=threshold.ALPHA_CONTROL)
+    vcs, offset, output, measured, _ = threshold.law(list(BAND_HZ), after=threshold.ALPHA_CONTROL)
     law_vc = dict(zip(BAND_HZ, vcs))
     figures = {"out_offset": offset, "alpha": fixture.measured(output, "alpha_gain")}
 

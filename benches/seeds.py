@@ -9,6 +9,7 @@ import model
 # Mid-scale code for the run without trim
 MID_CODE = 16
 WINDOW_V = (0.050, 0.120)
+THD_LIMIT_PCT = 3.0
 
 
 def main():
@@ -46,8 +47,11 @@ def main():
     if result["calibrated_us"] > 0:
         print(f"search_ms = {result['calibrated_us'] / 1e3:.4f}")
     print(f"calibrated_code = {code}")
+    print(f"codes_above_threshold = {code - figures['threshold']:.3f}")
     print(f"calibrated_amplitude_mv = {amplitude * 1e3:.2f}")
-    print(f"thd_pct = {fixture.measured(output, 'calibrated_thd'):.3f}")
+    thd = fixture.measured(output, 'calibrated_thd')
+    print(f"thd_pct = {thd:.3f}")
+    print(f"thd_in_limit = {int(thd <= THD_LIMIT_PCT)}")
     print(f"calibrated = {calibrated}")
 
     untrimmed = table[0, 2]

@@ -49,16 +49,29 @@ print alpha_gain alpha_quad
 """
 
 
-def simulate(name, runs, growth_needed=True, after=""):
-    """Growth rate, frequency and rest offset of OUT of each run, kicked from the operating point."""
+def trim_gate():
+    """The DC loop's trim gate, by its name in the drawn core's extraction or in the schematic."""
+    with open(fixture.corner()["netlist"]) as handle:
+        extracted = "xamp_xdc_vi" in handle.read()
+    return "v(xdut.xcore.xamp_xdc_vi)" if extracted else "v(xdut.xcore.xamp.xdc.vi)"
+
+
+def simulate(name, runs, growth_needed=True, after="", probes=()):
+    """Growth rate, frequency and rest offset of OUT of each run, kicked from the operating point.
+
+    probes names more vectors; their means at rest before the kick come
+    back as a list for each run.
+    """
     records, output = fixture.kicked(name, runs, {"vc": LAW_VC[0], "cprobe": 1e-18, **fixture.code_params(LAW_CODE)},
-                                     RUN_S, KICK_A, extra=ALPHA_PROBE, after=after)
+                                     RUN_S, KICK_A, extra=ALPHA_PROBE, after=after, probes=probes)
     results = []
-    for index, (t, signal, _) in enumerate(records):
+    rest_values = []
+    for index, (t, signal, values) in enumerate(records):
         # Take the peaks about the operating point before the kick, since OUT
         # sits a few mV off VCM
         rest = (t > 0.2e-6) & (t < 0.9e-6)
         offset = float(np.mean(signal[rest]))
+        rest_values.append([float(np.mean(value[rest])) for value in values])
         signal = signal - offset
         t_peaks, amplitudes = waveform.peaks(t, signal, 0.0)
         use = (t_peaks > FIT_FROM_S) & (amplitudes < LINEAR_V) & (amplitudes > 0)
@@ -73,7 +86,7 @@ def simulate(name, runs, growth_needed=True, after=""):
             rate = None
             f = waveform.frequency(t, signal, RUN_S - 10e-6, RUN_S)
         results.append((rate, f, offset))
-    return results, output
+    return results, output, rest_values
 
 
 def crossing(codes, rates):
@@ -84,28 +97,33 @@ def crossing(codes, rates):
     return c1 - r1 * (c2 - c1) / (r2 - r1)
 
 
-def law(targets_hz, after="", points=LAW_VC):
-    """VC for each target frequency from two kicked runs below threshold, OUT's rest offset and the log.
+def law(targets_hz, after="", points=LAW_VC, probes=()):
+    """VC for each target frequency from two kicked runs below threshold, OUT's rest offset, the log,
+    the measured points and the rest values of probes in the first run.
 
     points are the two VC values of the runs.
     """
     runs = [dict(vc=round(vc, 4), **fixture.code_params(LAW_CODE)) for vc in points]
-    ((_, f1, offset), (_, f2, _)), output = simulate("law", runs, growth_needed=False, after=after)
+    ((_, f1, offset), (_, f2, _)), output, rest = simulate("law", runs, growth_needed=False, after=after,
+                                                          probes=probes)
     print(f"law: code {LAW_CODE}, {f1 / 1e6:.3f} MHz at VC {points[0]:g} V, {f2 / 1e6:.3f} MHz at {points[1]:g} V",
           flush=True)
     if f2 <= f1:
         raise waveform.MeasureError("frequency does not rise with VC")
     slope = (f2 - f1) / (points[1] - points[0])
     measured = [(points[0], LAW_CODE, f1), (points[1], LAW_CODE, f2)]
-    return [points[0] + (target - f1) / slope for target in targets_hz], offset, output, measured
+    return [points[0] + (target - f1) / slope for target in targets_hz], offset, output, measured, rest[0]
 
 
 def main():
     # Find the tuning law below threshold, and alpha at its second VC
-    vcs, offset, output, _ = law([TARGET_HZ], after=ALPHA_CONTROL)
+    vcs, offset, output, _, (trim,) = law([TARGET_HZ], after=ALPHA_CONTROL, probes=(trim_gate(),))
 
-    # Report the DC offset of OUT from VCM at rest, which the DC loop holds
+    # Report the DC offset of OUT from VCM at rest, which the DC loop holds,
+    # and the loop's trim gate, which must stay clear of both rails
     print(f"out_offset_mv = {offset * 1e3:.3f}")
+    print(f"trim_gate_v = {trim:.4f}")
+    print(f"trim_headroom_v = {min(trim, fixture.corner()['vdd'] - trim):.4f}")
     alpha = fixture.measured(output, "alpha_gain")
     quadrature = fixture.measured(output, "alpha_quad")
     print(f"threshold: alpha at {ALPHA_HZ / 1e3:.0f} kHz {alpha:.4f}, quadrature part {quadrature:.2e}")
@@ -153,12 +171,12 @@ def threshold_at(target, vc, estimate=None):
     """
     if estimate is None:
         runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in FIRST_CODES]
-        first, _ = simulate(f"bracket_{target / 1e6:g}", runs)
+        first, _, _ = simulate(f"bracket_{target / 1e6:g}", runs)
         estimate = crossing(FIRST_CODES, [rate for rate, _, _ in first])
     low = int(np.clip(np.floor(estimate) - 1, 0, 29))
     codes = (low, low + 2)
     runs = [dict(vc=round(vc, 4), **fixture.code_params(code)) for code in codes]
-    second, _ = simulate(f"refine_{target / 1e6:g}", runs)
+    second, _, _ = simulate(f"refine_{target / 1e6:g}", runs)
     threshold = crossing(codes, [rate for rate, _, _ in second])
     print(f"threshold: {threshold:.2f} at {second[0][1] / 1e6:.3f} MHz (VC {vc:.3f} V), "
           f"rates {second[0][0]:.3g} and {second[1][0]:.3g} per s at codes {codes}")
