@@ -29,15 +29,15 @@ VCR_DECK = """
 * IB at VDD and EN low leave every amplifier device of the core off, so the
 * current into Z is R1's alone and the current from W is R2's alone
 vsup vdd 0 {vdd}
-vcm vcm 0 {0.48*vdd}
+vcm vcm 0 {0.5*vdd}
 vvc vc 0 {vcv}
 vvcb vcb 0 {vdd-vcv}
 vib ib 0 {vdd}
 ven en 0 0
-vx x 0 {0.48*vdd}
-vy y 0 {0.48*vdd}
-vz z 0 {0.48*vdd+dv}
-vw w 0 {0.48*vdd+dv}
+vx x 0 {0.5*vdd}
+vy y 0 {0.5*vdd}
+vz z 0 {0.5*vdd+dv}
+vw w 0 {0.5*vdd+dv}
 xcore x x y z w w vc vcb vcm ib en vdd 0 osc_core
 .param vcv=1.40 dv=1m
 """

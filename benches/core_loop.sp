@@ -9,7 +9,7 @@ osc_core output follower loop gain on the extracted core
 .include ../spice/osc_caps.spice
 
 vsup vdd 0 {vdd}
-vcm vcm 0 {0.48*vdd}
+vcm vcm 0 {0.5*vdd}
 vvc vc 0 1.56
 vvcb vcb 0 {vdd-1.56}
 vhi hi 0 {vdd}

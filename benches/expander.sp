@@ -4,7 +4,7 @@ cintone expander conductance and harmonics against the Z amplitude
 * through vmeas. One code of C3 is about 1.4 uS at Z at 1.5 MHz.
 
 vsup vdd 0 {vdd}
-vcm vcm 0 {0.48*vdd}
+vcm vcm 0 {0.5*vdd}
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 ven en 0 {vdd}
@@ -23,7 +23,7 @@ xncas ncas ncas 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 
 xnpcas pcas nref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xppcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.43 as=0.43 pd=3.58 ps=3.58
 
-vz zs 0 dc {0.48*vdd} sin({0.48*vdd} {amp} 1.5meg)
+vz zs 0 dc {0.5*vdd} sin({0.5*vdd} {amp} 1.5meg)
 vmeas zs z 0
 xexp z vcm ib nref ncas pcas vdd 0 cfoa_expander
 

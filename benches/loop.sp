@@ -5,7 +5,7 @@ cintone loop gain, phase margin and lag of the CFOA loops and the VCM buffer
 * The loop gain is -v(output)/v(feedback input).
 
 vsup vdd 0 {vdd}
-vcmdc vcmdc 0 {0.48*vdd}
+vcmdc vcmdc 0 {0.5*vdd}
 vvc vc 0 1.56
 vvcb vcb 0 {vdd-1.56}
 ibias 0 ibias 10u
@@ -59,7 +59,7 @@ rload31 w31 0 100k
 
 * closed loops at code 31, driven at Y, for the lags
 xac xc xc yc zc wc wc vc vcb vcmdc ib_closed hi vdd 0 osc_core
-vyc yc 0 dc {0.48*vdd} ac 1
+vyc yc 0 dc {0.5*vdd} ac 1
 xbankc xc hi hi hi hi hi vdd 0 c3bank
 xcc vcmdc zc 0 osc_caps
 cloadc wc 0 10p
@@ -68,25 +68,25 @@ rloadc wc 0 100k
 * VCM buffer open, loaded by an unbiased core (R1 and the resistor bodies)
 * and the disable clamp
 xamp refv vfb vout ib_vcmamp vdd 0 vcm_amp
-vref refv 0 {0.48*vdd}
+vref refv 0 {0.5*vdd}
 lv vout vfb 1meg
 cv vfb tv 1
 vtv tv 0 dc 0 ac 1
 xloadv xv xv yv zv wv wv vc vcb vout vdd lo vdd 0 osc_core
-vzv zv 0 {0.48*vdd}
-vwv wv 0 {0.48*vdd}
-vyv yv 0 {0.48*vdd}
-vxv xv 0 {0.48*vdd}
+vzv zv 0 {0.5*vdd}
+vwv wv 0 {0.5*vdd}
+vyv yv 0 {0.5*vdd}
+vxv xv 0 {0.5*vdd}
 xclampv vout lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCM output impedance, closed loop, 1 A of AC current, the same load
 xvcm en vz ib_vcm vdd 0 vcm
 iz 0 vz dc 0 ac 1
 xloadz xz2 xz2 yz zz wz wz vc vcb vz vdd lo vdd 0 osc_core
-vzz zz 0 {0.48*vdd}
-vwz wz 0 {0.48*vdd}
-vyz yz 0 {0.48*vdd}
-vxz xz2 0 {0.48*vdd}
+vzz zz 0 {0.5*vdd}
+vwz wz 0 {0.5*vdd}
+vyz yz 0 {0.5*vdd}
+vxz xz2 0 {0.5*vdd}
 
 .control
 ac dec 40 1e4 1e9

@@ -4,25 +4,27 @@ cintone VCR matching: G(R1)/G(R2) of the drawn core's two resistors
 * current into Z is R1's alone (Z to VCM) and the current from W is R2's
 * alone (W to Y). X, XFB and Y are held at VCM. Z and W move together by
 * +-1 mV about VCM, and the difference of the two operating points takes the
-* junction leakage out. VC = 1.40 and 1.52 V span the band at every corner
-* (the calibration bench's sweep).
+* junction leakage out.
+* The control is set as VC - VDD/2, the variable that the conductance follows.
+* 0.45 V lies below 1.0 MHz at ff_hot (C1 = C2 low) and 0.76 V above 2.2 MHz
+* at ss_cold (C1 = C2 high), so the two points span the band at every corner.
 
 vsup vdd 0 {vdd}
-vcm vcm 0 {0.48*vdd}
-vvc vc 0 {vcv}
-vvcb vcb 0 {vdd-vcv}
+vcm vcm 0 {0.5*vdd}
+vvc vc 0 {0.5*vdd+vcu}
+vvcb vcb 0 {0.5*vdd-vcu}
 vib ib 0 {vdd}
 ven en 0 0
-vx x 0 {0.48*vdd}
-vy y 0 {0.48*vdd}
-vz z 0 {0.48*vdd+dv}
-vw w 0 {0.48*vdd+dv}
+vx x 0 {0.5*vdd}
+vy y 0 {0.5*vdd}
+vz z 0 {0.5*vdd+dv}
+vw w 0 {0.5*vdd+dv}
 xcore x x y z w w vc vcb vcm ib en vdd 0 osc_core
 
-.param vcv=1.40 dv=1m
+.param vcu=0.45 dv=1m
 
 .control
-* conductances at VC = 1.40 V
+* conductances at VC - VDD/2 = 0.45 V
 alterparam dv = 1m
 reset
 op
@@ -38,8 +40,8 @@ let g2 = ($iw_up - i(vw)) / 2e-3
 set g1_low = "$&g1"
 set g2_low = "$&g2"
 
-* and at VC = 1.52 V
-alterparam vcv = 1.52
+* and at 0.76 V
+alterparam vcu = 0.76
 alterparam dv = 1m
 reset
 op

@@ -82,14 +82,14 @@ MOS = [
     ("xw.xsrc", "pfet_lvt", "w ib vdd vdd", 120, 1, 1, 1),
     ("xw.xout", "nfet_lvt", "w g_f vss vss", 8, 0.5, 1, 1),
     # R1 (Z to VCM) and R2 (W to Y), each two nfet and two pfet halves
-    ("xr1.xn1", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
-    ("xr1.xn2", "nfet_lvt", "z vc vcm vcm", 2, 4.8, 1, 1),
-    ("xr2.xn1", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
-    ("xr2.xn2", "nfet_lvt", "w vc y vcm", 2, 4.8, 1, 1),
-    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 17, 4, 1, 1),
-    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 17, 4, 1, 1),
-    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 17, 4, 1, 1),
-    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 17, 4, 1, 1),
+    ("xr1.xn1", "nfet_lvt", "z vc vcm vcm", 1.7, 5.7, 1, 1),
+    ("xr1.xn2", "nfet_lvt", "z vc vcm vcm", 1.7, 5.7, 1, 1),
+    ("xr2.xn1", "nfet_lvt", "w vc y vcm", 1.7, 5.7, 1, 1),
+    ("xr2.xn2", "nfet_lvt", "w vc y vcm", 1.7, 5.7, 1, 1),
+    ("xr1.xp1", "pfet_lvt", "z vcb vcm vcm", 10.8, 6.25, 1, 1),
+    ("xr1.xp2", "pfet_lvt", "z vcb vcm vcm", 10.8, 6.25, 1, 1),
+    ("xr2.xp1", "pfet_lvt", "w vcb y vcm", 10.8, 6.25, 1, 1),
+    ("xr2.xp2", "pfet_lvt", "w vcb y vcm", 10.8, 6.25, 1, 1),
 ]
 
 # res_high_po: name, ends, l, segments (w is 0.35 um throughout)
@@ -111,28 +111,32 @@ EXPANDER = [*[f"xexp.xqr{n}:{part}" for n in range(1, 5) for part in (0, 1)],
             "xexp.xup:0", "xexp.xdown:0", "xexp.xdown:1", "xexp.xup:1",
             *[f"xexp.xqr{n}:{part}" for n in range(5, 9) for part in (0, 1)]]
 
-# Rows from the bottom up: kind, body net, widest finger, pieces in placement order.
-# A piece is NAME or NAME:PART; the VCR rows and the pairs are common centroid.
-ROWS = [
-    ("nmos_iso", "vcm", 2, ["xr1.xn1", "xr2.xn1", "xr2.xn2", "xr1.xn2"]),
-    ("pmos", "vcm", 7, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
-    ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"]),
-    ("nmos", "vss", 4, ["xw.xrl", "xw.xld1", "xw.xld2", "xw.xout"]),
-    ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True),
-    ("pmos", "tail_x", 8, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"]),
-    ("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
-                        "xnref", "xncas", "xnpcas"], True),
-    ("nmos", "vss", 4, ["xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1",
-                        "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn", "xdc.xswn", "xexp.xmds",
-                        "xexp.xmzs", "xexp.xmzc"]),
-    ("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"]),
-    ("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
-                        "xpb", "xpref", "xpcas", "xppcas"]),
-    ("pmos", "vdd", 8, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
-                        "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs", "xexp.xinvl",
-                        "xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xeinvp",
-                        "xdc.xswp"]),
-    ("mim", None, None, ["xdc.xcint", "xexp.xcm"]),
+# Tiers from the bottom up, each a line of rows from the left. A row is kind, body net,
+# widest finger and pieces in placement order; a piece is NAME or NAME:PART. The VCR rows
+# and the pairs are common centroid. The follower's nmos row sits one tier below its flipped
+# input pair, so g_f and d1_f stay in one channel; with the two side by side the extracted
+# follower margin fell to 44 degrees at ss_cold.
+TIERS = [
+    [("nmos_iso", "vcm", 2, ["xr1.xn1", "xr2.xn1", "xr2.xn2", "xr1.xn2"]),
+     ("nmos", "vss", 4, ["xw.xrl", "xw.xld1", "xw.xld2", "xw.xout"])],
+    [("pmos", "vcm", 7, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
+     ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True),
+     ("pmos", "tail_x", 8, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"])],
+    [("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
+                         "xnref", "xncas", "xnpcas"], True),
+     ("mim", None, None, ["xdc.xcint", "xexp.xcm"])],
+    [("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"]),
+     ("nmos", "vss", 4, ["xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1",
+                         "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn", "xdc.xswn", "xexp.xmds",
+                         "xexp.xmzs", "xexp.xmzc"])],
+    [("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"])],
+    [("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
+                         "xpb", "xpref", "xpcas", "xppcas"])],
+    [("pmos", "vdd", 8, ["xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xeinvp",
+                         "xdc.xswp"])],
+    [("pmos", "vdd", 8, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
+                         "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs",
+                         "xexp.xinvl"])],
 ]
 
 # High-impedance nodes of the two loops, kept apart from other tracks
@@ -169,6 +173,8 @@ RES_HEAD = 2.16
 RES_PITCH = 0.8
 RES_GAP = 1.6
 MIM_GAP = 4.0
+ROW_GAP = 2.5
+ISO_GAP = 6.5
 
 
 def snap(value):
@@ -523,63 +529,88 @@ def draw_mos_row(drawing, row, table, x, y):
 
 # channels
 
-def stack(drawing, rows, table, counts):
-    """Draw the rows from the bottom up, with room for counts[k] tracks in the channel below row k."""
-    y, channels = 0.0, []
-    for index, row in enumerate(rows):
-        _, below, above = row_extent(row, table)
+def left_reach(row):
+    """How far a row's outer box reaches left of the x it is drawn at."""
+    if row.kind == "res":
+        return 1.0 + TAP
+    if row.kind == "mim":
+        return 0.0
+    return RING_MARGIN + TAP + (2.0 if row.kind == "nmos_iso" else 0.18 if row.kind == "pmos" else 0.0)
+
+
+def stack(drawing, tiers, table, counts):
+    """Draw the tiers from the bottom up, each a line of rows, with room for counts[k] tracks in the
+    channel below tier k. Returns the channels, the outer box of every row and the MIM spans of each tier."""
+    y, channels, boxes, plates = 0.0, [], [], []
+    for index, tier in enumerate(tiers):
         # keep unrelated n-wells off the deep n-well, and metal 3 off the MIM bottom plate
-        low = CHANNEL_MARGIN + (6.0 if index and rows[index - 1].kind == "nmos_iso" else 0.0)
-        high = CHANNEL_MARGIN + (1.6 if row.kind == "mim" else 0.0)
+        after_iso = index and any(row.kind == "nmos_iso" for row in tiers[index - 1])
+        low = CHANNEL_MARGIN + (6.0 if after_iso else 0.0)
+        high = CHANNEL_MARGIN + (1.6 if any(row.kind == "mim" for row in tier) else 0.0)
         height = max(CHANNEL_MIN, counts[index] * TRACK_PITCH + low + high)
         channels.append((y, y + height, low))
         y += height
-        if row.kind == "res":
-            base = y + 1.0 + TAP + 0.2
-            pins, right = draw_res_row(drawing, row, 0.0, base)
-            pin, bound = draw_ring(drawing, -1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
-            pins.append(pin)
-        elif row.kind == "mim":
-            pins, left = [], 0.0
-            for name in row.pieces:
-                new, right = draw_mim(drawing, left, y, mim_table()[name])
-                pins += new
-                left = right + MIM_GAP
-            bound = (0.0, y, right, y + above)
-        else:
-            base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
-            pins, bound = draw_mos_row(drawing, row, table, 0.0, base)
-        row.pins = pins
-        y = bound[3]
+        top, cursor, spans, previous = y, 0.0, [], None
+        for row in tier:
+            # part a deep n-well from its neighbours by more than the n-well space
+            gap = ISO_GAP if previous == "nmos_iso" or row.kind == "nmos_iso" else ROW_GAP
+            x = cursor + (gap if previous else 0.0) + left_reach(row)
+            _, below, above = row_extent(row, table)
+            if row.kind == "res":
+                base = y + 1.0 + TAP + 0.2
+                pins, right = draw_res_row(drawing, row, x, base)
+                pin, bound = draw_ring(drawing, x - 1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
+                pins.append(pin)
+                boxes.append(bound)
+            elif row.kind == "mim":
+                pins, left = [], x
+                for name in row.pieces:
+                    new, right = draw_mim(drawing, left, y, mim_table()[name])
+                    pins += new
+                    width, length = mim_table()[name][2:]
+                    boxes.append((left + 0.36, y, right, y + 4.0 + length + 0.14))
+                    left = right + MIM_GAP
+                bound = (x, y, right, y + above)
+                spans.append((x, right))
+            else:
+                base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
+                pins, bound = draw_mos_row(drawing, row, table, x, base)
+                boxes.append(bound)
+            row.pins = pins
+            top = max(top, bound[3])
+            cursor, previous = bound[2], row.kind
+        plates.append(spans)
+        y = top
     channels.append((y, y + max(CHANNEL_MIN, counts[-1] * TRACK_PITCH + 2 * CHANNEL_MARGIN), CHANNEL_MARGIN))
-    return channels
+    return channels, boxes, plates
 
 
 def build():
     table = mos_table()
-    rows = [Row(*entry) for entry in ROWS]
+    tiers = [[Row(*entry) for entry in tier] for tier in TIERS]
 
     # find the lanes of each channel on a scratch drawing, then draw with channels that hold them
-    channels = stack(Drawing(), rows, table, [0] * (len(rows) + 1))
-    counts = route(Drawing(), rows, channels, lanes_only=True)
+    channels, _, plates = stack(Drawing(), tiers, table, [0] * (len(tiers) + 1))
+    counts = route(Drawing(), tiers, channels, plates, lanes_only=True)
     drawing = Drawing()
-    channels = stack(drawing, rows, table, counts)
-    route(drawing, rows, channels)
-    return drawing
+    channels, boxes, plates = stack(drawing, tiers, table, counts)
+    route(drawing, tiers, channels, plates)
+    return drawing, boxes
 
 
-def channel_pins(rows):
-    """Pins of each channel: channel k lies below row k."""
-    found = [[] for _ in range(len(rows) + 1)]
-    for index, row in enumerate(rows):
-        for pin in row.pins:
-            found[index if pin.side == "bottom" else index + 1].append(pin)
+def channel_pins(tiers):
+    """Pins of each channel: channel k lies below tier k."""
+    found = [[] for _ in range(len(tiers) + 1)]
+    for index, tier in enumerate(tiers):
+        for row in tier:
+            for pin in row.pins:
+                found[index if pin.side == "bottom" else index + 1].append(pin)
     return found
 
 
-def route(drawing, rows, channels, lanes_only=False):
+def route(drawing, tiers, channels, plates, lanes_only=False):
     """Stubs, tracks and spines; with lanes_only, just the lane count of each channel."""
-    pins_of = channel_pins(rows)
+    pins_of = channel_pins(tiers)
 
     # give each net that spans channels a metal 4 spine
     spans = {}
@@ -595,8 +626,14 @@ def route(drawing, rows, channels, lanes_only=False):
         centre = sorted(x for _, x in spans[net])[len(spans[net]) // 2]
         slot = round(centre / SPINE_PITCH)
         candidates = sorted(range(0, 1000), key=lambda slot_: abs(slot_ - slot))
-        candidate = next(slot_ for slot_ in candidates
-                         if all(other != slot_ or high < a or low > b for other, a, b in taken))
+
+        def crosses_plate(slot_):
+            x = slot_ * SPINE_PITCH
+            return any(a - 1.0 < x < b + 1.0 for tier in range(low, high) for a, b in plates[tier])
+
+        # a metal 4 spine must never cross a MIM top plate
+        candidate = next(slot_ for slot_ in candidates if not crosses_plate(slot_)
+                         and all(other != slot_ or high < a or low > b for other, a, b in taken))
         taken.append((candidate, low, high))
         spines[net] = (candidate * SPINE_PITCH, low, high)
 
@@ -695,10 +732,13 @@ def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else OUT
     out.parent.mkdir(parents=True, exist_ok=True)
     print("drawing osc_core", flush=True)
-    drawing = build()
+    drawing, boxes = build()
     drawing.layout.write(str(out))
     box = drawing.top.dbbox()
+    used = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
     print(f"wrote {out} ({box.width():.1f} x {box.height():.1f} um)")
+    print(f"device and ring area {used:.0f} um2 of a {box.width() * box.height():.0f} um2 box, "
+          f"{100 * (1 - used / (box.width() * box.height())):.1f}% empty")
 
 
 if __name__ == "__main__":

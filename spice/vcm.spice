@@ -70,7 +70,7 @@ xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * divider supply switch, under 0.1% of the divider
 xswitch top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* divider, 13 over 12 equal units for 0.48 of vdd, 0.95 uA
+* divider, 12 over 12 equal units for half of vdd, 0.93 uA at tt
 xupper0 top upper1 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xupper1 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xupper2 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.35 l=80
@@ -82,8 +82,7 @@ xupper7 upper7 upper8 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xupper8 upper8 upper9 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xupper9 upper9 upper10 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xupper10 upper10 upper11 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xupper11 upper11 upper12 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xupper12 upper12 ref vss sky130_fd_pr__res_high_po w=0.35 l=80
+xupper11 upper11 ref vss sky130_fd_pr__res_high_po w=0.35 l=80
 xlower0 ref lower1 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xlower1 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 xlower2 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.35 l=80
@@ -120,7 +119,6 @@ cw_upper8 upper8 vss 2f
 cw_upper9 upper9 vss 2f
 cw_upper10 upper10 vss 2f
 cw_upper11 upper11 vss 2f
-cw_upper12 upper12 vss 2f
 cw_lower1 lower1 vss 2f
 cw_lower2 lower2 vss 2f
 cw_lower3 lower3 vss 2f
