@@ -16,13 +16,15 @@ SETTLE_RUN_S = 250e-6
 TARGET_HZ = 1.5e6
 # The control input's range, stated as VC - VDD/2 because the resistors'
 # conductance follows 2 VC - VDD. One range holds 1.0 to 2.0 MHz with margin
-# at every supply and temperature, so at each end of it the code trimmed at
-# 1.5 MHz can lie below the threshold there; the FSM's tracking then steps
-# the code up, and the sweep does the same at such a point.
-CONTROL_FROM_V = 0.30
-CONTROL_TO_V = 0.70
+# at every supply and temperature, so near its ends the code trimmed at
+# 1.5 MHz can lie below the threshold there; the FSM's tracking then steps the
+# code up, and the sweep takes the lowest code that holds there. Below about
+# 0.5 MHz no code holds (the expander's rest conductance outweighs R1's), so
+# at the slow corner the low end of the range is dead, and the tuning figure
+# is read at the range's lowest point that oscillates, with the dead span printed.
+CONTROL_FROM_V = 0.45
+CONTROL_TO_V = 0.78
 SWEEP_STEP_V = 0.05
-TRACK_CODES = 8
 # The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
 BAND_STEP_V = 0.01
 BAND_EDGES_HZ = (0.9e6, 2.1e6)
@@ -154,18 +156,41 @@ def sustained(records, points, label=""):
     return table, dead
 
 
+def lowest_holding(code, vc):
+    """(code, f) of the lowest code above code that holds an oscillation at vc, as tracking would reach it, or None."""
+    def holds(trial):
+        records, _ = fixture.kicked(f"track_{trial}_", [{"vc": vc}], fixture.code_params(trial),
+                                    SWEEP_RUN_S, SWEEP_KICK_A)
+        found, _ = sustained(records, [vc], f" at code {trial}, raised as tracking would")
+        return found[0][1] if found else None
+
+    f_top = holds(31)
+    if f_top is None:
+        return None
+    low, high, f_high = code, 31, f_top
+    while high - low > 1:
+        middle = (low + high) // 2
+        f_middle = holds(middle)
+        if f_middle is None:
+            low = middle
+        else:
+            high, f_high = middle, f_middle
+    return high, f_high
+
+
 def sweep(code, vdd, band):
     """Frequency and amplitude against VC with the code held, each point kicked from its operating point.
 
     band is the VC range, from the law estimate, that is swept in fine
     steps. Returns the held code's table and, for each end of the control
-    range, the code and frequency at which it oscillates, the code raised
-    one step at a time as the FSM's tracking raises it.
+    range, the VC, code and frequency of the oscillating point nearest it.
     """
     low, high = control_range(vdd)
-    coarse = np.arange(low, high + 1e-9, SWEEP_STEP_V)
+    coarse = np.round(np.arange(low, high + 1e-9, SWEEP_STEP_V), 4)
+    if coarse[-1] < high - 1e-6:
+        coarse = np.append(coarse, high)
     fine = np.arange(band[0], band[1] + 1e-9, BAND_STEP_V)
-    points = np.unique(np.round(np.concatenate([coarse, fine, [low, high]]), 4))
+    points = np.unique(np.round(np.concatenate([coarse, fine]), 4))
     points = points[(points >= low - 1e-6) & (points <= high + 1e-6)]
     runs = [{"vc": float(vc)} for vc in points]
     records, _ = fixture.kicked(f"sweep_{code}_", runs, fixture.code_params(code), SWEEP_RUN_S, SWEEP_KICK_A)
@@ -173,23 +198,15 @@ def sweep(code, vdd, band):
     if len(table) < 3:
         raise waveform.MeasureError(f"code {code}: only {len(table)} sweep points oscillate")
 
-    # Raise the code at a dead end of the range until it oscillates
+    # From each end inward, the first point that holds with the held code or a raised one
     ends = {}
-    for end in (low, high):
-        held = [row for row in table if abs(row[0] - end) < 1e-6]
-        if held:
-            ends[end] = (code, held[0][1])
-            continue
-        top = min(code + TRACK_CODES, 31)
-        for raised in range(code + 1, top + 1):
-            records, _ = fixture.kicked(f"track_{raised}_", [{"vc": end}], fixture.code_params(raised),
-                                        SWEEP_RUN_S, SWEEP_KICK_A)
-            found, _ = sustained(records, [end], f" at code {raised}, raised as tracking would")
+    for name, order in (("low", coarse), ("high", coarse[::-1])):
+        for vc in order:
+            held = [row for row in table if abs(row[0] - vc) < 1e-6]
+            found = (code, held[0][1]) if held else lowest_holding(code, float(vc))
             if found:
-                ends[end] = (raised, found[0][1])
+                ends[name] = (float(vc), *found)
                 break
-        else:
-            print(f"calib: VC {end:.3f} V, an end of the control range, oscillates at no code up to {top}")
     return np.array(table), ends
 
 
@@ -245,13 +262,17 @@ def main():
 
     # Tuning range at the ends of the control range, and linearity over the
     # band with the code held
-    for end, name in zip(control_range(vdd), ("low", "high")):
-        if end in ends:
-            end_code, f_end = ends[end]
-            print(f"f_{name}_mhz = {f_end / 1e6:.4f}")
-            print(f"code_{name} = {end_code}")
-        else:
-            print(f"calib: no f_{name}_mhz, VC = {end:.3f} V, an end of the control range, does not oscillate")
+    for name, end in zip(("low", "high"), control_range(vdd)):
+        if name not in ends:
+            print(f"calib: no f_{name}_mhz, no point of the control range oscillates from its {name} end")
+            continue
+        vc_end, code_end, f_end = ends[name]
+        if abs(vc_end - end) > 1e-6:
+            print(f"calib: the {name} end of the control range, VC = {end:.3f} V, does not oscillate at any code; "
+                  f"the nearest point that does is {vc_end:.3f} V")
+        print(f"f_{name}_mhz = {f_end / 1e6:.4f}")
+        print(f"code_{name} = {code_end}")
+        print(f"dead_{name}_v = {abs(vc_end - end):.3f}")
     print(f"control_low_v = {CONTROL_FROM_V:.3f}")
     print(f"control_high_v = {CONTROL_TO_V:.3f}")
     f_values = table[:, 1]

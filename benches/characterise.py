@@ -11,7 +11,7 @@ import window
 from measure import waveform
 
 # VCR table, wider than the control range so the model can extrapolate little
-VCR_POINTS_V = tuple(round(1.25 + 0.025 * step, 3) for step in range(17))
+VCR_CONTROL_V = tuple(round(0.35 + 0.025 * step, 3) for step in range(21))
 CAPACITOR_HZ = 1.5e6
 BAND_HZ = (1.0e6, 1.5e6, 2.0e6)
 # Two codes above threshold for the amplitude law, as the threshold bench
@@ -55,8 +55,14 @@ print onoise_total
 """
 
 
-def vcr_law(points=VCR_POINTS_V):
-    """G1 and G2 of the drawn core at each VC, from two operating points 2 mV apart."""
+def vcr_law(points=None):
+    """G1 and G2 of the drawn core at each VC, from two operating points 2 mV apart.
+
+    points default to VDD/2 plus each of VCR_CONTROL_V.
+    """
+    if points is None:
+        half = fixture.corner()["vdd"] / 2
+        points = tuple(round(half + control, 4) for control in VCR_CONTROL_V)
     lines = []
     for index, vc in enumerate(points):
         lines += [f"alterparam vcv = {vc}", "alterparam dv = 1e-3", "reset", "op",

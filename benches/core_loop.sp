@@ -10,8 +10,8 @@ osc_core output follower loop gain on the extracted core
 
 vsup vdd 0 {vdd}
 vcm vcm 0 {0.5*vdd}
-vvc vc 0 1.56
-vvcb vcb 0 {vdd-1.56}
+vvc vc 0 {0.5*vdd+0.70}
+vvcb vcb 0 {0.5*vdd-0.70}
 vhi hi 0 {vdd}
 vlo lo 0 0
 

@@ -6,8 +6,8 @@ cintone loop gain, phase margin and lag of the CFOA loops and the VCM buffer
 
 vsup vdd 0 {vdd}
 vcmdc vcmdc 0 {0.5*vdd}
-vvc vc 0 1.56
-vvcb vcb 0 {vdd-1.56}
+vvc vc 0 {0.5*vdd+0.70}
+vvcb vcb 0 {0.5*vdd-0.70}
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 ven en 0 {vdd}

@@ -20,13 +20,12 @@ TARGET_HZ = 1.5e6
 # C2, through which the noise kick at Y is sized
 C2_F = 5.06e-12
 KICK_S = 50e-9
-# The law's points are those of the calibration; at a low supply the band
-# lies lower by about half the drop of VDD, and above it the law's runs
-# decay too fast to measure, so the points move down in turn
+# The law's points are those of the threshold bench, at VDD/2 plus a fixed
+# control; where the law's runs decay too fast to measure, they move down in turn
 LAW_SHIFTS_V = (0.0, -0.1, -0.2)
 # Used where the law cannot be taken at all (a core that does not ring
 # below threshold): the VC of 1.5 MHz at tt
-FALLBACK_VC = 1.44
+FALLBACK_CONTROL_V = 0.61
 
 CONTROL = f"""* noise of OUT at the enabled operating point, 10 kHz to 100 MHz
 noise v(out) vvc dec 20 10k 100meg
@@ -74,13 +73,14 @@ def start_time(name):
 def law_vc():
     """VC for 1.5 MHz from the law below threshold, its two points moved down where they lie above the band."""
     for shift in LAW_SHIFTS_V:
-        points = tuple(vc + shift for vc in threshold.LAW_VC)
+        points = tuple(vc + shift for vc in threshold.law_points())
         try:
             return threshold.law((TARGET_HZ,), points=points)[0][0]
         except waveform.MeasureError as error:
             print(f"startup: no law at VC {points[0]:.2f} and {points[1]:.2f} V ({error})")
-    print(f"startup: VC = {FALLBACK_VC} V, the 1.5 MHz point at tt")
-    return FALLBACK_VC
+    vc = fixture.corner()["vdd"] / 2 + FALLBACK_CONTROL_V
+    print(f"startup: VC = {vc:.3f} V, VDD/2 + {FALLBACK_CONTROL_V} V, the 1.5 MHz point at tt")
+    return vc
 
 
 def main():

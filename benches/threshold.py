@@ -15,7 +15,8 @@ FIT_FROM_S = 3e-6
 LINEAR_V = 0.03
 # The law is taken below threshold, where the kicked record stays small and
 # linear; at code 31 the large amplitude pulls the frequency by 20 to 30%
-LAW_VC = (1.40, 1.52)
+# Law points as VC - VDD/2, spanning 1.0 to 2.0 MHz near typical
+LAW_CONTROL_V = (0.55, 0.72)
 LAW_CODE = 8
 TARGET_HZ = 1.5e6
 FIRST_CODES = (8, 20)
@@ -62,7 +63,7 @@ def simulate(name, runs, growth_needed=True, after="", probes=()):
     probes names more vectors; their means at rest before the kick come
     back as a list for each run.
     """
-    records, output = fixture.kicked(name, runs, {"vc": LAW_VC[0], "cprobe": 1e-18, **fixture.code_params(LAW_CODE)},
+    records, output = fixture.kicked(name, runs, {"vc": runs[0]["vc"], "cprobe": 1e-18, **fixture.code_params(LAW_CODE)},
                                      RUN_S, KICK_A, extra=ALPHA_PROBE, after=after, probes=probes)
     results = []
     rest_values = []
@@ -97,12 +98,19 @@ def crossing(codes, rates):
     return c1 - r1 * (c2 - c1) / (r2 - r1)
 
 
-def law(targets_hz, after="", points=LAW_VC, probes=()):
+def law_points():
+    """The law's two VC values at this supply."""
+    half = fixture.corner()["vdd"] / 2
+    return tuple(round(half + control, 4) for control in LAW_CONTROL_V)
+
+
+def law(targets_hz, after="", points=None, probes=()):
     """VC for each target frequency from two kicked runs below threshold, OUT's rest offset, the log,
     the measured points and the rest values of probes in the first run.
 
-    points are the two VC values of the runs.
+    points are the two VC values of the runs, law_points() unless given.
     """
+    points = points or law_points()
     runs = [dict(vc=round(vc, 4), **fixture.code_params(LAW_CODE)) for vc in points]
     ((_, f1, offset), (_, f2, _)), output, rest = simulate("law", runs, growth_needed=False, after=after,
                                                           probes=probes)
