@@ -6,8 +6,8 @@ cintone VCR matching: G(R1)/G(R2) of the drawn core's two resistors
 * +-1 mV about VCM, and the difference of the two operating points takes the
 * junction leakage out.
 * The control is set as VC - VDD/2, the variable that the conductance follows.
-* 0.45 V lies below 1.0 MHz at ff_hot (C1 = C2 low) and 0.76 V above 2.2 MHz
-* at ss_cold (C1 = C2 high), so the two points span the band at every corner.
+* The rows hold mismatch at ss_cold, where 0.64 V gives about 1.0 MHz and
+* 0.76 V about 2.2 MHz with C1 = C2 high, so the two points span its band.
 
 vsup vdd 0 {vdd}
 vcm vcm 0 {0.5*vdd}
@@ -21,10 +21,10 @@ vz z 0 {0.5*vdd+dv}
 vw w 0 {0.5*vdd+dv}
 xcore x x y z w w vc vcb vcm ib en vdd 0 osc_core
 
-.param vcu=0.45 dv=1m
+.param vcu=0.64 dv=1m
 
 .control
-* conductances at VC - VDD/2 = 0.45 V
+* conductances at VC - VDD/2 = 0.64 V
 alterparam dv = 1m
 reset
 op
