@@ -95,11 +95,11 @@ MOS = [
 # res_high_po: name, ends, l, segments (w is 0.35 um throughout)
 RES = [
     ("xx.xrl", "g_x d1_x", 215, 22),
-    ("xw.xrl", "g_f d1_f", 129, 16),
-    ("xexp.xrs", "sa sb", 16, 1),
-    ("xexp.xrla", "oa lb", 216, 11),
-    ("xexp.xrlb", "ob lb", 216, 11),
-    ("xexp.xrlr", "od lb", 216, 11),
+    ("xw.xrl", "d1_f g_f", 129, 12),
+    ("xexp.xrs", "sa sb", 16, 4),
+    ("xexp.xrla", "oa lb", 216, 14),
+    ("xexp.xrlb", "ob lb", 216, 14),
+    ("xexp.xrlr", "od lb", 216, 14),
 ]
 
 # MIM capacitors: name, top bottom, w, l
@@ -111,32 +111,33 @@ EXPANDER = [*[f"xexp.xqr{n}:{part}" for n in range(1, 5) for part in (0, 1)],
             "xexp.xup:0", "xexp.xdown:0", "xexp.xdown:1", "xexp.xup:1",
             *[f"xexp.xqr{n}:{part}" for n in range(5, 9) for part in (0, 1)]]
 
-# Tiers from the bottom up, each a line of rows from the left. A row is kind, body net,
-# widest finger and pieces in placement order; a piece is NAME or NAME:PART. The VCR rows
-# and the pairs are common centroid. The follower's nmos row sits one tier below its flipped
-# input pair, so g_f and d1_f stay in one channel; with the two side by side the extracted
-# follower margin fell to 44 degrees at ss_cold.
+# Tiers from the bottom up, each a line of rows from the left; a list of rows is a column,
+# stacked upwards at one x. A row is kind, body net, widest finger, pieces in placement order
+# and whether it is flipped; a piece is NAME or NAME:PART. The VCR rows and the pairs are
+# common centroid. Each input pair is flipped and sits straight above its nmos row, so the
+# gain node, the mirror node, the gain resistor and the output gates meet in one short stretch
+# of the channel between them. With the X pair a tier away from its load, g_x and d1_x ran
+# 100 um and carried about 30 fF each.
 TIERS = [
     [("nmos_iso", "vcm", 2, ["xr1.xn1", "xr2.xn1", "xr2.xn2", "xr1.xn2"]),
-     ("nmos", "vss", 4, ["xw.xrl", "xw.xld1", "xw.xld2", "xw.xout"])],
+     ("nmos", "vss", 4, ["xx.xxcn", "xx.xout", "xx.xzout", "xx.xzcn", "xx.xld2", "xx.xrl", "xx.xld1"]),
+     ("nmos", "vss", 4, ["xw.xld1", "xw.xrl", "xw.xld2", "xw.xout"])],
     [("pmos", "vcm", 7, ["xr1.xp1", "xr2.xp1", "xr2.xp2", "xr1.xp2"]),
-     ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True),
-     ("pmos", "tail_x", 8, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"])],
-    [("nmos", "vss", 4, ["xx.xrl", "xx.xld1", "xx.xld2", "xx.xout", "xx.xzout", "xx.xxcn", "xx.xzcn",
-                         "xnref", "xncas", "xnpcas"], True),
-     ("mim", None, None, ["xdc.xcint", "xexp.xcm"])],
-    [("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"]),
-     ("nmos", "vss", 4, ["xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0", "xdc.xinb:1", "xdc.xina:1",
-                         "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn", "xdc.xswn", "xexp.xmds",
-                         "xexp.xmzs", "xexp.xmzc"])],
-    [("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"])],
-    [("pmos", "vdd", 8, ["xw.xtail", "xw.xsrc", "xx.xtail", "xx.xsrc", "xx.xzsrc", "xx.xxcp", "xx.xzcp",
-                         "xpb", "xpref", "xpcas", "xppcas"])],
-    [("pmos", "vdd", 8, ["xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs", "xdc.xeinvp",
-                         "xdc.xswp"])],
+     ("pmos", "tail_x", 10, ["xx.xin1:0", "xx.xin2:0", "xx.xin2:1", "xx.xin1:1"], True),
+     ("pmos", "tail_f", 10, ["xw.xin1:0", "xw.xin2:0", "xw.xin2:1", "xw.xin1:1"], True)],
+    [("pmos", "vdd", 8, ["xpb", "xpref", "xpcas", "xppcas", "xx.xsrc", "xx.xxcp", "xx.xzcp", "xx.xzsrc",
+                         "xx.xtail", "xw.xtail", "xw.xsrc"])],
     [("pmos", "vdd", 8, ["xexp.xta", "xexp.xina:0", "xexp.xinb:0", "xexp.xinb:1", "xexp.xina:1", "xexp.xtb",
                          "xexp.xtr", "xexp.xinr", "xexp.xmd", "xexp.xmc", "xexp.xmcc", "xexp.xqs",
                          "xexp.xinvl"])],
+    [("nmos", "vss", 4, ["xexp.xlb", *EXPANDER, "xexp.xfol", "xexp.xinv", "xexp.xbleed"])],
+    [("nmos", "vss", 4, ["xnref", "xncas", "xnpcas", "xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0",
+                         "xdc.xinb:1", "xdc.xina:1", "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn",
+                         "xdc.xswn", "xexp.xmds", "xexp.xmzs", "xexp.xmzc"])],
+    [("mim", None, None, ["xdc.xcint", "xexp.xcm"]),
+     [("pmos", "vdd", 8, ["xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs",
+                          "xdc.xeinvp", "xdc.xswp"], True),
+      ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"])]],
 ]
 
 # High-impedance nodes of the two loops, kept apart from other tracks
@@ -175,6 +176,9 @@ RES_GAP = 1.6
 MIM_GAP = 4.0
 ROW_GAP = 2.5
 ISO_GAP = 6.5
+ISO_CLEAR = 7.4
+ROW_EDGE = 0.5
+QUIET_CLEAR = 4.0
 
 
 def snap(value):
@@ -484,12 +488,15 @@ def draw_mos_row(drawing, row, table, x, y):
         drawing.mirror = (box[1] + box[3]) / 2
     pins, left, previous = [], x, None
     for name, device, count, finger in plan:
+        # align every piece to the row's inner edge, so drain and gate stubs stay short
         if device is None:
             # in a device row the implant reaches the ring's, so the two merge
-            new, width, _ = draw_resistor(drawing, left, y, resistors[name], ends_up=True, implant=0.5)
+            lift = above - res_size(resistors[name])[1]
+            new, width, _ = draw_resistor(drawing, left, y + lift, resistors[name], ends_up=True, implant=0.5)
             key = name
         else:
-            new, width, _ = draw_mos(drawing, left, y, device["kind"], device["nets"], finger, device["l"],
+            lift = above - (finger + 1.30 + GATE_RISE)
+            new, width, _ = draw_mos(drawing, left, y + lift, device["kind"], device["nets"], finger, device["l"],
                                      count, device["units"])
             key = (device["kind"], tuple(device["nets"][:3]), finger)
         if key == previous:
@@ -538,92 +545,153 @@ def left_reach(row):
     return RING_MARGIN + TAP + (2.0 if row.kind == "nmos_iso" else 0.18 if row.kind == "pmos" else 0.0)
 
 
+def place(drawing, row, table, x, y):
+    """Draw one row with its lowest edge at y; returns the boxes it occupies."""
+    _, below, above = row_extent(row, table)
+    if row.kind == "res":
+        base = y + 1.0 + TAP + 0.2
+        pins, right = draw_res_row(drawing, row, x, base)
+        pin, bound = draw_ring(drawing, x - 1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
+        pins.append(pin)
+        occupied = [bound]
+    elif row.kind == "mim":
+        pins, left, occupied = [], x, []
+        for name in row.pieces:
+            new, right = draw_mim(drawing, left, y, mim_table()[name])
+            pins += new
+            length = mim_table()[name][3]
+            occupied.append((left + 0.36, y, right, y + 4.0 + length + 0.14))
+            left = right + MIM_GAP
+        bound = (x, y, right, y + above)
+    else:
+        base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
+        pins, bound = draw_mos_row(drawing, row, table, x, base)
+        occupied = [bound]
+    row.pins, row.bound = pins, bound
+    row.quiet = any(pin.net in QUIET for pin in pins)
+    return occupied
+
+
 def stack(drawing, tiers, table, counts):
-    """Draw the tiers from the bottom up, each a line of rows, with room for counts[k] tracks in the
-    channel below tier k. Returns the channels, the outer box of every row and the MIM spans of each tier."""
-    y, channels, boxes, plates = 0.0, [], [], []
+    """Draw the tiers from the bottom up, each a line of rows or columns of rows, with counts[k]
+    lanes in the channel below tier k. Returns the channels, the span of every tier, the boxes
+    that devices and rings occupy and the MIM spans of each tier."""
+    y, channels, spans, boxes, plates = 0.0, [], [], [], []
     for index, tier in enumerate(tiers):
         # keep unrelated n-wells off the deep n-well, and metal 3 off the MIM bottom plate
-        after_iso = index and any(row.kind == "nmos_iso" for row in tiers[index - 1])
-        low = CHANNEL_MARGIN + (6.0 if after_iso else 0.0)
-        high = CHANNEL_MARGIN + (1.6 if any(row.kind == "mim" for row in tier) else 0.0)
-        height = max(CHANNEL_MIN, counts[index] * TRACK_PITCH + low + high)
-        channels.append((y, y + height, low))
+        after_iso = index and any(row.kind == "nmos_iso" for item in tiers[index - 1] for row in item)
+        high = CHANNEL_MARGIN + (1.6 if any(row.kind == "mim" for item in tier for row in item) else 0.0)
+        height = max(CHANNEL_MIN, counts[index] * TRACK_PITCH + CHANNEL_MARGIN + high,
+                     ISO_CLEAR if after_iso else 0.0)
+        channels.append((y, y + height, CHANNEL_MARGIN))
         y += height
-        top, cursor, spans, previous = y, 0.0, [], None
-        for row in tier:
+        top, cursor, mims, previous = y, 0.0, [], None
+        for item in tier:
+            kinds = {row.kind for row in item}
             # part a deep n-well from its neighbours by more than the n-well space
-            gap = ISO_GAP if previous == "nmos_iso" or row.kind == "nmos_iso" else ROW_GAP
-            x = cursor + (gap if previous else 0.0) + left_reach(row)
-            _, below, above = row_extent(row, table)
-            if row.kind == "res":
-                base = y + 1.0 + TAP + 0.2
-                pins, right = draw_res_row(drawing, row, x, base)
-                pin, bound = draw_ring(drawing, x - 1.0, base - 1.0, right + 1.0, base + above + 1.0, "p", row.body)
-                pins.append(pin)
-                boxes.append(bound)
-            elif row.kind == "mim":
-                pins, left = [], x
-                for name in row.pieces:
-                    new, right = draw_mim(drawing, left, y, mim_table()[name])
-                    pins += new
-                    width, length = mim_table()[name][2:]
-                    boxes.append((left + 0.36, y, right, y + 4.0 + length + 0.14))
-                    left = right + MIM_GAP
-                bound = (x, y, right, y + above)
-                spans.append((x, right))
-            else:
-                base = y + below + RING_MARGIN + TAP + 0.2 + (3.6 if row.kind == "nmos_iso" else 0.0)
-                pins, bound = draw_mos_row(drawing, row, table, x, base)
-                boxes.append(bound)
-            row.pins = pins
-            top = max(top, bound[3])
-            cursor, previous = bound[2], row.kind
-        plates.append(spans)
+            gap = ISO_GAP if previous and "nmos_iso" in previous | kinds else ROW_GAP
+            x = cursor + (gap if previous else 0.0) + max(left_reach(row) for row in item)
+            # a column stacks its rows upwards at one x
+            floor, right = y, cursor
+            for row in item:
+                boxes += place(drawing, row, table, x, floor)
+                if row.kind == "mim":
+                    mims.append((row.bound[0], row.bound[2]))
+                floor = row.bound[3] + ROW_GAP
+                right = max(right, row.bound[2])
+                top = max(top, row.bound[3])
+            cursor, previous = right, kinds
+        plates.append(mims)
+        spans.append((y, top))
         y = top
     channels.append((y, y + max(CHANNEL_MIN, counts[-1] * TRACK_PITCH + 2 * CHANNEL_MARGIN), CHANNEL_MARGIN))
-    return channels, boxes, plates
+    return channels, spans, boxes, plates
 
 
 def build():
     table = mos_table()
-    tiers = [[Row(*entry) for entry in tier] for tier in TIERS]
+    tiers = [[[Row(*entry) for entry in item] if isinstance(item, list) else [Row(*item)] for item in tier]
+             for tier in TIERS]
 
     # find the lanes of each channel on a scratch drawing, then draw with channels that hold them
-    channels, _, plates = stack(Drawing(), tiers, table, [0] * (len(tiers) + 1))
-    counts = route(Drawing(), tiers, channels, plates, lanes_only=True)
+    channels, spans, _, plates = stack(Drawing(), tiers, table, [0] * (len(tiers) + 1))
+    counts = route(Drawing(), tiers, channels, spans, plates, lanes_only=True)
     drawing = Drawing()
-    channels, boxes, plates = stack(drawing, tiers, table, counts)
-    route(drawing, tiers, channels, plates)
+    channels, spans, boxes, plates = stack(drawing, tiers, table, counts)
+    again = route(drawing, tiers, channels, spans, plates)
+    if again != counts:
+        raise SystemExit(f"channel lanes changed between passes: {counts} against {again}")
     return drawing, boxes
+
+
+def rows_of(tier):
+    return [row for item in tier for row in item]
 
 
 def channel_pins(tiers):
     """Pins of each channel: channel k lies below tier k."""
     found = [[] for _ in range(len(tiers) + 1)]
     for index, tier in enumerate(tiers):
-        for row in tier:
+        for row in rows_of(tier):
             for pin in row.pins:
                 found[index if pin.side == "bottom" else index + 1].append(pin)
     return found
 
 
-def route(drawing, tiers, channels, plates, lanes_only=False):
-    """Stubs, tracks and spines; with lanes_only, just the lane count of each channel."""
+class Lane:
+    """One track height: the spans taken on it, each with the clearance it asks of others."""
+
+    def __init__(self, y, channel=True):
+        self.y, self.channel, self.taken = y, channel, []
+
+    def fits(self, a, b, clear):
+        return all(b + max(clear, other) < x0 or a - max(clear, other) > x1 for x0, x1, other, _ in self.taken)
+
+    def take(self, a, b, clear, quiet=False):
+        self.taken.append((a, b, clear, quiet))
+
+
+def row_lanes(tiers, spans, index):
+    """Lanes over the rows next to channel index: the upper half of the tier below and the lower
+    half of the tier above. Rows that carry quiet nets and MIM plates are kept clear of them."""
+    lanes = []
+    for tier, upper in ((index - 1, False), (index, True)):
+        if not 0 <= tier < len(tiers):
+            continue
+        bottom, top = spans[tier]
+        middle = (bottom + top) / 2
+        heights = []
+        for step in range(1000):
+            y = bottom + ROW_EDGE + (step + 0.5) * TRACK_PITCH if upper else top - ROW_EDGE - (step + 0.5) * TRACK_PITCH
+            if (y + TRACK_PITCH / 2 > middle) if upper else (y - TRACK_PITCH / 2 < middle):
+                break
+            heights.append(y)
+        keep_out = [row.bound for row in rows_of(tiers[tier]) if row.quiet or row.kind == "mim"]
+        for y in heights:
+            lane = Lane(y, channel=False)
+            for x0, y0, x1, y1 in keep_out:
+                if y0 - 1.0 < y < y1 + 1.0:
+                    lane.take(x0, x1, 1.0)
+            lanes.append(lane)
+    return lanes
+
+
+def route(drawing, tiers, channels, spans, plates, lanes_only=False):
+    """Stubs, tracks and spines; returns the lanes that each channel needs beside those over the rows."""
     pins_of = channel_pins(tiers)
 
     # give each net that spans channels a metal 4 spine
-    spans = {}
+    reach = {}
     for index, pins in enumerate(pins_of):
         for pin in pins:
-            spans.setdefault(pin.net, []).append((index, (pin.x0 + pin.x1) / 2))
+            reach.setdefault(pin.net, []).append((index, (pin.x0 + pin.x1) / 2))
     spines, taken = {}, []
-    for net in sorted(spans, key=lambda net: -len(spans[net])):
-        used = sorted({index for index, _ in spans[net]})
+    for net in sorted(reach, key=lambda net: -len(reach[net])):
+        used = sorted({index for index, _ in reach[net]})
         if len(used) < 2:
             continue
         low, high = used[0], used[-1]
-        centre = sorted(x for _, x in spans[net])[len(spans[net]) // 2]
+        centre = sorted(x for _, x in reach[net])[len(reach[net]) // 2]
         slot = round(centre / SPINE_PITCH)
         candidates = sorted(range(0, 1000), key=lambda slot_: abs(slot_ - slot))
 
@@ -637,7 +705,7 @@ def route(drawing, tiers, channels, plates, lanes_only=False):
         taken.append((candidate, low, high))
         spines[net] = (candidate * SPINE_PITCH, low, high)
 
-    # lay the tracks of each channel, sharing a track between nets that do not overlap
+    # lay the tracks of each channel
     track_y, lane_counts = {}, []
     for index, pins in enumerate(pins_of):
         bottom, top, low = channels[index]
@@ -649,34 +717,48 @@ def route(drawing, tiers, channels, plates, lanes_only=False):
             if net in spines and spines[net][1] <= index <= spines[net][2]:
                 x = spines[net][0]
                 extent[net] = (min(a, x - 0.3), max(b, x + 0.3))
-        # quiet nets take the lowest lanes, one each, and an empty lane parts them from the rest
-        quiet = sorted(net for net in extent if net in QUIET)
-        for lane, net in enumerate(quiet):
-            track_y[index, net] = lane
-        first = len(quiet) + 1 if quiet else 0
-        lanes = []
+        track_y[index, "extent"] = extent
+        inside = []
+
+        def channel_lane(number):
+            while len(inside) <= number:
+                inside.append(Lane(bottom + low + (len(inside) + 0.5) * TRACK_PITCH))
+            return inside[number]
+
+        # quiet nets take the lowest lanes of the channel, away from every other track
+        for net in sorted(net for net in extent if net in QUIET):
+            a, b = extent[net]
+            number = 0
+            while not channel_lane(number).fits(a, b, QUIET_CLEAR):
+                number += 1
+            channel_lane(number).take(a, b, QUIET_CLEAR, quiet=True)
+            track_y[index, net] = channel_lane(number)
+
+        # the lane above a quiet track stays clear of it
+        for number in range(len(inside) if inside else 0, 0, -1):
+            for a, b, _, quiet in list(channel_lane(number - 1).taken):
+                if quiet:
+                    channel_lane(number).take(a, b, QUIET_CLEAR)
+
+        # other nets go over the rows first, then into the channel
+        over = row_lanes(tiers, spans, index)
         for net in sorted((net for net in extent if net not in QUIET), key=lambda net: extent[net][0]):
             a, b = extent[net]
-            for lane, ends in enumerate(lanes):
-                if ends < a - 0.6:
-                    lanes[lane] = b
-                    break
-            else:
-                lanes.append(b)
-                lane = len(lanes) - 1
-            track_y[index, net] = first + lane
-        lane_counts.append(first + len(lanes))
+            lane = next((lane for lane in over + inside if lane.fits(a, b, 0.6)), None)
+            if lane is None:
+                lane = channel_lane(len(inside))
+            lane.take(a, b, 0.6)
+            track_y[index, net] = lane
+        lane_counts.append(len(inside))
         for net in extent:
-            track_y[index, net] = bottom + low + (track_y[index, net] + 0.5) * TRACK_PITCH
-        track_y[index, "extent"] = extent
+            track_y[index, net] = track_y[index, net].y
     if lanes_only:
         return lane_counts
 
-    # drop a metal 2 stub from every pin to its track
+    # drop a metal 2 stub from every pin to its track; stubs may pass over rows, so they share one plan
+    stubs = {}
     for index, pins in enumerate(pins_of):
         extent = track_y[index, "extent"]
-        stubs = {}
-        reach = set(extent)
         for pin in sorted(pins, key=lambda pin: pin.x1 - pin.x0):
             ty = track_y[index, pin.net]
             low, high = sorted((pin.y, ty))
@@ -710,7 +792,7 @@ def route(drawing, tiers, channels, plates, lanes_only=False):
                 drawing.box("met3", x - 0.3, pin.y - 0.3, x + 0.3, pin.y + 0.9)
                 drawing.square("via2", x, pin.y, 0.2)
                 drawing.square("via3", x, pin.y + 0.55, 0.2)
-        for net in reach:
+        for net in extent:
             ty = track_y[index, net]
             a = min(pin.x for pin in pins if pin.net == net) - 0.3
             b = max(pin.x for pin in pins if pin.net == net) + 0.3
@@ -726,6 +808,7 @@ def route(drawing, tiers, channels, plates, lanes_only=False):
 
     for net, (x, low, high) in spines.items():
         drawing.box("met4", x - SPINE_WIDTH / 2, track_y[low, net] - 0.25, x + SPINE_WIDTH / 2, track_y[high, net] + 0.25)
+    return lane_counts
 
 
 def main():
@@ -735,7 +818,12 @@ def main():
     drawing, boxes = build()
     drawing.layout.write(str(out))
     box = drawing.top.dbbox()
-    used = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
+
+    # count overlapping boxes once
+    occupied = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        occupied.insert(db.Box(*(round(value / drawing.layout.dbu) for value in (x0, y0, x1, y1))))
+    used = occupied.merged().area() * drawing.layout.dbu ** 2
     print(f"wrote {out} ({box.width():.1f} x {box.height():.1f} um)")
     print(f"device and ring area {used:.0f} um2 of a {box.width() * box.height():.0f} um2 box, "
           f"{100 * (1 - used / (box.width() * box.height())):.1f}% empty")

@@ -27,6 +27,8 @@ for layer in view.each_layer():
     if layer.source_datatype in (5, 13, 16) or layer.source_layer in (86, 95, 93, 94, 125):
         layer.visible = False
 
-# save a picture small enough to commit
-view.save_image_with_options(PNG, 560, 1060, 0, 0, 0, db.DBox(), False)
+# save a picture small enough to commit, 560 pixels wide at the core's own aspect
+box = view.active_cellview().layout().top_cell().dbbox()
+height = round(560 * box.height() / box.width()) + 40
+view.save_image_with_options(PNG, 560, height, 0, 0, 0, db.DBox(), False)
 print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
