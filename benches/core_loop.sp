@@ -39,7 +39,9 @@ let dbw = db(lgw)
 let phw = 180/pi*cph(lgw)
 meas ac ugf_w when dbw=0 fall=1
 meas ac ph_w find phw when dbw=0 fall=1
-let follower_pm_deg = 180 + ph_w
+* The margin wraps into -180 to 180 degrees, because the continuous phase can
+* start a turn away at the lowest frequency, where the DC loop inside the core acts
+let follower_pm_deg = (180 + ph_w) - 360*floor((180 + ph_w + 180)/360)
 let follower_ugf_mhz = ugf_w/1e6
 print follower_pm_deg follower_ugf_mhz
 .endc

@@ -123,11 +123,13 @@ meas ac zv1 find vm(vz) at=1e6
 meas ac zv15 find vm(vz) at=1.5e6
 meas ac zv2 find vm(vz) at=2e6
 
-let pm_x0 = 180 + ph_x0
-let pm_x31 = 180 + ph_x31
+* Margins wrap into -180 to 180 degrees, because the continuous phase can start
+* a turn away at the lowest frequency, where the DC loop inside the core acts
+let pm_x0 = (180 + ph_x0) - 360*floor((180 + ph_x0 + 180)/360)
+let pm_x31 = (180 + ph_x31) - 360*floor((180 + ph_x31 + 180)/360)
 let xbuffer_pm_deg = (pm_x0 + pm_x31 - abs(pm_x0 - pm_x31))/2
-let follower_pm_deg = 180 + ph_w
-let vcm_pm_deg = 180 + ph_v
+let follower_pm_deg = (180 + ph_w) - 360*floor((180 + ph_w + 180)/360)
+let vcm_pm_deg = (180 + ph_v) - 360*floor((180 + ph_v + 180)/360)
 let xbuffer_ugf_mhz = ugf_x31/1e6
 let follower_ugf_mhz = ugf_w/1e6
 let vcm_ugf_mhz = ugf_v/1e6

@@ -59,7 +59,7 @@ MOS = [
     ("xdc.xlsrc", "pfet_lvt", "nlow ib vdd vdd", 1, 1, 1, 1),
     ("xdc.xlref", "nfet", "nlow nlow vss vss", 0.42, 2, 1, 1),
     ("xdc.xt", "nfet", "tail_dc nlow vss vss", 0.42, 2, 1, 12),
-    ("xdc.xina", "nfet_lvt", "da w tail_dc vss", 8, 4, 2, 1),
+    ("xdc.xina", "nfet_lvt", "da wf tail_dc vss", 8, 4, 2, 1),
     ("xdc.xinb", "nfet_lvt", "vi vcm tail_dc vss", 8, 4, 2, 1),
     ("xdc.xlda", "pfet_lvt", "da da vdd vdd", 2, 16, 1, 1),
     ("xdc.xldb", "pfet_lvt", "vi da vdd vdd", 2, 16, 1, 1),
@@ -100,10 +100,11 @@ RES = [
     ("xexp.xrla", "oa lb", 216, 14),
     ("xexp.xrlb", "ob lb", 216, 14),
     ("xexp.xrlr", "od lb", 216, 14),
+    ("xdc.xrf", "w wf", 540, 18),
 ]
 
 # MIM capacitors: name, top bottom, w, l
-MIM = [("xdc.xcint", "vi vss", 27.4, 27.4), ("xexp.xcm", "vg rd", 10, 10)]
+MIM = [("xdc.xcint", "vi vss", 27.4, 27.4), ("xdc.xcf", "wf vss", 24, 42.7), ("xexp.xcm", "vg rd", 10, 10)]
 
 # Expander devices A B B A between halves of their replicas, all in equal fingers. The
 # balance of up and down sets the second harmonic at Z.
@@ -134,10 +135,10 @@ TIERS = [
     [("nmos", "vss", 4, ["xnref", "xncas", "xnpcas", "xdc.xlref", "xdc.xt", "xdc.xina:0", "xdc.xinb:0",
                          "xdc.xinb:1", "xdc.xina:1", "xdc.xtrim", "xdc.xtrimc", "xdc.xprd", "xdc.xeinvn",
                          "xdc.xswn", "xexp.xmds", "xexp.xmzs", "xexp.xmzc"])],
-    [("mim", None, None, ["xdc.xcint", "xexp.xcm"]),
+    [("mim", None, None, ["xdc.xcint", "xdc.xcf", "xexp.xcm"]),
      [("pmos", "vdd", 8, ["xdc.xlsrc", "xdc.xlda", "xdc.xldb", "xdc.xfix", "xdc.xfixc", "xdc.xprs",
                           "xdc.xeinvp", "xdc.xswp"], True),
-      ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr"])]],
+      ("res", "vss", None, ["xexp.xrs", "xexp.xrla", "xexp.xrlb", "xexp.xrlr", "xdc.xrf"])]],
 ]
 
 # High-impedance nodes of the two loops, kept apart from other tracks

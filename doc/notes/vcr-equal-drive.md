@@ -31,13 +31,15 @@ Each is one `signoff sim` run with `--samples 0 -j 1` (vcr at ss_cold with `--sa
 | VC for 78 uS | 1.601 V | 1.567 V | 1.634 V |
 | vcr.ratio_high_pct, sigma over 40 seeds at 0.76 V | | 0.42% | |
 | vcr.ratio_low_pct, sigma over 40 seeds at 0.45 V | | 2.37% (missed) | |
+| vcr.ratio_low_pct, sigma over 40 seeds at 0.64 V | | 0.96% | |
 | loop.xbuffer_pm_deg | 47.7 | 45.8 | 52.0 |
 | loop.follower_pm_deg | 50.2 | 47.3 | 55.2 |
 | loop.vcm_pm_deg | 63.1 | 67.2 | 60.0 |
 
-## Still open
-The matching bench's two points are VC - VDD/2 = 0.45 and 0.76 V, which lie outside the band at every corner (1.0 MHz at ff_hot with the MIM low needs about 0.46 V, and 2.2 MHz at ss_cold with the MIM high 0.757 V). At ss_cold 0.45 V gives only 2.8 uS, in weak inversion, so vcr_ratio_low misses with a sigma of 2.37%. The band at ss_cold starts near 0.63 V, where the sigma is 1.2% on the schematic (0.62 V, 40 seeds). No fix yet.
+## Matching points
+The matching bench first took its points at VC - VDD/2 = 0.45 and 0.76 V, the ends of the band over all three corners (1.0 MHz at ff_hot with the MIM low needs about 0.46 V, and 2.2 MHz at ss_cold with the MIM high 0.757 V). Its rows hold mismatch at ss_cold alone, where 0.45 V gives only 2.8 uS, in weak inversion, so vcr_ratio_low missed with a sigma of 2.37%. The points are now 0.64 and 0.76 V, the ends of the band at ss_cold, where the sigma over 40 seeds is 0.96% and 0.53% (`signoff sim signoff/cintone.toml vcr --corner ss_cold --samples 40`).
 
+## Still open
 The X buffer's margin at ss_cold is 45.8 degrees, 2.9 degrees below the previous layout. Rows placed side by side moved the follower's margin as well: with its nmos row beside its input pair the extracted core_loop margin fell to 44 degrees at ss_cold, so the follower's nmos row is kept one tier below the pair.
 
 The core is now drawn in tiers of rows placed side by side, 116.5 by 223.3 um (26011 um2) in place of 159 by 278 um. Its devices and rings (each row's outer ring box, and the MIM plates with their tabs) take 9404 um2, so 63.8% of the box is still empty against the third aimed at. The metal 3 channels between tiers take about 100 um of the height, and a denser core needs tracks over the rows or rows two devices high.
