@@ -100,7 +100,7 @@ RES = [
     ("xexp.xrla", "oa lb", 216, 14),
     ("xexp.xrlb", "ob lb", 216, 14),
     ("xexp.xrlr", "od lb", 216, 14),
-    ("xdc.xrf", "w wf", 540, 18),
+    ("xdc.xrf", "z wf", 540, 18),
 ]
 
 # MIM capacitors: name, top bottom, w, l

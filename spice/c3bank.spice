@@ -19,11 +19,11 @@ xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 * Every capacitor is the same 0.15 pF unit (8.51 x 8.51 um) so that the fixed part and
 * the code steps track over the MIM spread. One code is 1.15% of C3 at threshold.
 
-* fixed part, 59 units (8.85 pF)
+* fixed part, 55 units (8.25 pF)
 * Each unit moves the start-up threshold by about one code. The count puts the
-* thresholds near 12, 15 and 18 at ss_cold, tt and ff_hot, with the window three
-* to five codes above, so the in-window codes of every corner and of the mismatch
-* spread stay inside the bank. The off sections still leave about 0.1 pF at code 0
+* thresholds near 10, 16 and 21 at ss_cold, tt and ff_hot, so that the lowest
+* code reaching VTHL plus the guard stays inside the bank for the mismatch
+* spread at every corner. The off sections still leave about 0.1 pF at code 0
 * through their switch and plate parasitics.
 xfixed0 x vss c3bank_ten
 xfixed1 x vss c3bank_ten
@@ -35,10 +35,6 @@ xsingle1 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsingle2 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsingle3 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsingle4 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle5 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle6 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle7 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle8 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * code4 section, 16 units
 xcap4_0 x plate4 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
