@@ -19,7 +19,7 @@ xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 * Every capacitor is the same 0.15 pF unit (8.51 x 8.51 um) so that the fixed part and
 * the code steps track over the MIM spread. One code is 1.15% of C3 at threshold.
 
-* fixed part, 55 units (8.25 pF)
+* fixed part, 63 units (9.45 pF)
 * Each unit moves the start-up threshold by about one code. The count puts the
 * thresholds near 10, 16 and 21 at ss_cold, tt and ff_hot, so that the lowest
 * code reaching VTHL plus the guard stays inside the bank for the mismatch
@@ -30,11 +30,10 @@ xfixed1 x vss c3bank_ten
 xfixed2 x vss c3bank_ten
 xfixed3 x vss c3bank_ten
 xfixed4 x vss c3bank_ten
+xfixed5 x vss c3bank_ten
 xsingle0 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsingle1 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xsingle2 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle3 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xsingle4 x vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * code4 section, 16 units
 xcap4_0 x plate4 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
