@@ -1,6 +1,6 @@
 """cintone measurements."""
 
-from .reading import bisection_level, edge_kick, overshoot
+from .reading import decisions, edge_kick, overshoot, stepped_level
 from .waveform import (
     Linearity,
     MeasureError,
@@ -21,7 +21,7 @@ from .waveform import (
 __all__ = [
     "Linearity",
     "MeasureError",
-    "bisection_level",
+    "decisions",
     "edge_kick",
     "overshoot",
     "frequency",
@@ -31,6 +31,7 @@ __all__ = [
     "load",
     "peaks",
     "settle_time",
+    "stepped_level",
     "thd",
     "thd_of",
     "worst_abs_error",

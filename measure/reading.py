@@ -1,7 +1,5 @@
 """Reading path measurements: edges of the detector clear and decision levels."""
 
-import math
-
 import numpy as np
 
 from .waveform import MeasureError, _arrays, _window, peaks
@@ -47,19 +45,55 @@ def overshoot(t, held, signal, t_edge, after):
     return float(held_win.max()) - top
 
 
-def bisection_level(low, high, start_low, start_high):
-    """Decision level from the last bracket of a bisection, and whether it reached a bracket end.
+def decisions(t, cmp, times, vdd):
+    """Comparator decisions read from CMP at the given times, True where CMP is high.
 
-    A level that reached an end lies outside the bracket searched, so the
-    end is only a bound.
+    A level between 20 and 80% of vdd is neither decision, so it fails.
     """
-    for name, value in (("low", low), ("high", high), ("start low", start_low), ("start high", start_high)):
-        if not math.isfinite(value):
-            raise MeasureError(f"bracket {name} is not finite")
-    if not start_low < start_high:
-        raise MeasureError(f"empty starting bracket {start_low:g} to {start_high:g}")
-    if not start_low <= low <= high <= start_high:
-        raise MeasureError(f"bracket {low:g} to {high:g} lies outside {start_low:g} to {start_high:g}")
-    width = start_high - start_low
-    at_end = low - start_low < 1e-9 * width or start_high - high < 1e-9 * width
-    return 0.5 * (low + high), at_end
+    t, cmp = _arrays(t, cmp)
+    if not np.all(np.isfinite(cmp)):
+        raise MeasureError("a CMP value is not finite")
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no decision times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"decision times {times.min():g} to {times.max():g} s outside the record "
+                           f"{t[0]:g} to {t[-1]:g} s")
+    levels = np.interp(times, t, cmp)
+    unclear = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if np.any(unclear):
+        index = int(np.argmax(unclear))
+        raise MeasureError(f"CMP at {levels[index]:.3f} V at {times[index]:g} s is neither high nor low")
+    return levels > 0.5 * vdd
+
+
+def stepped_level(amplitudes, highs, resolution):
+    """Decision level of a stepped record, and the width of the bracket that holds it.
+
+    The level is the middle of the highest amplitude read low and the
+    lowest read high, whatever the order of the steps. A record with no
+    flip, a low read above a high, or a bracket wider than the resolution
+    fails.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    highs = np.asarray(highs)
+    if amplitudes.ndim != 1 or amplitudes.shape != highs.shape:
+        raise MeasureError(f"{amplitudes.size} amplitudes against {highs.size} decisions")
+    if not np.all(np.isfinite(amplitudes)):
+        raise MeasureError("an amplitude is not finite")
+    if highs.dtype != bool:
+        raise MeasureError(f"decisions of type {highs.dtype}, not true or false")
+    if not resolution > 0:
+        raise MeasureError(f"resolution {resolution:g}")
+    if highs.all() or not highs.any():
+        state = "high" if highs.any() else "low"
+        raise MeasureError(f"CMP never flips: {state} at every step from {amplitudes.min():g} "
+                           f"to {amplitudes.max():g}")
+    top_low = float(amplitudes[~highs].max())
+    bottom_high = float(amplitudes[highs].min())
+    if top_low >= bottom_high:
+        raise MeasureError(f"CMP reads low at {top_low:g} but high at {bottom_high:g}")
+    width = bottom_high - top_low
+    if width > resolution * (1 + 1e-6):
+        raise MeasureError(f"bracket {top_low:g} to {bottom_high:g} is wider than {resolution:g}")
+    return 0.5 * (top_low + bottom_high), width

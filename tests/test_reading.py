@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, bisection_level, edge_kick, overshoot
+from measure import MeasureError, decisions, edge_kick, overshoot, stepped_level
 
 EDGE = 5e-6
 
@@ -84,29 +84,81 @@ def test_overshoot_rejects_bad_input():
         overshoot(t, held, np.full_like(t, 0.9), EDGE, 20e-6)
 
 
-# bisection_level
+# decisions
 
-def test_level_from_the_last_bracket():
-    print("bisection: the level is the middle of the last bracket")
-    level, at_end = bisection_level(0.0560, 0.0564, 0.042, 0.072)
-    assert level == pytest.approx(0.0562)
-    assert not at_end
-
-
-def test_level_at_either_end_is_flagged():
-    print("bisection: a bracket that never moved off an end is a bound")
-    _, at_low = bisection_level(0.042, 0.0422, 0.042, 0.072)
-    _, at_high = bisection_level(0.0718, 0.072, 0.042, 0.072)
-    assert at_low and at_high
+def test_decisions_read_at_the_given_times():
+    print("decisions: CMP high from 3 us, read either side of the edge")
+    t = record(10e-6, 10001)
+    cmp = np.where(t > 3e-6, 1.8, 0.0)
+    assert list(decisions(t, cmp, [2.5e-6, 3.5e-6, 9e-6], 1.8)) == [False, True, True]
 
 
-def test_level_rejects_bad_brackets():
-    print("bisection: reversed, escaped and garbled brackets")
+def test_decisions_reject_bad_input():
+    print("decisions: a level between the rails, a garbled value and a time past the record")
+    t = record(10e-6, 10001)
     with pytest.raises(MeasureError):
-        bisection_level(0.06, 0.05, 0.042, 0.072)
+        decisions(t, np.full_like(t, 0.9), [5e-6], 1.8)
+    garbled = np.zeros_like(t)
+    garbled[10] = np.nan
     with pytest.raises(MeasureError):
-        bisection_level(0.04, 0.05, 0.042, 0.072)
+        decisions(t, garbled, [5e-6], 1.8)
     with pytest.raises(MeasureError):
-        bisection_level(float("nan"), 0.05, 0.042, 0.072)
+        decisions(t, np.zeros_like(t), [11e-6], 1.8)
     with pytest.raises(MeasureError):
-        bisection_level(0.05, 0.051, 0.072, 0.042)
+        decisions(t, np.zeros_like(t), [], 1.8)
+
+
+# stepped_level
+
+def staircase(start, step, count, level):
+    amplitudes = start + step * np.arange(count)
+    return amplitudes, amplitudes > level
+
+
+def test_level_of_a_rising_staircase():
+    print("stepped level: 0.5 mV steps up past 56.2 mV")
+    amplitudes, highs = staircase(0.0530, 0.0005, 12, 0.0562)
+    level, width = stepped_level(amplitudes, highs, 0.0005)
+    assert level == pytest.approx(0.05625, abs=1e-9)
+    assert width == pytest.approx(0.0005, abs=1e-9)
+
+
+def test_level_is_the_same_on_the_way_down():
+    print("stepped level: the same staircase read downward, and coarse steps ahead of fine ones")
+    amplitudes, highs = staircase(0.0530, 0.0005, 12, 0.0562)
+    assert stepped_level(amplitudes[::-1], highs[::-1], 0.0005)[0] == pytest.approx(0.05625, abs=1e-9)
+    coarse = [0.085, 0.0835, 0.082, 0.0805, 0.0810, 0.0815]
+    highs = [a > 0.0812 for a in coarse]
+    level, width = stepped_level(coarse, highs, 0.0005)
+    assert level == pytest.approx(0.08125, abs=1e-9)
+    assert width == pytest.approx(0.0005, abs=1e-9)
+
+
+def test_level_follows_the_sign_of_the_flip():
+    print("stepped level: a level below the threshold stays below it")
+    amplitudes, highs = staircase(0.040, 0.0005, 40, 0.0511)
+    level, _ = stepped_level(amplitudes, highs, 0.0005)
+    assert level - 0.057 == pytest.approx(-0.00575, abs=1e-9)
+
+
+def test_record_that_never_flips_fails():
+    print("stepped level: all low or all high is no level")
+    amplitudes, _ = staircase(0.050, 0.0015, 10, 0.0)
+    with pytest.raises(MeasureError):
+        stepped_level(amplitudes, np.zeros(10, dtype=bool), 0.0005)
+    with pytest.raises(MeasureError):
+        stepped_level(amplitudes, np.ones(10, dtype=bool), 0.0005)
+
+
+def test_garbled_record_fails():
+    print("stepped level: a low above a high, a coarse bracket, a lost decision and a garbled amplitude")
+    with pytest.raises(MeasureError):
+        stepped_level([0.0560, 0.0565, 0.0570], [True, False, True], 0.0005)
+    with pytest.raises(MeasureError):
+        stepped_level([0.0560, 0.0575], [False, True], 0.0005)
+    with pytest.raises(MeasureError):
+        stepped_level([0.0560, 0.0565, 0.0570], [False, True], 0.0005)
+    with pytest.raises(MeasureError):
+        stepped_level([0.0560, float("nan"), 0.0570], [False, True, True], 0.0005)
+    with pytest.raises(MeasureError):
+        stepped_level([0.0560, 0.0565], [0.0, 1.0], 0.0005)
