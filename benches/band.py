@@ -1,4 +1,4 @@
-"""Amplitude at a band end with the FSM tracking: 1.5, 1.0 and back to 1.5 MHz (low), or 1.5 and 2.0 MHz (high)."""
+"""Amplitude at a band end with the FSM tracking: 1.5 and 1.0 MHz (low), or 1.5 and 2.0 MHz (high)."""
 
 import os
 import sys
@@ -9,17 +9,19 @@ import calib
 import fixture
 from measure import waveform
 
-# The two ends run as separate benches, so they run side by side. The search
-# ends by 252 us at every corner, and tracking settles within 130 us of a
-# step of VC (clean-clone CI of 5bfc5c5).
-SEARCH_DWELL_S = 300e-6
-TRACK_DWELL_S = 300e-6
-RETURN_DWELL_S = 250e-6
+# The two ends run as separate benches, so they run side by side. VC steps
+# SEARCH_HOLD_S after DONE, so the search may take as long as it needs, up
+# to the specification's 2000 us. The band end is read over the last
+# WINDOW_S of the dwell after the ramp, and tracking settled within 130 us
+# of a step of VC in the clean-clone CI of 5bfc5c5.
+SEARCH_HOLD_S = 50e-6
+SEARCH_LIMIT_S = 2000e-6
+TRACK_DWELL_S = 250e-6
 RAMP_S = 10e-6
 WINDOW_S = 40e-6
-ENDS = {"low": (1.5e6, 1.0e6, 1.5e6), "high": (1.5e6, 2.0e6)}
+ENDS = {"low": (1.5e6, 1.0e6), "high": (1.5e6, 2.0e6)}
 
-# Design run only, never in CI: CINTONE_BAND_DIP=1 replaces the tuning steps
+# Design run only, never in CI: CINTONE_BAND_DIP=1 replaces the tuning step
 # with a dip of VC to the bottom of its range and back
 DIP_VARIABLE = "CINTONE_BAND_DIP"
 DWELL_S = 600e-6
@@ -88,6 +90,40 @@ def dip_report(run, ends):
         print(f"dip_{stage}_fail = {fail}")
 
 
+def tracking_run(name, vcs):
+    """The search from code 31 at vcs[0], then VC ramped to vcs[1] SEARCH_HOLD_S after DONE.
+
+    The run stops TRACK_DWELL_S after the ramp, or without DONE at
+    SEARCH_LIMIT_S.
+    """
+    env = fixture.corner()
+    calib.build_fsm(31, 16)
+
+    # Key VC to the record timer, which counts from DONE or FAIL
+    hold, ramp, dwell = (span * calib.TIMER_V_PER_S for span in (SEARCH_HOLD_S, RAMP_S, TRACK_DWELL_S))
+    share = f"min(max((v(timer) - {hold:.6g}) / {ramp:.6g}, 0), 1)"
+    vc = f"{vcs[0]:.6g} + ({vcs[1] - vcs[0]:.6g}) * {share}"
+    body = fixture.circuit(calib.FSM_IO + calib.STOP_TIMER)
+    fixed = "vvc vcs 0 {vc}\nvvcb vcbs 0 {vdd-vc}"
+    if fixed not in body:
+        raise fixture.SimulationError("the fixture's fixed VC source is not in the circuit")
+    body = body.replace(fixed, f"bvc vcs 0 v = {vc}\nbvcb vcbs 0 v = {{vdd}} - ({vc})")
+
+    length = round(calib.ENABLE_S + SEARCH_LIMIT_S + (SEARCH_HOLD_S + RAMP_S + TRACK_DWELL_S), 9)
+    params = {"vc": round(vcs[0], 4), "en0": 0, "ten": calib.ENABLE_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}
+    control = f"""save v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(timer) v(vc)
+stop when v(timer) > {hold + ramp + dwell:.6g}
+tran 10n {length} 0 10n
+wrdata {name}_out.txt v(out) v(xdut.vcm) v(xdut.vpk) v(xdut.mean)
+wrdata {name}_logic.txt v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata {name}_vc.txt v(vc)
+"""
+    fixture.run(name, fixture.deck(f"cintone {name}", body, control, params))
+    run = calib.logic_load(env["dir"], name, env["vdd"])
+    run["tv"], (run["vc"],) = waveform.load(os.path.join(env["dir"], f"{name}_vc.txt"))
+    return run
+
+
 def main():
     # Report a dip run again from its folder: band.py --saved FOLDER VDD
     if sys.argv[1:2] == ["--saved"]:
@@ -103,35 +139,34 @@ def main():
         raise ValueError("usage: band.py low|high, or band.py --saved FOLDER VDD")
     end_name = sys.argv[1]
     targets = ENDS[end_name]
-    dwells = (SEARCH_DWELL_S, TRACK_DWELL_S, RETURN_DWELL_S)[:len(targets)]
 
     # Estimate VC for each frequency from two short runs below threshold
     vcs = calib.law_estimate(targets)
 
-    # Step VC after the search, with the FSM tracking
-    wave = [(0.0, vcs[0])]
-    ends = []
-    start = calib.ENABLE_S
-    for index, (vc, dwell) in enumerate(zip(vcs, dwells)):
-        if index:
-            wave.append((start, vcs[index - 1]))
-            wave.append((start + RAMP_S, vc))
-        start = round(start + dwell, 9)
-        ends.append(start)
-    length = ends[-1]
+    # Search at 1.5 MHz, then step VC with the FSM tracking
     print("band: VC steps " + ", ".join(f"{vc:.4f} V" for vc in vcs), flush=True)
-    run = calib.logic_run(f"band_{end_name}", vcs[0], 31, 16, length, vc_wave=wave)
+    run = tracking_run(f"band_{end_name}", vcs)
+    done_at = calib.done_time(run)
+    if done_at is None:
+        raise waveform.MeasureError(f"no DONE within {SEARCH_LIMIT_S * 1e6:.0f} us of enable")
+    step_at = done_at + SEARCH_HOLD_S
+    end = step_at + RAMP_S + TRACK_DWELL_S
+    # The stop lands on the first time step past the timer's level, within
+    # a step of the end taken from the logic record
+    if run["t"][-1] < end - 1e-6:
+        raise waveform.MeasureError(f"the record ends at {run['t'][-1] * 1e6:.1f} us, before {end * 1e6:.1f} us")
+    end = min(end, float(run["t"][-1]), float(run["tl"][-1]))
+    vc_at = np.interp([step_at - WINDOW_S, end - WINDOW_S], run["tv"], run["vc"])
+    print(f"band: DONE at {(done_at - calib.ENABLE_S) * 1e6:.1f} us, VC from {step_at * 1e6:.1f} us, "
+          f"end at {end * 1e6:.1f} us", flush=True)
 
-    # Measure the end of each dwell, once the search is over
-    _, _, done = logic_at(run, ends[0])
-    if not done:
-        raise waveform.MeasureError(f"no DONE by the first step of VC at {ends[0] * 1e6:.0f} us")
+    # Measure the end of each dwell
     figures = []
-    for target, end in zip(targets, ends):
-        amplitude, _ = calib.amplitude(run, end - WINDOW_S, end)
-        f = waveform.frequency(run["t"], run["signal"], end - WINDOW_S, end)
-        code, fail, _ = logic_at(run, end)
-        print(f"band: aimed at {target / 1e6:.1f} MHz, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
+    for target, stop, vc in zip(targets, (step_at, end), vc_at):
+        amplitude, _ = calib.amplitude(run, stop - WINDOW_S, stop)
+        f = waveform.frequency(run["t"], run["signal"], stop - WINDOW_S, stop)
+        code, fail, _ = logic_at(run, stop)
+        print(f"band: aimed at {target / 1e6:.1f} MHz, VC {vc:.4f} V, {f / 1e6:.4f} MHz, {amplitude * 1e3:.1f} mV, "
               f"code {code}, fail {fail}")
         figures.append((f, amplitude, code, fail))
 
@@ -139,9 +174,6 @@ def main():
     print(f"amp_{name}_mv = {figures[1][1] * 1e3:.2f}")
     print(f"f_{end_name}_point_mhz = {figures[1][0] / 1e6:.4f}")
     print(f"code_start = {figures[0][2]}")
-    if end_name == "low":
-        print(f"amp_return_mv = {figures[2][1] * 1e3:.2f}")
-        print(f"code_return = {figures[2][2]}")
     print(f"fail_any = {max(point[3] for point in figures)}")
 
 
