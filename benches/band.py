@@ -41,14 +41,15 @@ def dip_ends():
 def dip():
     # Estimate VC for 1.5 MHz, then search, dip and return
     vc = calib.law_estimate((calib.TARGET_HZ,))[0]
-    levels = (vc, calib.SWEEP_FROM_V, vc)
+    bottom = calib.control_range(fixture.corner()["vdd"])[0]
+    levels = (vc, bottom, vc)
     wave = [(0.0, vc)]
     for index, level in enumerate(levels[1:], 1):
         start = calib.ENABLE_S + index * DWELL_S
         wave.append((start, levels[index - 1]))
         wave.append((start + RAMP_S, level))
     ends = dip_ends()
-    print(f"band dip: VC {vc:.4f} V, {calib.SWEEP_FROM_V:.2f} V from "
+    print(f"band dip: VC {vc:.4f} V, {bottom:.3f} V from "
           f"{(calib.ENABLE_S + DWELL_S) * 1e6:.0f} us, back at {(calib.ENABLE_S + 2 * DWELL_S) * 1e6:.0f} us", flush=True)
     run = calib.logic_run("band_dip", vc, 31, 16, ends[-1], vc_wave=wave)
     dip_report(run, ends)

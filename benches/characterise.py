@@ -114,12 +114,16 @@ def comparator_offsets():
 
     The reading blocks run alone, so their mismatch draw is not the whole
     circuit's; the detector's share comes from the whole circuit's held runs.
+    The window bench's stepped transients each begin with a level of the
+    detector, so VTHL at 1.0 and 2.0 MHz lead the two runs.
     """
     vdd = fixture.corner()["vdd"]
-    direct = [(f"comparator_{name}", name, level, select, CAPACITOR_HZ)
-              for name, level, select in (("low", fixture.VTHL, 0), ("high", fixture.VTHH, 1))]
-    output = window.levels("comparator", vdd, [], direct)
-    return {name: window.decision_error(output, label, label, level) for label, name, level, _, _ in direct}
+    cases = [(f"low_{f / 1e6:.0f}mhz", fixture.VTHL, 0, f) for f in window.FREQUENCIES]
+    direct = [("comp_low", fixture.VTHL, 0, window.FREQUENCIES[0]),
+              ("comp_high", fixture.VTHH, 1, window.FREQUENCIES[1])]
+    found = window.levels(vdd, cases, direct)
+    return {name: window.report(found[f"comp_{name}"], f"comparator alone {name}", level)
+            for name, level in (("low", fixture.VTHL), ("high", fixture.VTHH))}
 
 
 def bleed_rate():
@@ -128,10 +132,11 @@ def bleed_rate():
     vdd = env["vdd"]
     end = BLEED_STOP_S + BLEED_RECORD_S
     checks = int((end - BLEED_CLEAR_S) / (3 * window.CLOCK_S))
-    body = window.circuit(vdd, checks, stop=True)
+    body = window.circuit(vdd, checks)
     params = {"amp": BLEED_AMPLITUDE_V, "gain": f"{window.out_gain(CAPACITOR_HZ):.8f}", "freq": CAPACITOR_HZ,
-              "selv": 0, "direct": 0, "clearat": BLEED_CLEAR_S, "stopat": BLEED_STOP_S}
-    control = f"save v(vpk) v(mean)\ntran 5n {end:.9g} 0 10n\nwrdata bleed.txt v(vpk) v(mean)\n"
+              "selv": 0, "held": 0, "clearat": BLEED_CLEAR_S}
+    control = (f"save v(vpk) v(mean)\nstop when time > {BLEED_STOP_S:.9g}\ntran 5n {end:.9g} 0 10n\n"
+               "alter vamp dc = 0\nresume\nwrdata bleed.txt v(vpk) v(mean)\n")
     fixture.run("bleed", window.deck("cintone model: detector droop", body, control, params))
     t, (vpk, mean) = waveform.load(os.path.join(env["dir"], "bleed.txt"))
     after = t >= BLEED_STOP_S + 1e-6
