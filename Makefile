@@ -5,15 +5,16 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 BUILD      ?= build
 START_CODE ?= 31
 START_STEP ?= 16
+GUARD      ?= 2
 
 RTL = rtl/cal_fsm.sv
 
-# Name a build with other start parameters after them, so it never
+# Name a build with other parameters after them, so it never
 # replaces the default build that the benches load.
-ifeq ($(START_CODE)_$(START_STEP),31_16)
+ifeq ($(START_CODE)_$(START_STEP)_$(GUARD),31_16_2)
 OUT ?= $(BUILD)/rtl/cal_fsm.vvp
 else
-OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP).vvp
+OUT ?= $(BUILD)/rtl/cal_fsm_$(START_CODE)_$(START_STEP)_$(GUARD).vvp
 endif
 
 .PHONY: all rtl layout plot test table calib model model-calib plots comp flow clean
@@ -26,7 +27,7 @@ rtl: $(OUT)
 $(OUT): $(RTL) Makefile
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s cal_fsm \
-	    -P cal_fsm.START_CODE=$(START_CODE) -P cal_fsm.START_STEP=$(START_STEP) \
+	    -P cal_fsm.START_CODE=$(START_CODE) -P cal_fsm.START_STEP=$(START_STEP) -P cal_fsm.GUARD=$(GUARD) \
 	    -o $@ $(RTL)
 
 # Draw the oscillator core (Python with the klayout module)

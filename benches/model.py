@@ -1,5 +1,6 @@
 """Model bench: search, linearity and agreement with the transistors at one corner."""
 
+import math
 import os
 import re
 import subprocess
@@ -23,24 +24,59 @@ BAND_HZ = (1.0e6, 2.0e6)
 AGREEMENT_HZ = (1.25e6, 1.6e6, 1.9e6)
 # Half swing below which a point counts as not oscillating, as in the calibration bench
 SUSTAINED_V = 0.02
+# The guard covers the threshold's rise from the calibration frequency to
+# 10% above the band
+GUARD_FROM_HZ = 1.5e6
+GUARD_TO_HZ = 2.2e6
 
 
-def build(folder):
-    """Compile the model bench with the FSM."""
+def guard(params):
+    """Rise of the start-up threshold from 1.5 to 2.2 MHz in codes, the guard it implies and the loop lag.
+
+    2.2 MHz lies past the highest block run, so the rise follows the
+    threshold table's last segment, as the model extends it. The guard is
+    the rise rounded up, at least one code. The lag is the fitted T0 + K*code
+    at the 1.5 MHz threshold.
+    """
+    table = params.get("threshold", [])
+    if "lag" not in params:
+        raise fixture.MeasureError("no lag for the guard")
+    if len(table) < 2:
+        raise fixture.MeasureError(f"the guard needs two threshold rows or more, the table has {len(table)}")
+    frequencies = [row[0] for row in table]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise fixture.MeasureError("the threshold table is not rising in frequency")
+    start = characterise.interpolate(table, GUARD_FROM_HZ)
+    rise = characterise.interpolate(table, GUARD_TO_HZ) - start
+    lag = params["lag"][0] + params["lag"][1] * start
+    if not (math.isfinite(rise) and math.isfinite(lag)):
+        raise fixture.MeasureError(f"threshold rise {rise} codes, lag {lag} s")
+    codes = max(1, math.ceil(rise))
+    if codes > 31:
+        raise fixture.MeasureError(f"threshold rise of {rise:.1f} codes is beyond the bank")
+    return rise, codes, lag
+
+
+def build(folder, guard_codes=None):
+    """Compile the model bench with the FSM, at its own guard or at guard_codes."""
     binary = os.path.join(folder, "model.vvp")
-    command = ["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, path) for path in SOURCES]
+    command = ["iverilog", "-g2012", "-o", binary]
+    if guard_codes is not None:
+        command += ["-P", f"model_tb.GUARD={guard_codes}"]
+    command += [os.path.join(ROOT, path) for path in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise fixture.SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
     return binary
 
 
-def simulate(folder, params_path, vc, points, extra=()):
+def simulate(folder, params_path, vc, points, extra=(), guard_codes=None):
     """Run the search from enable at vc, then the calibrated code held at each point's VC.
 
-    extra adds plusargs, such as +point_code=N to hold another code at the points.
+    extra adds plusargs, such as +point_code=N to hold another code at the
+    points; guard_codes builds the FSM with that guard instead of its own.
     """
-    binary = build(folder)
+    binary = build(folder, guard_codes)
     points_path = os.path.join(folder, "model_points.txt")
     with open(points_path, "w") as handle:
         handle.write("".join(f"{point:.5f}\n" for point in points))
@@ -77,8 +113,18 @@ def quick(params_path):
     vc = characterise.vc_for(params, 1.5e6)
     points = [characterise.vc_for(params, f) for f in (1.0e6, 1.25e6, 1.5e6, 1.75e6, 2.0e6)]
     print(f"model: {params_path}, VC {vc:.4f} V for 1.5 MHz below threshold", flush=True)
+
+    # Guard from the file's threshold table, or the FSM's own with one row
+    guard_codes = None
+    if len(params["threshold"]) > 1:
+        rise, guard_codes, lag = guard(params)
+        print(f"model: threshold rise {rise:.2f} codes from 1.5 to 2.2 MHz at {lag * 1e9:.2f} ns of lag, "
+              f"FSM built with GUARD {guard_codes}", flush=True)
+    else:
+        print("model: one threshold row, so the FSM keeps its own GUARD", flush=True)
     folder = tempfile.mkdtemp(prefix="cintone_model_")
-    output, table = simulate(folder, os.path.abspath(params_path), vc, points, extra=["+trace"])
+    output, table = simulate(folder, os.path.abspath(params_path), vc, points, extra=["+trace"],
+                             guard_codes=guard_codes)
     for line in output.splitlines():
         if line.startswith("trace "):
             print("model: " + line[len("trace "):])
@@ -103,11 +149,19 @@ def main():
     for (f, code) in params["threshold"]:
         print(f"model: threshold {code:.2f} at {f / 1e6:.3f} MHz")
 
-    # Search at the law's VC for 1.5 MHz, then sweep the calibrated code
+    # Guard from the threshold's rise across the band
+    rise, guard_codes, lag = guard(params)
+    print(f"model: threshold rise {rise:.2f} codes from 1.5 to 2.2 MHz, guard {guard_codes} codes")
+    print(f"guard_rise_codes = {rise:.3f}")
+    print(f"guard_codes = {guard_codes}")
+    print(f"lag_ns = {lag * 1e9:.3f}")
+
+    # Search with the FSM at that guard at the law's VC for 1.5 MHz, then
+    # sweep the calibrated code
     sweep = np.arange(SWEEP_FROM_V, SWEEP_TO_V + 1e-9, SWEEP_STEP_V)
     agreement = characterise.law_points(law_vc, AGREEMENT_HZ)
     points = list(sweep) + agreement
-    output, table = simulate(folder, params_path, law_vc[1.5e6], points)
+    output, table = simulate(folder, params_path, law_vc[1.5e6], points, guard_codes=guard_codes)
 
     result = outcome(output)
     print(f"model: DONE after {result['done_us']:.0f} us with FAIL {result['fail_at_done']}; at 2 ms code "

@@ -27,6 +27,22 @@ module reset_tb;
     // Count code changes, to show that a stage moved the search
     always @(code) code_changes++;
 
+    // Note every state the FSM passes through
+    string visited = " ";
+    always @(posedge clk) begin
+        string name;
+        bit found;
+        name = dut.state.name();
+        found = 1'b0;
+        if (name.len() > 0) begin
+            for (int i = 0; i + name.len() + 2 <= visited.len(); i++)
+                if (visited.substr(i, i + name.len() + 1) == {" ", name, " "})
+                    found = 1'b1;
+            if (!found)
+                visited = {visited, name, " "};
+        end
+    end
+
     // Count the unknown output bits at one check point
     task automatic check(input string where);
         logic [BITS-1:0] outputs;
@@ -119,9 +135,11 @@ module reset_tb;
         en = 1'b1;
         #1 check("EN rising again");
         run_edges(6, "second release");
-        run(300, "running again, CMP driven");
+        // Run long enough for the search to reach its guard and DONE
+        run(600, "running again, CMP driven");
         report("second run");
 
+        $display("states visited:%s", visited);
         $display("unknown output bits: %0d in %0d checks of %0d bits", unknown, checks, BITS);
         $display("reset test finished");
         $finish;

@@ -18,8 +18,9 @@ module cintone_model (
     localparam real PI = 3.14159265358979;
 
     // Envelope and detector step
-    // 50 ns is short against 1/sigma, which is 0.3 us at the fastest (code 31,
-    // threshold at code 0, growth = 1.1e5).
+    // 50 ns is short against the fastest envelope rate, about 0.3 us (code
+    // 31, threshold at code 0, growth = 1.1e5), so the envelope moves little
+    // between two looks at the segment of the amplitude law.
     localparam real STEP_NS = 50.0;
     localparam real DT = STEP_NS * 1e-9;
 
@@ -148,6 +149,34 @@ module cintone_model (
         linear = amp_ref + amp_slope * (d - amp_above);
         proportional = amp_ref * d / amp_above;
         return scale_at(f) * ((linear < proportional) ? linear : proportional);
+    endfunction
+
+    // Segment of the settled law at an amplitude
+    // The excess gain that holds an amplitude A is the inverse of the law,
+    // c(A) = offset + A / slope on the segment that A lies on. The law is the
+    // lower of two lines, so its inverse is the higher of theirs.
+    task automatic law_segment(input real a, input real f, output real offset,
+                               output real slope);
+        real scale, proportional_slope, linear_slope, linear_offset;
+        scale = scale_at(f);
+        proportional_slope = scale * amp_ref / amp_above;
+        linear_slope = scale * amp_slope;
+        linear_offset = amp_above - amp_ref / amp_slope;
+        if (a / proportional_slope >= linear_offset + a / linear_slope) begin
+            offset = 0.0;
+            slope = proportional_slope;
+        end else begin
+            offset = linear_offset;
+            slope = linear_slope;
+        end
+    endtask
+
+    // Closed form of dA/dt = s A - b A^2 over a time t
+    function automatic real bernoulli(input real a, input real s, input real b, input real t);
+        real rise, span;
+        rise = $exp(s * t);
+        span = (s * t > 1e-12 || s * t < -1e-12) ? (rise - 1.0) / s : t;
+        return a * rise / (1.0 + b * a * span);
     endfunction
 
     // Parameter file
@@ -320,6 +349,8 @@ module cintone_model (
             $fatal(1, "cintone_model: %s: 'vcr' needs two rows or more", path);
         if (amp_above <= 0.0)
             $fatal(1, "cintone_model: %s: 'amp_above' must be positive", path);
+        if (amp_ref <= 0.0 || amp_slope <= 0.0)
+            $fatal(1, "cintone_model: %s: 'amp_ref' and 'amp_slope' must be positive", path);
         if (c1 <= 0.0 || c2 <= 0.0)
             $fatal(1, "cintone_model: %s: 'c1' and 'c2' must be positive", path);
 
@@ -379,26 +410,28 @@ module cintone_model (
     end
 
     task automatic advance();
-        real f, d, sigma, a_ss, pulled;
+        real f, d, offset, slope, a_ss, pulled;
 
         f = small_signal_frequency(vc, code);
         d = distance(code, f);
-
-        // sigma = growth * (code - threshold(f_lin))
-        sigma = growth * d;
 
         if (!en) begin
             envelope = 0.0;
             reading = 0.0;
         end else begin
-            // dA/dt = sigma * A * (1 - A / A_ss) above threshold, sigma * A below
-            // Each step takes the closed form over DT, which stays stable
-            // when a step down leaves A far above the new A_ss.
-            if (d > 0.0) begin
-                a_ss = settled_amplitude(code, f);
-                envelope = a_ss / (1.0 + (a_ss / envelope - 1.0) * $exp(-sigma * DT));
+            // dA/dt = growth * (d - c(A)) * A
+            // d is the code's distance above the threshold at f_lin, and c(A)
+            // the excess gain that the expander takes out at A, from the
+            // settled law. The same law holds below threshold, so a code a
+            // fraction below it loses a large amplitude quickly and only the
+            // last few millivolts slowly. On one segment of the law this is
+            // dA/dt = s A - b A^2, taken in closed form over DT, which stays
+            // stable when a step down leaves A far above the new A_ss.
+            if (scale_at(f) > 0.0) begin
+                law_segment(envelope, f, offset, slope);
+                envelope = bernoulli(envelope, growth * (d - offset), growth / slope, DT);
             end else begin
-                envelope = envelope * $exp(sigma * DT);
+                envelope = floor;
             end
             if (envelope < floor)
                 envelope = floor;

@@ -5,9 +5,16 @@
 module cal_fsm #(
     parameter int START_CODE = 31,
     parameter int START_STEP = 16,
+    // Codes added to the lowest code that holds VTHL, 1 to 31, to cover
+    // the rise of the start-up threshold from 1.5 to 2.2 MHz
+    parameter int GUARD      = 2,
     parameter int T_START    = 40,
     parameter int T_SETTLE   = 60,
     parameter int T_RECOVER  = 30,
+    // Wait at the guarded code before its VTHH check. The step up only adds
+    // gain and the detector follows a rising peak at once, so it is shorter
+    // than T_SETTLE and keeps the longest search under 0.5 ms.
+    parameter int T_GUARD    = 30,
     // Give up on start-up after this many cycles of VTHL checks. Start-up to
     // 50 mV is specified within 50 us, so 200 us leaves a wide margin and the
     // longest search still ends well inside 2 ms.
@@ -41,7 +48,8 @@ module cal_fsm #(
     localparam int T_BACK = T_RECOVER + T_TIMEOUT;
 
     localparam int T_LONG = (T_BACK > T_SETTLE) ? T_BACK : T_SETTLE;
-    localparam int T_SHORT = (T_START > T_RECOVER) ? T_START : T_RECOVER;
+    localparam int T_WAIT = (T_RECOVER > T_GUARD) ? T_RECOVER : T_GUARD;
+    localparam int T_SHORT = (T_START > T_WAIT) ? T_START : T_WAIT;
     localparam int T_MAX = (T_LONG > T_SHORT) ? T_LONG : T_SHORT;
     localparam int TW = $clog2(T_MAX + 1);
     localparam int HW = $clog2(HIGH_COUNT + 1);
@@ -49,11 +57,11 @@ module cal_fsm #(
     typedef enum logic [3:0] {
         START,       // wait for the oscillation to build at the starting code
         RISE,        // VTHL checks until the amplitude is above VTHL
-        START_HIGH,  // VTHH check of the starting code
         TRY,         // pick the next trial code
         SETTLE,      // VTHL checks while the trial settles, clear first
-        JUDGE,       // VTHH check at the end of the trial
-        RECOVER,     // VTHH checks after a failed trial or step down
+        LAND,        // wait at the lowest code that held plus the guard
+        JUDGE,       // VTHH check of the guarded code
+        RECOVER,     // checks after a failed trial or step down
         TRACK_LOW,   // tracking, VTHL check
         TRACK_HIGH,  // tracking, VTHH check
         HOLD_UP,     // wait after a step up
@@ -67,6 +75,11 @@ module cal_fsm #(
         GAP,
         LATCH
     } phase_t;
+
+    generate
+        if (GUARD < 1 || GUARD > 31)
+            $error("cal_fsm: GUARD must lie between 1 and 31");
+    endgenerate
 
     // Synchronise the release of reset
     // EN is asynchronous to CLK. It clears the FSM at once, and the FSM
@@ -86,6 +99,8 @@ module cal_fsm #(
     phase_t        phase, phase_d;
     logic [TW-1:0] timer, timer_d;
     logic [4:0]    code_d, best, best_d, step, step_d;
+    logic [5:0]    guard_sum;
+    logic [4:0]    landing;
     logic [4:0]    floor_code, floor_code_d;
     logic          floor_valid, floor_valid_d;
     logic          floor_stale, floor_stale_d;
@@ -100,6 +115,10 @@ module cal_fsm #(
 
     // Comparator decision is valid at the edge where latch falls
     assign ready = (phase == LATCH);
+
+    // Add the guard to the best code, clipped at 31
+    assign guard_sum = {1'b0, best} + 6'(GUARD);
+    assign landing = guard_sum[5] ? 5'd31 : guard_sum[4:0];
 
     // Allow a step down onto the floor only once it is stale
     // A code that held the window and then reads above VTHH shows that the
@@ -153,9 +172,9 @@ module cal_fsm #(
             RISE:
                 if (ready) begin
                     if (cmp) begin
-                        state_d     = START_HIGH;
-                        request     = 1'b1;
-                        request_sel = 1'b1;
+                        state_d = TRY;
+                        best_d  = code;
+                        step_d  = 5'(START_STEP);
                     end else if (timer == '0) begin
                         state_d = TRACK_LOW;
                         done_d  = 1'b1;
@@ -166,26 +185,11 @@ module cal_fsm #(
                     end
                 end
 
-            START_HIGH:
-                if (ready) begin
-                    if (cmp) begin
-                        state_d = TRY;
-                        best_d  = code;
-                        step_d  = 5'(START_STEP);
-                    end else begin
-                        state_d = TRACK_LOW;
-                        done_d  = 1'b1;
-                        request = 1'b1;
-                    end
-                end
-
             TRY:
                 if (step == 5'd0) begin
-                    state_d = TRACK_LOW;
-                    code_d  = best;
-                    done_d  = 1'b1;
-                    fail_d  = 1'b1;
-                    request = 1'b1;
+                    state_d = LAND;
+                    code_d  = landing;
+                    timer_d = TW'(T_GUARD - 1);
                 end else if (step > best) begin
                     step_d = step >> 1;
                 end else begin
@@ -195,6 +199,8 @@ module cal_fsm #(
                     request = 1'b1;
                 end
 
+            // A trial that reads above VTHL to its end becomes the best code,
+            // whatever its VTHH reading
             SETTLE:
                 if (ready) begin
                     if (!cmp && timer <= TW'(T_FIRST)) begin
@@ -206,50 +212,58 @@ module cal_fsm #(
                         floor_proven_d = 1'b0;
                         timer_d        = TW'(T_BACK - 1);
                         request        = 1'b1;
-                        request_sel    = 1'b1;
                     end else if (timer == '0) begin
-                        state_d     = JUDGE;
-                        request     = 1'b1;
-                        request_sel = 1'b1;
-                    end else begin
-                        request = 1'b1;
-                    end
-                end
-
-            JUDGE:
-                if (ready) begin
-                    if (cmp) begin
                         state_d = TRY;
                         best_d  = code;
                         step_d  = step >> 1;
                     end else begin
-                        state_d = TRACK_LOW;
-                        done_d  = 1'b1;
                         request = 1'b1;
                     end
                 end
 
-            // Wait for the restored code to read above VTHH again
+            LAND:
+                if (timer == '0) begin
+                    state_d     = JUDGE;
+                    request     = 1'b1;
+                    request_sel = 1'b1;
+                end
+
+            JUDGE:
+                if (ready) begin
+                    state_d = TRACK_LOW;
+                    done_d  = 1'b1;
+                    fail_d  = cmp;
+                    request = 1'b1;
+                end
+
+            // Wait for the restored code to read above VTHL again, or above
+            // VTHH after a tracking step down
             // A trial or a tracking step down that failed can have stopped
             // the oscillation while the detector was cleared and quiet, and
             // the next trial or tracking step would then start from nothing.
-            // A reading above VTHH counts after T_RECOVER, and the wait ends
-            // T_TIMEOUT later in any case. A search code that does not come
-            // back shows that no lower code will oscillate either, so the
-            // search ends.
+            // The search waits for VTHL only, because its best code may read
+            // inside the window. A reading counts after T_RECOVER, and the
+            // wait ends T_TIMEOUT later in any case. A search code that does
+            // not come back shows that no lower code will oscillate either,
+            // so the search ends there with FAIL.
             RECOVER:
                 if (ready) begin
                     if ((cmp && timer < TW'(T_TIMEOUT)) || timer == '0) begin
                         if (done) begin
                             state_d = TRACK_LOW;
                             request = 1'b1;
-                        end else begin
+                        end else if (cmp) begin
                             state_d = TRY;
-                            step_d  = cmp ? step >> 1 : 5'd0;
+                            step_d  = step >> 1;
+                        end else begin
+                            state_d = TRACK_LOW;
+                            done_d  = 1'b1;
+                            fail_d  = 1'b1;
+                            request = 1'b1;
                         end
                     end else begin
                         request     = 1'b1;
-                        request_sel = 1'b1;
+                        request_sel = done;
                     end
                 end
 

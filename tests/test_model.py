@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -12,6 +13,12 @@ MODEL = os.path.join(ROOT, "model", "cintone_model.sv")
 BENCH = os.path.join(ROOT, "tests", "model", "tb_model.sv")
 CASES = os.path.join(ROOT, "tests", "cases")
 HAND = os.path.join(CASES, "model_hand.txt")
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import characterise  # noqa: E402
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -49,9 +56,25 @@ def test_frequency_law_extended(hand_run):
     assert hand_run["f_2v5"] == pytest.approx(4e6 / math.sqrt(1.4) / (2 * math.pi), rel=1e-6)
 
 
-# sigma = 1e4 * (8 - 10) per second
+def bernoulli(a, s, b, t):
+    """Closed form of dA/dt = s A - b A^2."""
+    rise = math.exp(s * t)
+    return a * rise / (1 + b * a * (rise - 1) / s)
+
+
+# Two codes below threshold from 10 mV, on the law's steep segment c(A) = A / 20 mV:
+# dA/dt = 1e4 * (-2 - A / 0.02) * A, read from 10 to 50 us after enable
 def test_decay_rate_below_threshold(hand_run):
-    assert hand_run["decay_rate"] == pytest.approx(-2e4, rel=1e-3)
+    first = bernoulli(0.01, -2e4, 5e5, 10e-6)
+    last = bernoulli(0.01, -2e4, 5e5, 50e-6)
+    assert hand_run["decay_rate"] == pytest.approx(math.log(last / first) / 40e-6, rel=1e-3)
+
+
+# Code 9 after settling at 35 mV at code 14, on the law's flat segment
+# c(A) = -3 + A / 5 mV: dA/dt = 2e4 A - 2e6 A^2 falls to the 20 mV knee after
+# ln(1 / 0.7) / 2e4 s, against 56 us for a fixed decay rate of 1e4 per second
+def test_fall_from_the_window_below_threshold(hand_run):
+    assert hand_run["fall_us"] == pytest.approx(math.log(1 / 0.7) / 2e4 * 1e6, abs=0.06)
 
 
 # 0.5 * min(0.04 + 0.01 * (4 - 1), 0.04 * 4 / 1) = 35 mV
@@ -84,6 +107,7 @@ def test_missing_file_is_fatal(binary, tmp_path):
     ("vcr 2.0 30e-6 30e-6", "vcr 0.5 30e-6 30e-6", "'vcr' is not rising"),
     ("thd 0.06 2.0", "thd 0.01 2.0", "'thd' is not rising"),
     ("growth 1e4", "growth 1e4x", "'1e4x' is not a number"),
+    ("amp_slope 0.01", "amp_slope 0", "'amp_ref' and 'amp_slope' must be positive"),
 ])
 def test_bad_file_is_fatal(binary, tmp_path, old, new, message):
     with open(HAND) as source:
@@ -94,3 +118,52 @@ def test_bad_file_is_fatal(binary, tmp_path, old, new, message):
     result = simulate(binary, str(path))
     assert result.returncode != 0
     assert message in result.stdout
+
+
+# Guard figure of the model bench
+GUARD = os.path.join(CASES, "model_guard.txt")
+
+
+def guard_of(tmp_path, old=None, new=None):
+    with open(GUARD) as source:
+        text = source.read()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "guard.txt"
+    path.write_text(text)
+    return model.guard(characterise.read(str(path)))
+
+
+# 2 codes a MHz above 1.5 MHz: 16.5 at 1.5 MHz, 17.9 at 2.2 MHz; lag 16 ns + 0.5 ns * 16.5
+def test_guard_known_answer(tmp_path):
+    rise, codes, lag = guard_of(tmp_path)
+    assert rise == pytest.approx(1.4, abs=1e-9)
+    assert codes == 2
+    assert lag == pytest.approx(24.25e-9, rel=1e-9)
+
+
+# A rise of 1.12 codes needs two codes, not the one that rounding gives
+def test_guard_rounds_up(tmp_path):
+    rise, codes, _ = guard_of(tmp_path, "threshold 2.0e6 17.5", "threshold 2.0e6 17.3")
+    assert rise == pytest.approx(1.12, abs=1e-9)
+    assert codes == 2
+
+
+# A threshold that falls with frequency gives a negative rise and the one-code minimum
+def test_guard_falling_threshold(tmp_path):
+    rise, codes, _ = guard_of(tmp_path, "threshold 2.0e6 17.5", "threshold 2.0e6 15.5")
+    assert rise == pytest.approx(-1.4, abs=1e-9)
+    assert codes == 1
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("threshold 1.0e6 16.0\nthreshold 1.5e6 16.5\n", "", "the table has 1"),
+    ("threshold 1.5e6 16.5", "threshold 0.5e6 16.5", "not rising"),
+    ("threshold 2.0e6 17.5", "threshold 2.0e6 nan", "threshold rise"),
+    ("lag 16e-9 0.5e-9\n", "", "no lag"),
+    ("threshold 2.0e6 17.5", "threshold 2.0e6 80", "beyond the bank"),
+])
+def test_guard_bad_table_fails(tmp_path, old, new, message):
+    with pytest.raises(MeasureError, match=message):
+        guard_of(tmp_path, old, new)

@@ -213,6 +213,14 @@ module tb;
         return model.amplitude > model.vthl && model.amplitude <= model.vthh;
     endfunction
 
+    // Code the search must end on: the lowest live code above VTHL plus the guard
+    function automatic int landing_code();
+        for (int c = 0; c < 32; c++)
+            if (c > model.threshold + model.shift && model.target(c) > model.vthl)
+                return (c + dut.GUARD > 31) ? 31 : c + dut.GUARD;
+        return -1;
+    endfunction
+
     // Track for a number of cycles; count the code changes in the last 1000
     task automatic track(input int cycles, output int changes);
         int changes_before;
@@ -247,9 +255,10 @@ module tb;
         #(PERIOD * 3.25);
 
         if ($test$plusargs("one_above")) begin
-            // Start one code above the final code found at this threshold
-            $display("case one_above: START_CODE %0d START_STEP %0d",
-                     START_CODE, START_STEP);
+            // Start one code above the code of DONE at this threshold, with a
+            // first step down to the lowest code above VTHL
+            $display("case one_above: START_CODE %0d START_STEP %0d GUARD %0d",
+                     START_CODE, START_STEP, dut.GUARD);
             model.threshold = 11.8;
             restart();
             first_trial = -1;
@@ -260,17 +269,21 @@ module tb;
                 if (first_trial < 0 && code != START_CODE)
                     first_trial = code;
             end
+            done_code = code;
             repeat (1000) @(posedge clk);
-            $display("  first trial %0d, DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV",
-                     first_trial, cycles, code, fail, model.amplitude * 1e3);
-            check("one_above", first_trial == START_CODE - 1 && done && !fail
-                  && code == START_CODE - 1 && in_window(),
-                  "did not end on the code below START_CODE");
+            $display("  first trial %0d, DONE after %0d us on code %0d, code %0d at the end, fail %0d, amplitude %.1f mV",
+                     first_trial, cycles, done_code, code, fail, model.amplitude * 1e3);
+            check("one_above", first_trial == START_CODE - 1 - dut.GUARD && done
+                  && done_code == START_CODE - 1 && !fail && in_window(),
+                  "did not reach DONE on the code below START_CODE, or not in the window");
         end else begin
             // Normal search
             search(11.8, 2000, done_cycles, late_changes);
-            $display("case normal (threshold 11.8): DONE after %0d us, code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
-                     done_cycles, code, fail, model.amplitude * 1e3, late_changes);
+            $display("case normal (threshold 11.8): DONE after %0d us on code %0d (expected %0d, guard %0d), fail %0d at DONE; code %0d, fail %0d, amplitude %.1f mV, late changes %0d",
+                     done_cycles, done_code, landing_code(), dut.GUARD, done_fail, code, fail,
+                     model.amplitude * 1e3, late_changes);
+            check("normal_landing", done_code == landing_code(),
+                  "DONE not on the lowest code above VTHL plus the guard");
             check("normal", done && !fail && in_window() && late_changes == 0
                   && done_cycles < 2000, "not in the window");
             final_code = code;
@@ -302,7 +315,12 @@ module tb;
             search(20.3, 2000, done_cycles, late_changes);
             $display("case trial_kill (408 mV at code 31, threshold 20.3): DONE after %0d us, code %0d at DONE, fail %0d at DONE, code %0d at the end, fail %0d, amplitude %.1f mV, late changes %0d",
                      done_cycles, done_code, done_fail, code, fail, model.amplitude * 1e3, late_changes);
-            check("trial_kill", done && done_code > 20.3 && !done_fail && !fail && in_window()
+            // With 33 mV a code the guarded code reads above VTHH, so DONE
+            // comes with FAIL and tracking steps down into the window.
+            check("trial_kill_landing", done_code == landing_code()
+                  && done_fail == (model.target(done_code) > model.vthh),
+                  "DONE not on the guarded code, or FAIL not as that code reads");
+            check("trial_kill", done && done_code > 20.3 && !fail && in_window()
                   && late_changes == 0, "DONE on a dead code or with FAIL");
             model.slope = 0.012;
 

@@ -9,7 +9,7 @@ module tb_model;
     logic [4:0] code = 5'd8;
     logic       cmp;
     real        amplitude, frequency, thd_pct;
-    real        first;
+    real        first, start_time;
 
     cintone_model model (
         .clk, .en, .vc, .code, .sel(1'b0), .sample(1'b0), .latch(1'b0),
@@ -40,6 +40,13 @@ module tb_model;
         $display("settled_14 = %.6e", amplitude);
         $display("pull_hz = %.6e", frequency - model.f_lin);
         $display("thd_14 = %.6e", thd_pct);
+
+        // Fall from code 14 to below the knee of the law one code under threshold
+        code = 5'd9;
+        start_time = $realtime;
+        while (amplitude >= 0.02)
+            #10;
+        $display("fall_us = %.6e", ($realtime - start_time) / 1000.0);
         $finish;
     end
 endmodule
