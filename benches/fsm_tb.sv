@@ -13,7 +13,7 @@ module fsm_tb;
     localparam int SEARCH_LIMIT = 2000;
     // The transistor search record of the calibration bench is 500 us long
     localparam int LONGEST_SEARCH = 500;
-    // The specification's settling time from enable, started one code above
+    // Settling time allowed from enable with the FSM started one code above
     localparam int SETTLE_LIMIT = 100;
     // EN synchronizer, T_START and T_TIMEOUT of the FSM's defaults, and one
     // comparison to close the last check

@@ -18,7 +18,7 @@ The part comes back into the window after the deep dip (code 14, 81 mV). The thr
 
 Tracking marks a code reached by a step down until the next step up, and a reading below VTHL at a marked code counts as a failed step down: the code above is restored, the marked code becomes a floor and RECOVER waits for VTHH. The code that the search chose was never marked, so a dip after DONE used to step up without a floor (doc/notes/fsm-tracking.md). With the guard, the first tracking step down after a DONE with FAIL marks the code that the part then sits on. The dip kills it, code 15 becomes the floor, and code 16 never holds the window, so the floor never turns stale.
 
-The FSM bench around the model does not reach this sequence at its base parameters, because the guarded code 21 reads 80.8 mV inside the window there. It will be reached wherever the window holds two codes or fewer, as at ff_hot in the amplitude tables.
+The FSM bench around the model does not reach this sequence at its base parameters, because the guarded code 21 reads 80.8 mV inside the window there. The model bench at ff_hot does reach its first half: the search ends with DONE and FAIL on code 25, and tracking steps down to code 23, so the part sits on a marked code (doc/notes/search-time-guard.md). Seed 25 of the seeds bench at ss_cold does the same. A dip that stops the oscillation there has not been run.
 
 ## Fix
 

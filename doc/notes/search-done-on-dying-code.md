@@ -17,4 +17,4 @@ Two changes remove DONE without FAIL on a dying code:
 
 The FSM bench (`signoff sim signoff/cintone.toml fsm --out build/work/fsm`, base parameters of tests/cases/model_base.txt) shows it. In case near_threshold the threshold is at 19.05, so trial code 19 lies 0.05 code below it. The trial fails, DONE rises without FAIL on code 24 (the lowest code above VTHL, 22, plus the guard), and the true peak stays inside 50 to 120 mV for the 1 ms after DONE. Case slow_decay (code 23 tried 0.1 below threshold) ends on code 28 the same way. The unit testbench's behavioural oscillator still decays at a fixed rate, and there (case slow_decay, threshold 15.08) the dying code 15 becomes the best code, is not restored above VTHL after the next trial, and the search ends with DONE and FAIL on it before tracking steps up to code 17.
 
-The seeds bench has not been run on the new FSM, so seed 2 itself is not shown yet.
+The seeds bench on the new FSM and model (`signoff sim signoff/cintone.toml seeds --corner ss_cold --samples 40 -j 2 --out build/work/seeds40`, default build with GUARD = 2) shows seed 2 itself. Its threshold is at 15.07 codes, DONE rises without FAIL on code 21, and the true peak never leaves the window after DONE (outside_after_done_us = 0). Over the 40 seeds no DONE without FAIL comes on a dying code. One seed (25, threshold 10.07) ends its search with DONE and FAIL on a guarded code that reads above VTHH, and is counted outside the window for the 100 us that tracking takes to step down.
