@@ -1,6 +1,7 @@
 """Calibration of cintone at one corner: the whole circuit with the FSM in d_cosim."""
 
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -49,6 +50,15 @@ abridge_out [code4_d code3_d code2_d code1_d code0_d sel_d sample_d latch_d done
 + [code4 code3 code2 code1 code0 sel sample latch done fail clear] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 """
+
+
+def guard():
+    """The FSM's guard, the codes it adds above the lowest code that holds VTHL, from its RTL."""
+    with open(os.path.join(fixture.ROOT, "rtl", "cal_fsm.sv")) as handle:
+        match = re.search(r"parameter\s+int\s+GUARD\s*=\s*(\d+)", handle.read())
+    if not match:
+        raise fixture.SimulationError("no GUARD parameter in rtl/cal_fsm.sv")
+    return int(match.group(1))
 
 
 def build_fsm(start_code, start_step):
@@ -294,7 +304,9 @@ def main():
     if abs(f_search / TARGET_HZ - 1) > TARGET_TOLERANCE:
         vc = vc_for(table, TARGET_HZ)
         print(f"calib: VC corrected from {vc_search:.4f} V to {vc:.4f} V for 1.5 MHz", flush=True)
-    settle = logic_run("settle", vc, min(code + 1, 31), 1, SETTLE_RUN_S)
+    # The search from one code above takes its first trial at the lowest code
+    # that holds VTHL, so its step is the guard plus one
+    settle = logic_run("settle", vc, min(code + 1, 31), guard() + 1, SETTLE_RUN_S)
     final = int(settle["code"][-1])
     if final != code:
         print(f"calib: the settle run ends on code {final}, the sweep holds code {code}")

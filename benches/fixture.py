@@ -14,7 +14,7 @@ TOP_LEVELS = ["spice/cintone.spice"]
 
 # Window references, set from the amplitude tables at tt, ss_cold and ff_hot
 VTHL = 0.057
-VTHH = 0.085
+VTHH = 0.105
 
 # ngspice reads these from .spiceinit in its working folder before the deck.
 # One thread a run, and the compatibility mode that the kit's models need.
