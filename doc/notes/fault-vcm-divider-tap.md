@@ -15,3 +15,6 @@ The limit of f_err_pct is 3%, so the row turns from met to missed at ss_cold and
 The fault columns come from the model bench in a copy of the tree with the patch applied (`signoff sim signoff/cintone.toml model --corner tt,ff_hot -j 2 --samples 0` and `--corner ss_cold -j 1`), after `make all`; the faults check of the clean-clone CI run named in the README gave the same 1.984 to 17.211%. The no-fault columns are the model rows of that CI run.
 
 A fault one unit below the ref tap (lower1, VCM at 11/25 of VDD) was tried first, on an earlier model whose pull followed the amplitude alone, and rejected. It gave 12.2% at tt, but only 1.7% at ff_hot, where the lag fit absorbed it, and at ss_cold the fitted lag went negative and the bench stopped on a frequency that was not a number.
+
+## Replaced
+With VCM at half of VDD and the VCR's pfet W/L near equal K (5.8 times the nfet's), the conductance has almost no VCM term, and one divider unit moves it by about 1%, so the slip would no longer fail the model agreement row. The divider is now 12 over 12 and upper12 no longer exists, so the patch did not apply either. The model-moving circuit fault is now one pfet half of each VCR left out of the subcircuit and of the core's pmos row (tests/faults/vcr_pfet_half_missing.patch, build `make layout`, so LVS still matches). The pfet then carries half the nfet's K, the model's VCR law moves with the core, and each resistor's own second harmonic rises to 3.3, 4.0 and 2.6% at tt, ss_cold and ff_hot against the 1% of the row vcr_r1_hd2, which catches it (`signoff sim signoff/cintone.toml vcr_hd` on a patched copy of d325451, extracted core).
