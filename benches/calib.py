@@ -304,9 +304,12 @@ def main():
     if abs(f_search / TARGET_HZ - 1) > TARGET_TOLERANCE:
         vc = vc_for(table, TARGET_HZ)
         print(f"calib: VC corrected from {vc_search:.4f} V to {vc:.4f} V for 1.5 MHz", flush=True)
-    # The search from one code above takes its first trial at the lowest code
-    # that holds VTHL, so its step is the guard plus one
-    settle = logic_run("settle", vc, min(code + 1, 31), guard() + 1, SETTLE_RUN_S)
+    # From one code above, a first step of the guard (two or more) tries the
+    # code under the final one and then the lowest code that holds VTHL, and
+    # never a code below it, whose amplitude could leave the window
+    if guard() < 2:
+        raise fixture.SimulationError("the settle run needs a guard of two codes or more")
+    settle = logic_run("settle", vc, min(code + 1, 31), guard(), SETTLE_RUN_S)
     final = int(settle["code"][-1])
     if final != code:
         print(f"calib: the settle run ends on code {final}, the sweep holds code {code}")
@@ -330,7 +333,9 @@ def main():
     # Settling from one code above the final code
     centre = float(np.mean(settle["signal"][tail]))
     # A hysteresis keeps a comparator kick near a zero crossing from counting as a cycle
-    t_peaks, peaks = waveform.peaks(settle["t"], settle["signal"], centre, hysteresis=0.1)
+    # Leave out the enable transient, which would set the hysteresis from VCM's power-up
+    running = settle["t"] >= ENABLE_S + 5e-6
+    t_peaks, peaks = waveform.peaks(settle["t"][running], settle["signal"][running], centre, hysteresis=0.1)
     after = t_peaks > ENABLE_S
     t_peaks, peaks = t_peaks[after], peaks[after]
     near = np.abs(t_peaks - (ENABLE_S + 100e-6)) <= 3e-6

@@ -52,9 +52,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="fsm_")
     failures, checks, log = simulate(folder, "fsm_tb")
 
-    # Start one code above the normal search's result, with a first step
-    # that reaches the lowest code above VTHL, so the guard lands on the
-    # same code
+    # Start one code above the normal search's result with a first step of
+    # the guard, which tries the code under the final one and then the lowest
+    # code above VTHL, so the guard lands on the same code
     match = re.search(r"^case normal: .* code (\d+) \(lowest above VTHL \d+, guard (\d+)\)", log, re.M)
     if not match:
         sys.exit("fsm: the normal case printed no code and guard")
@@ -63,7 +63,7 @@ def main():
         sys.exit("fsm: the normal search ended on code 31, so no code lies above it")
     more_failures, more_checks, _ = simulate(
         folder, "fsm_tb_one_above",
-        [f"fsm_tb.START_CODE={start}", f"fsm_tb.START_STEP={guard + 1}"], ["+one_above"])
+        [f"fsm_tb.START_CODE={start}", f"fsm_tb.START_STEP={guard}"], ["+one_above"])
 
     print(f"failures = {failures + more_failures}")
     print(f"checks = {checks + more_checks}")

@@ -4,4 +4,5 @@ The settling row of the specification starts the FSM one code above its final co
 
 A search can end on its own final code from one code above only if its first step reaches the lowest code that holds VTHL, so the FSM bench starts that build with START_STEP = GUARD + 1. The search then also tries the code under it, which fails and is restored, and DONE rises later (212 us after enable on the base parameters, against under 100 us before). The true peak stayed between 51.7 and 80.8 mV from 100 us after enable on, because the failed code 18 still settles at 51.7 mV there. Where the code under it settles below 50 mV, as any code less than 1.95 codes above threshold does on the law fitted at tt, the true peak leaves 50 to 120 mV during that trial, and the settling row can miss.
 
-No fix yet. The calibration bench still builds its settle run with START_STEP = 1, so its settle run ends GUARD codes above the search's code, and its code_final, THD and settling figures are read there.
+## Fix
+With START_STEP = GUARD (two or more) the first trial is the code under the final one and the second the lowest code that holds VTHL, which holds, so the guard lands on the final code and no code below the lowest one is tried. The calibration bench's settle run and the FSM bench's one-above build both use it. On the transistors at tt (``signoff sim signoff/cintone.toml calib --corner tt``) the earlier START_STEP = GUARD + 1 took the true peak to 47 mV for about 30 us during the failed trial, 110 to 140 us after enable, so settle_time would have missed; the FSM bench with START_STEP = GUARD fails none of its 54 checks. A guard of one would need the step of two and its failing trial, so the calibration bench stops on a guard under two.
