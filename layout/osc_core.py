@@ -96,7 +96,7 @@ MOS = [
 RES = [
     ("xx.xrl", "g_x d1_x", 215, 22),
     ("xw.xrl", "d1_f g_f", 129, 12),
-    ("xexp.xrs", "sa sb", 16, 4),
+    ("xexp.xrs", "sa sb", 32, 4),
     ("xexp.xrla", "oa lb", 216, 14),
     ("xexp.xrlb", "ob lb", 216, 14),
     ("xexp.xrlr", "od lb", 216, 14),
