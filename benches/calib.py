@@ -24,7 +24,7 @@ TARGET_HZ = 1.5e6
 # at the slow corner the low end of the range is dead, and the tuning figure
 # is read at the range's lowest point that oscillates, with the dead span printed.
 CONTROL_FROM_V = 0.45
-CONTROL_TO_V = 0.78
+CONTROL_TO_V = 0.80
 SWEEP_STEP_V = 0.05
 # The band spans only about 0.1 V of VC, so it is swept in 10 mV steps
 BAND_STEP_V = 0.01
