@@ -135,8 +135,9 @@ def bleed_rate():
     body = window.circuit(vdd, checks)
     params = {"amp": BLEED_AMPLITUDE_V, "gain": f"{window.out_gain(CAPACITOR_HZ):.8f}", "freq": CAPACITOR_HZ,
               "selv": 0, "held": 0, "clearat": BLEED_CLEAR_S}
+    # Stop the sine at BLEED_STOP_S; the breakpoint is deleted so that the run can resume
     control = (f"save v(vpk) v(mean)\nstop when time > {BLEED_STOP_S:.9g}\ntran 5n {end:.9g} 0 10n\n"
-               "alter vamp dc = 0\nresume\nwrdata bleed.txt v(vpk) v(mean)\n")
+               "delete all\nalter vamp dc = 0\nresume\nwrdata bleed.txt v(vpk) v(mean)\n")
     fixture.run("bleed", window.deck("cintone model: detector droop", body, control, params))
     t, (vpk, mean) = waveform.load(os.path.join(env["dir"], "bleed.txt"))
     after = t >= BLEED_STOP_S + 1e-6

@@ -15,8 +15,9 @@ FIT_FROM_S = 3e-6
 LINEAR_V = 0.03
 # The law is taken below threshold, where the kicked record stays small and
 # linear; at code 31 the large amplitude pulls the frequency by 20 to 30%
-# Law points as VC - VDD/2, spanning 1.0 to 2.0 MHz near typical
-LAW_CONTROL_V = (0.55, 0.72)
+# Law points as VC - VDD/2, inside about 0.9 to 2.5 MHz at every corner; much
+# lower, the expander's rest conductance and Z's own load bend the law
+LAW_CONTROL_V = (0.62, 0.72)
 LAW_CODE = 8
 TARGET_HZ = 1.5e6
 FIRST_CODES = (8, 20)
