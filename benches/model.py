@@ -9,6 +9,7 @@ import tempfile
 
 import numpy as np
 
+import calib
 import characterise
 import fixture
 import threshold
@@ -16,8 +17,7 @@ from measure import waveform
 
 ROOT = fixture.ROOT
 SOURCES = ["benches/model_tb.sv", "model/cintone_model.sv", "rtl/cal_fsm.sv"]
-SWEEP_FROM_V = 1.30
-SWEEP_TO_V = 1.60
+# The sweep covers the control range, stated as VC - VDD/2, in 10 mV steps
 SWEEP_STEP_V = 0.01
 BAND_HZ = (1.0e6, 2.0e6)
 # Agreement points apart from the frequencies that the characterisation fits at
@@ -57,26 +57,22 @@ def guard(params):
     return rise, codes, lag
 
 
-def build(folder, guard_codes=None):
-    """Compile the model bench with the FSM, at its own guard or at guard_codes."""
+def build(folder):
+    """Compile the model bench with the FSM."""
     binary = os.path.join(folder, "model.vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    if guard_codes is not None:
-        command += ["-P", f"model_tb.GUARD={guard_codes}"]
-    command += [os.path.join(ROOT, path) for path in SOURCES]
+    command = ["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, path) for path in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise fixture.SimulationError("iverilog failed:\n" + result.stdout + result.stderr)
     return binary
 
 
-def simulate(folder, params_path, vc, points, extra=(), guard_codes=None):
+def simulate(folder, params_path, vc, points, extra=()):
     """Run the search from enable at vc, then the calibrated code held at each point's VC.
 
-    extra adds plusargs, such as +point_code=N to hold another code at the
-    points; guard_codes builds the FSM with that guard instead of its own.
+    extra adds plusargs, such as +point_code=N to hold another code at the points.
     """
-    binary = build(folder, guard_codes)
+    binary = build(folder)
     points_path = os.path.join(folder, "model_points.txt")
     with open(points_path, "w") as handle:
         handle.write("".join(f"{point:.5f}\n" for point in points))
@@ -114,17 +110,13 @@ def quick(params_path):
     points = [characterise.vc_for(params, f) for f in (1.0e6, 1.25e6, 1.5e6, 1.75e6, 2.0e6)]
     print(f"model: {params_path}, VC {vc:.4f} V for 1.5 MHz below threshold", flush=True)
 
-    # Guard from the file's threshold table, or the FSM's own with one row
-    guard_codes = None
+    # The guard the file's threshold table asks for, beside the FSM's own
     if len(params["threshold"]) > 1:
-        rise, guard_codes, lag = guard(params)
+        rise, needed, lag = guard(params)
         print(f"model: threshold rise {rise:.2f} codes from 1.5 to 2.2 MHz at {lag * 1e9:.2f} ns of lag, "
-              f"FSM built with GUARD {guard_codes}", flush=True)
-    else:
-        print("model: one threshold row, so the FSM keeps its own GUARD", flush=True)
+              f"a guard of {needed}; the FSM adds {calib.guard()}", flush=True)
     folder = tempfile.mkdtemp(prefix="cintone_model_")
-    output, table = simulate(folder, os.path.abspath(params_path), vc, points, extra=["+trace"],
-                             guard_codes=guard_codes)
+    output, table = simulate(folder, os.path.abspath(params_path), vc, points, extra=["+trace"])
     for line in output.splitlines():
         if line.startswith("trace "):
             print("model: " + line[len("trace "):])
@@ -156,12 +148,18 @@ def main():
     print(f"guard_codes = {guard_codes}")
     print(f"lag_ns = {lag * 1e9:.3f}")
 
-    # Search with the FSM at that guard at the law's VC for 1.5 MHz, then
-    # sweep the calibrated code
-    sweep = np.arange(SWEEP_FROM_V, SWEEP_TO_V + 1e-9, SWEEP_STEP_V)
+    # The FSM's own guard must cover that rise
+    built = calib.guard()
+    print(f"model: the FSM adds {built} codes, this corner needs {guard_codes}")
+    print(f"guard_margin_codes = {built - guard_codes}")
+
+    # Search with the FSM as built at the law's VC for 1.5 MHz, then sweep
+    # the calibrated code over the control range
+    low, high = calib.control_range(env["vdd"])
+    sweep = np.arange(low, high + 1e-9, SWEEP_STEP_V)
     agreement = characterise.law_points(law_vc, AGREEMENT_HZ)
     points = list(sweep) + agreement
-    output, table = simulate(folder, params_path, law_vc[1.5e6], points, guard_codes=guard_codes)
+    output, table = simulate(folder, params_path, law_vc[1.5e6], points)
 
     result = outcome(output)
     print(f"model: DONE after {result['done_us']:.0f} us with FAIL {result['fail_at_done']}; at 2 ms code "

@@ -3,9 +3,6 @@
 `timescale 1ns / 1ps
 
 module model_tb;
-    // Guard codes of the FSM, 0 for the FSM's own
-    parameter int GUARD = 0;
-
     localparam real PERIOD = 1000.0;
     // Cycles from enable to the end of the calibration, the 2 ms that the
     // search is given
@@ -28,13 +25,7 @@ module model_tb;
     logic       point_cmp;
     real        point_vc, point_amplitude, point_frequency, point_thd;
 
-    generate
-        if (GUARD > 0) begin : given_guard
-            cal_fsm #(.GUARD(GUARD)) fsm (.clk, .en, .cmp, .code, .sel, .sample, .latch, .done, .fail, .clear);
-        end else begin : own_guard
-            cal_fsm fsm (.clk, .en, .cmp, .code, .sel, .sample, .latch, .done, .fail, .clear);
-        end
-    endgenerate
+    cal_fsm fsm (.clk, .en, .cmp, .code, .sel, .sample, .latch, .done, .fail, .clear);
 
     cintone_model search (
         .clk, .en, .vc, .code, .sel, .sample, .latch, .clear,

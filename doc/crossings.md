@@ -14,6 +14,24 @@ The runs were made on the design as it stood before three later changes: the exp
 
 The benches are startup (the whole circuit), loop (the X buffer, follower and VCM loops), expander, window (detector and comparator) and core_loop (the extracted core, in signoff/core.toml). The calib, band and threshold benches were not run, because each takes too long for a single pass. Every run used one core (`-j 1`) and no mismatch (`--samples 0`). You can repeat any of them with the command in its row.
 
+## Calibration at the supply and temperature crossings
+
+The locked corners tie slow process to 0 C and 1.62 V and fast process to 70 C and 1.98 V. The calibration bench was run once at each process corner with the other temperature and with the other supply, on commit 9eb468a (resistors at equal gate drive, VCM at half of VDD, the DC loop on Z through its filter, the guarded search, the softer expander), extracted core, one `signoff sim` run each with `--samples 0 -j 1`. Those runs swept the control range up to VC - VDD/2 = 0.78 V and took their law points at 0.55 and 0.72 V; the range now ends at 0.80 V and the law points are 0.62 and 0.72 V.
+
+| Case | Command | Search | Tuning, MHz | Linearity | Calibrated | THD (HD2, HD3) | Settling | Supply |
+|---|---|---|---|---|---|---|---|---|
+| ss, 70 C, 1.62 V | `signoff sim signoff/cintone.toml calib --corner ss_cold --at temp=70` | DONE at 394 us, code 17 | 0.28 to 1.93 | 2.02% | 103.5 mV | 2.41% (1.97, 1.36) | 88.6 mV at 100 us, settled at 108 us | 257.6 uA |
+| ss, 0 C, 1.98 V | `signoff sim signoff/cintone.toml calib --corner ss_cold --at vdd=1.98` | DONE at 412 us, code 16 | 0.26 to 2.08, low end dead for 50 mV | 0.60% | 82.8 mV | 2.89% (1.90, 2.18) | 67.8 mV, 46 us | 267.5 uA |
+| ff, 0 C, 1.98 V | `signoff sim signoff/cintone.toml calib --corner ff_hot --at temp=0` | DONE at 403 us, code 22 | 0.48 to 2.99 | 0.61% | 75.3 mV | 3.29% (2.83, 1.67) | 66.6 mV, 29 us | 273.9 uA |
+| ff, 70 C, 1.62 V | `signoff sim signoff/cintone.toml calib --corner ff_hot --at vdd=1.62` | DONE at 415 us, code 24 | 0.88 to 2.60 | 2.36% | 106.2 mV | 2.60% (2.20, 1.35) | 91.4 mV, 49 us | 265.3 uA |
+
+Three figures miss the specification's limits at a crossing, and each stands in the pending list (crossings):
+
+- At ss, 70 C and 1.62 V the calibrated code ran at 1.93 MHz at the top of the range then swept (0.78 V); the range now reaches 0.80 V, which the calibration at ss_cold put 0.13 MHz higher, but this crossing was not run again. The settle run stayed inside 50 to 120 mV only from 108 us, against 100 us.
+- At ff, 0 C and 1.98 V the THD is 3.29%, mostly second harmonic, against 3%.
+
+Every search ended with DONE and no FAIL, and the calibrated frequency lay within 1.7% of 1.5 MHz.
+
 ## Results after the expander's common source was made stiff
 
 These runs were made on commit c0a48e1 (the 20 uA bleed under the expander's common source, the VCR pfets at W = 17, VTHH = 85 mV), and the start-up runs on 7a8730c, whose start-up bench takes its VC from the law below threshold (doc/notes/startup-vc-low-supply.md). Each is one `signoff sim` run with `--samples 0 -j 1`; the output folders were outside the project. The start-up bench runs both start-up rows, so the rc cases also show the row at 1.62 V.
