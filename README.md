@@ -29,7 +29,7 @@ The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level benc
 | osc_core | spice/osc_core.spice | the CFOA with R1 and R2, the block to be drawn |
 | osc_caps | spice/osc_caps.spice | C1 and C2, 5.06 pF each |
 | c3bank | spice/c3bank.spice | 8.85 pF fixed plus 5 bits of 0.15 pF units with bottom-plate switches |
-| vcm | spice/vcm.spice | 0.48 VDD from a poly divider, buffered to about 120 Ohm at 2 MHz |
+| vcm | spice/vcm.spice | half of VDD from a poly divider, buffered to 84 to 140 Ohm at 2 MHz |
 | bias | spice/bias.spice | four 10 uA copies of IBIAS, all off with EN low |
 | peakdet | spice/peakdet.spice | precision peak detector with bleed, and the mean of OUT through a two-pole filter; VPK is cleared to that mean while the FSM waits for start-up |
 | comp | spice/comp.spice | switched-capacitor threshold subtraction against the mean of OUT and a StrongARM latch |
@@ -37,16 +37,16 @@ The oscillator core (the CFOA with R1 and R2) is drawn, and every top-level benc
 | cal_fsm | rtl/cal_fsm.sv | calibration search and tracking |
 | cintone_model | model/cintone_model.sv | real-number model of the analog part, for Icarus |
 
-The Z current is a cascoded copy of the X stage current at a ratio of 1, so the X-to-Z gain (alpha) is a ratio of matched devices. A symmetric expander at Z absorbs the excess gain and sets the amplitude, and a slow loop holds the mean of OUT at VCM. doc/z_path.md describes both.
+The Z current is a cascoded copy of the X stage current at a ratio of 1, so the X-to-Z gain (alpha) is a ratio of matched devices. A symmetric expander at Z absorbs the excess gain and sets the amplitude, and a slow loop holds the mean of Z at VCM, so the expander stays balanced. doc/z_path.md describes both, and doc/notes/dc-loop-input.md why the loop senses Z through a filter.
 
 ## Ports
 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage, 1.35 to 1.50 V at the locked corners, and VDD - VC; 1.0 to 2.0 MHz lies between about 1.38 and 1.49 V. The band moves by half of any change of VDD (1.26 V for 1.5 MHz at ff, 70 C and 1.62 V, from the start-up bench in the same CI run) |
+| VC, VCB | in | control voltage and VDD - VC. The conductance follows VC - VDD/2, and the control range is VC - VDD/2 = 0.45 to 0.80 V at every supply and temperature; 1.5 MHz lies near 0.61, 0.67 and 0.54 V at tt, ss_cold and ff_hot. At ss_cold no code oscillates in the lowest 50 mV of the range |
 | IBIAS | in | 10 uA into the pin |
-| VTHL, VTHH | in | 57 mV and 85 mV above VSS |
+| VTHL, VTHH | in | 57 mV and 105 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
 | CLK | in | 1 MHz, to the FSM |
 | CODE[4:0], SEL, SAMPLE, LATCH, CLEAR | FSM to analog | C3 code, threshold select, comparator phases, detector clear |
@@ -135,28 +135,23 @@ The planted faults are:
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/z_copy_gate_on_d1.patch | the Z copy's sink gate on the wrong side of the X buffer mirror, in the schematic and the layout | startup |
-| tests/faults/vcm_buffer_on_upper_tap.patch | the VCM buffer's input one divider unit above its tap | model_agreement (1.98, 3.43 and 17.21% at tt, ss_cold and ff_hot, doc/notes/fault-vcm-divider-tap.md) |
+| tests/faults/vcr_pfet_half_missing.patch | one pfet half of each VCR left out of the subcircuit and the core's layout, which moves the model's VCR law | vcr_r1_hd2 (3.3, 4.0 and 2.6% against 1%, doc/notes/fault-vcm-divider-tap.md) |
 | tests/faults/vcr_finger_crossed.patch | one R2 nfet half's drain wired to Z in the layout | LVS of signoff/core.toml |
 | tests/faults/search_stops_at_step_one.patch | the search stops before its last step of one code | fsm_bench |
 
 ## Drawn core
 
-layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shapes and wires it by coordinates that it computes. Its device table repeats the sizes of spice/cfoa.spice and spice/vcr.spice, one line a device, so a size change in the netlist is a one-line edit there. Each row holds one kind of device in its own guard ring. Sources face the channel below a row, and drains and gates face the channel above, except in the two mirrored rows. A metal 2 stub drops from every strap to a metal 3 track of its net, and a net that reaches more than one channel gets a metal 4 spine. The resistors are poly meanders with a head at each end.
+layout/osc_core.py draws osc_core (the CFOA with R1 and R2) with klayout.db shapes and wires it by coordinates that it computes. Its device table repeats the sizes of spice/cfoa.spice and spice/vcr.spice, one line a device, so a size change in the netlist is a one-line edit there. Each row holds one kind of device in its own guard ring, and rows stand side by side in tiers, bottom up. Tracks of most nets run over the rows on metal 3, and the channels between tiers carry the rest. Each input pair sits straight above its own nmos row, so the gain node, the mirror node, the gain resistor and the output gates meet in one short stretch of channel, and other tracks keep 4 um clear of those nets. The resistors are poly meanders with a head at each end.
 
-| Row, bottom up | Contents |
+| Tier, bottom up | Rows, left to right |
 |---|---|
-| VCR nfets | R1 and R2 halves A B B A, in deep n-well with the p-well at VCM |
-| VCR pfets | R1 and R2 halves A B B A, n-well at VCM |
-| resistors | expander source and load resistors |
-| follower nmos | mirror, output sink and the 120 kOhm gain resistor |
-| follower pair | A B B A, n-well at the tail, mirrored |
-| X buffer pair | A B B A, n-well at the tail |
-| X stage nmos | mirror, X stage and Z copy side by side, cascodes, references, the 200 kOhm gain resistor, mirrored |
-| DC loop nmos | OTA pair A B B A, the six-unit tail on one diffusion, the expander mirror sinks and Z cascode |
-| expander nmos | load diode, up and down A B B A with four of their eight replicas on each side, follower, inverter and bleed of the common source |
-| pmos | tails, X stage and Z copy sources and cascodes side by side, bias |
-| pmos | expander drive tails (w = 28, l = 4), drive pair A B B A, its replica half, the three-unit rest source on one diffusion, inverter load, DC loop |
-| MIM | the DC loop's integrator capacitor and the expander's Miller capacitor |
+| 1 | VCR nfets (R1 and R2 halves A B B A, in deep n-well with the p-well at VCM); X stage nmos (X stage and Z copy side by side, cascodes, mirror and the 200 kOhm gain resistor); follower nmos (mirror, gain resistor, output sink) |
+| 2 | VCR pfets (A B B A, n-well at VCM); X buffer pair and follower pair (A B B A, n-well at the tail, each above its nmos row) |
+| 3 | pmos: bias, X stage and Z copy sources and cascodes, tails, follower source |
+| 4 | pmos: expander drive tails, drive pair A B B A, its replica half, mirror, rest source, inverter load |
+| 5 | expander nmos: load diode, up and down A B B A among their eight replicas, follower, inverter and bleed |
+| 6 | nmos: references, DC loop OTA pair A B B A and its twelve-unit tail, trim and preset, expander mirror sinks |
+| 7 | MIMs (the DC loop's integrator and input filter capacitors, the expander's Miller capacitor), and a column of the DC loop pmos row under the expander's resistors and the DC loop's 540 um filter resistor |
 
 Only vss taps the substrate. Every port is labelled on metal 3.
 
@@ -176,7 +171,7 @@ The clean-clone CI run named under Results ended in SIGNOFF PASS for signoff/cor
 | core_follower_phase_margin | 45 deg | 52.4 deg | 48.9 deg | 57.8 deg |
 | osc_core.area_um2 | | 44,323 um2 (159.2 x 278.4 um) | | |
 
-The loop bench holds Y at VCM, so R2 loads W to VCM, closes the X buffer with C3 at code 31, and keeps HOLD low. The expander's drive tails (w = 28, l = 4) make the top PMOS row the longest, and it sets the width of the cell; the rows below it leave much of the bounding box empty, so the area can shrink when the rows are rebalanced.
+The loop bench holds Y at VCM, so R2 loads W to VCM, and closes the X buffer with C3 at code 31. Devices and rings take 11,785 um2 of the 21,869 um2 box, so 46% of it is empty; the DC loop's input filter took it from 41%, and the channels that carry Z, W and Y across the width beside the quiet nets set most of the rest (pending layout_fill).
 
 ![Layout of osc_core](doc/osc_core_layout.png)
 

@@ -15,13 +15,13 @@ Frequency against VC with the calibrated code held, at the three corners: the ca
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC | in | control voltage, 1.35 to 1.50 V |
+| VC | in | control voltage, VDD/2 + 0.45 V to VDD/2 + 0.80 V |
 | VCB | in | VDD - VC |
 | IBIAS | in | 10 uA into the pin |
-| VTHL, VTHH | in | window thresholds, 57 mV and 85 mV above VSS |
+| VTHL, VTHH | in | window thresholds, 57 mV and 105 mV above VSS |
 | EN | in | enable; low holds the FSM in reset and the analog blocks off |
 | CLK | in | 1 MHz FSM clock |
-| OUT | out | sine around VCM (0.48 VDD), for a load of 10 pF in parallel with 100 kOhm |
+| OUT | out | sine around VCM (half of VDD), for a load of 10 pF in parallel with 100 kOhm |
 | DONE | out | calibration done |
 | FAIL | out | no live code reads inside the window, or the oscillator did not start |
 
@@ -39,11 +39,13 @@ Every figure below is judged at these three corners unless the row names one. Mi
 
 ## Using the macro
 
-Hold EN low while VDD, IBIAS and VC settle, then raise it. The oscillator starts at code 31, the highest-gain end of the bank, and the FSM runs a successive-approximation search with VC held at the value for 1.5 MHz. Each trial code settles for 60 us, and DONE rises on the first trial that reads between VTHL and VTHH. After DONE the FSM keeps checking the amplitude and steps the code up on a reading below VTHL, or down after four readings in a row above VTHH. FAIL rises with DONE when the oscillator has not reached VTHL within about 240 us of enable (40 us of start-up and 200 us of checks), or when the search runs out of steps with every live code above VTHH. In tracking it rises when the amplitude stays above VTHH and the code below is known to be dead, and it clears once a reading falls back inside the window. Drop EN to restart the calibration.
+Hold EN low while VDD, IBIAS and VC settle, then raise it. The oscillator starts at code 31, the highest-gain end of the bank, and the FSM runs a successive-approximation search with VC held at the value for 1.5 MHz. Each trial code settles for 60 us, and a trial that holds its reading at or above VTHL becomes the best code. After the last step of one code, the FSM adds a guard of two codes to the best, waits 30 us, and raises DONE, with FAIL as well if the guarded code reads above VTHH. The guard keeps the code oscillating up to the top of the band, where the start-up threshold has risen by about one code. On the transistors the search takes 0.40 to 0.42 ms at the three corners.
 
-Tune VC only after DONE. The control range is 1.35 to 1.50 V at the three corners. The band moves by about half of any change of VDD, so a system that runs at 1.62 V on a fast part needs VC near 1.26 V for 1.5 MHz.
+After DONE the FSM keeps checking the amplitude and steps the code up on a reading below VTHL, or down after four readings in a row above VTHH. FAIL also rises with DONE when the oscillator has not reached VTHL within about 240 us of enable (40 us of start-up and 200 us of checks). In tracking it rises when the amplitude stays above VTHH and the code below is known to be dead, and it clears once a reading falls back inside the window. Drop EN to restart the calibration.
 
-DONE can rise on a code a fraction of a code below its start-up threshold, whose amplitude then decays with a time constant of about 130 us until tracking steps up (doc/notes/search-done-on-dying-code.md). In the one such seed of 40, the amplitude was back inside the window 178 us after DONE, so wait about 200 us after DONE before you rely on it.
+Tune VC only after DONE. State VC relative to VDD/2: the resistors' conductance follows VC - VDD/2, so the band stays in the same place in that variable when VDD moves. The range 0.45 to 0.80 V holds 1.0 to 2.0 MHz at every supply and temperature. Below about 0.5 MHz no code holds an oscillation, so at a slow, cold part the lowest 50 mV of the range give no output.
+
+OUT's mean carries the follower's own offset, up to about 15 mV at a mismatch seed, because the DC loop holds Z rather than OUT at VCM. The amplitude reading is referred to OUT's own mean and does not see it.
 
 ## Specification
 
