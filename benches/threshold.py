@@ -20,7 +20,10 @@ LINEAR_V = 0.03
 LAW_CONTROL_V = (0.62, 0.72)
 LAW_CODE = 8
 TARGET_HZ = 1.5e6
-FIRST_CODES = (8, 20)
+# The bracket's upper code sits ten codes above the lowest thresholds at
+# ss_cold; at code 20 a seed with its threshold near 6 grew past the linear
+# range within two peaks
+FIRST_CODES = (8, 16)
 # Amplitude runs above threshold: a kick of about 5 mV at Y, from which the
 # envelope grows to the state that the expander holds. Before the expander's
 # common source was made stiff, a kick of 30 mV threw some seeds into a second
