@@ -131,13 +131,7 @@ def done_time(run):
 
 def amplitude(run, t_from, t_to):
     """Mean peak amplitude of OUT about its own mean in a window."""
-    t, signal = run["t"], run["signal"]
-    inside = (t >= t_from) & (t <= t_to)
-    centre = float(np.mean(signal[inside]))
-    t_peaks, peaks = waveform.peaks(t[inside], signal[inside], centre)
-    if len(peaks) < 3:
-        raise waveform.MeasureError(f"{len(peaks)} peaks between {t_from:g} and {t_to:g} s")
-    return float(np.mean(peaks)), centre
+    return waveform.mean_peak(run["t"], run["signal"], t_from, t_to)
 
 
 def control_range(vdd):

@@ -37,12 +37,10 @@ def main():
             print(f"table: code {code:2d}, no sustained oscillation ({swing * 1e3:.1f} mV)")
             rows.append((code, 0.0, float("nan"), float("nan"), float("nan"), float("nan")))
             continue
-        centre = float(np.mean(signal[tail]))
-        _, peaks = waveform.peaks(t[tail], signal[tail], centre)
+        amplitude, _ = waveform.mean_peak(t, signal, RUN_S - MEASURE_S, RUN_S)
         f = waveform.frequency(t, signal, RUN_S - MEASURE_S, RUN_S)
         levels = waveform.harmonics(t, signal, f, RUN_S - MEASURE_S, RUN_S)
         thd = waveform.thd_of(levels)
-        amplitude = float(np.mean(peaks)) - centre
         rows.append((code, amplitude * 1e3, thd, levels[2], levels[3], f / 1e6))
         print(f"table: code {code:2d}, {amplitude * 1e3:6.1f} mV, THD {thd:5.2f}% "
               f"(HD2 {levels[2]:.2f}%, HD3 {levels[3]:.2f}%), {f / 1e6:.4f} MHz", flush=True)

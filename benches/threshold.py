@@ -158,14 +158,10 @@ def amplitude_runs(points, name="amplitude"):
                                 extra=ALPHA_PROBE, probes=("v(xdut.vpk)", "v(xdut.mean)"))
     results = []
     for (code, vc), (t, signal, (vpk, mean)) in zip(points, records):
-        tail = t >= AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
-        centre = float(np.mean(signal[tail]))
-        _, peaks = waveform.peaks(t[tail], signal[tail], centre)
-        if len(peaks) < 3:
-            raise waveform.MeasureError(f"code {code}: {len(peaks)} peaks in the last {AMPLITUDE_MEASURE_S * 1e6:.0f} us")
-        amplitude = float(np.mean(peaks)) - centre
-        reading = float(np.mean((vpk - mean)[tail]))
         start = AMPLITUDE_RUN_S - AMPLITUDE_MEASURE_S
+        tail = t >= start
+        amplitude, _ = waveform.mean_peak(t, signal, start, AMPLITUDE_RUN_S)
+        reading = float(np.mean((vpk - mean)[tail]))
         f = waveform.frequency(t, signal, start, AMPLITUDE_RUN_S)
         thd = waveform.thd_of(waveform.harmonics(t, signal, f, start, AMPLITUDE_RUN_S))
         print(f"{name}: code {code} at VC {vc:.4f} V, OUT {amplitude * 1e3:.1f} mV about its mean, detector reads "

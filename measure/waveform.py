@@ -168,6 +168,20 @@ def peaks(t, v, centre, hysteresis=0.0):
     return np.array(times), np.array(amplitudes)
 
 
+def mean_peak(t, v, t_from, t_to):
+    """Mean positive peak of v about its own mean in a window, and that mean, as (amplitude, centre).
+
+    The amplitude is measured from the window's own mean, so a DC offset of
+    the record drops out. Fewer than three whole cycles fail.
+    """
+    t, v = _window(t, v, t_from, t_to)
+    centre = float(np.mean(v))
+    _, amplitudes = peaks(t, v, centre)
+    if len(amplitudes) < 3:
+        raise MeasureError(f"{len(amplitudes)} peaks between {t_from:g} and {t_to:g} s")
+    return float(np.mean(amplitudes)), centre
+
+
 def growth_rate(t_peaks, amplitudes):
     """Envelope growth rate in 1/s (negative when decaying) from a fit of log(amplitude)."""
     t_peaks = np.asarray(t_peaks, dtype=float)

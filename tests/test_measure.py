@@ -12,6 +12,7 @@ from measure import (
     growth_rate,
     linearity,
     load,
+    mean_peak,
     peaks,
     settle_time,
     thd,
@@ -118,6 +119,26 @@ def test_peaks_take_the_positive_side():
     assert len(t_peaks) == 10
     assert amplitudes == pytest.approx(0.12, rel=1e-3)
     assert t_peaks == pytest.approx((np.arange(10) + 0.5) / F0, abs=2e-9)
+
+
+def test_mean_peak_about_its_own_mean():
+    t = uneven_time(20e-6, seed=11)
+    w = 2 * math.pi * F0 * t
+    # Offsets of both signs: the amplitude must not carry them, in either direction
+    for offset in (0.015, -0.015):
+        v = 0.9 + offset + 0.07 * np.sin(w)
+        amplitude, centre = mean_peak(t, v, 5e-6, 15e-6)
+        assert amplitude == pytest.approx(0.07, rel=1e-2)
+        assert centre == pytest.approx(0.9 + offset, abs=1e-3)
+
+
+def test_mean_peak_needs_three_cycles():
+    t = uneven_time(20e-6, seed=12)
+    v = 0.9 + 0.07 * np.sin(2 * math.pi * F0 * t)
+    with pytest.raises(MeasureError):
+        mean_peak(t, v, 5e-6, 5e-6 + 1.5 / F0)
+    with pytest.raises(MeasureError):
+        mean_peak(t, v, 5e-6, 30e-6)
 
 
 def test_settle_time_into_band():
