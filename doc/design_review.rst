@@ -397,3 +397,8 @@ The built design was reviewed with a clean-clone CI run, the calibration wavefor
      - medium
      - Each input pair sits straight above its own nmos row and the gain nodes run short (doc/notes/core-gain-node-wiring.md): both margins are 49 degrees or more at ss_cold on the extracted core.
      - xbuffer_phase_margin, follower_phase_margin, core_follower_phase_margin
+   * - N7
+     - The held amplitude runs of the threshold and table benches took the mean off twice, so each seed's OUT offset showed as detector error (-14.8 to +16.2 mV over the seeds, slope 1.02 against the offset) and shifted the model's amplitude law; the earlier seed 17 was the same effect.
+     - high
+     - One measurement of the mean peak about the record's own mean (waveform.mean_peak), with tests of offsets of both signs (doc/notes/amplitude-double-mean.md).
+     - tests/test_measure.py; seeds.detector_error_mv per seed
