@@ -49,50 +49,55 @@ OUT's mean carries the follower's own offset, up to about 15 mV at a mismatch se
 
 ## Specification
 
-The Source column says whether a figure comes from the real-number model, the schematic of the analog blocks, or the extracted layout of the core (osc_core: the CFOA with R1 and R2) with the other blocks as schematics. Every figure comes from the clean-clone `.ci/run` of commit 72ebf50 (`signoff run signoff/cintone.toml` and `signoff run signoff/core.toml`), which ended in SIGNOFF OPEN with thd alone missed, and SIGNOFF PASS for the core. Rows marked stretch gate nothing.
+The Source column says whether a figure comes from the real-number model, the schematic of the analog blocks, or the extracted layout of the core (osc_core: the CFOA with R1 and R2) with the other blocks as schematics. Every figure comes from the clean-clone `.ci/run` of commit 758d3f8 (`signoff run signoff/cintone.toml` and `signoff run signoff/core.toml`), which ended in SIGNOFF OPEN with seeds_outside_after_done alone missed (listed in signoff/pending), and SIGNOFF PASS for the core. Rows marked stretch gate nothing.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Frequency at VC = 1.35 V | calibrated code held | 1.0 MHz at most | 0.63 MHz | 0.78 MHz | 0.80 MHz | extracted core |
-| Frequency at VC = 1.50 V | calibrated code held | 2.0 MHz at least | 2.12 MHz | 2.31 MHz | 2.13 MHz | extracted core |
-| Linearity, error from the best-fit line | 1.0 to 2.0 MHz, after calibration | 3% | 0.29% | 0.69% (reported) | 0.58% (reported) | extracted core |
-| Linearity | 1.0 to 2.0 MHz, after calibration | 3% | 0.91% | 1.90% | 0.62% | model |
-| Linearity, stretch | | 1% | 0.29% | | | extracted core |
-| THD at 1.5 MHz | after calibration | 3% | 1.52% | 3.60% (missed) | 2.70% | extracted core |
-| HD2, HD3 at 1.5 MHz | after calibration | | 0.25%, 1.49% | 2.81%, 2.25% | 2.25%, 1.48% | extracted core |
-| THD, stretch | | 1% | 1.52% (missed) | | | extracted core |
-| Peak amplitude at OUT | full search from enable | 50 to 120 mV | 62.0 mV | 82.1 mV | 71.6 mV | extracted core |
-| Peak amplitude at OUT | 100 us after enable, FSM started one code above its final code | 50 to 120 mV | 58.6 mV | 77.0 mV | 68.2 mV | extracted core |
-| Settling into 50 to 120 mV | FSM started one code above its final code | 100 us | 29.4 us | 3.3 us | 2.9 us | extracted core |
-| Search time | from enable | 2000 us | 249.5 us | | | extracted core |
-| Search time | from enable to a calibration that holds | 2 ms | 0.249 ms | 0.249 ms | 0.183 ms | model |
-| Peak amplitude at 1.0 MHz | calibrated at 1.5 MHz, FSM tracking | 50 to 120 mV | 60.1 mV | 58.7 mV | 67.8 mV | extracted core |
-| Peak amplitude at 2.0 MHz | calibrated at 1.5 MHz, FSM tracking | 50 to 120 mV | 65.7 mV | 79.2 mV | 65.5 mV | extracted core |
-| Start-up threshold code | 40 seeds at ss_cold | 2 to 29 | | 10.07 to 16.21 | | extracted core |
+| Frequency at VC - VDD/2 = 0.45 V | calibrated code, raised as tracking would where it stops | 1.0 MHz at most | 0.33 MHz | 0.25 MHz | 0.87 MHz | extracted core |
+| Frequency at VC - VDD/2 = 0.80 V | as above | 2.0 MHz at least | 2.53 MHz | 2.16 MHz | 2.80 MHz | extracted core |
+| Linearity, error from the best-fit line | 1.0 to 2.0 MHz, after calibration | 3% | 1.60% | (1.09%) | (1.53%) | extracted core |
+| Linearity | 1.0 to 2.0 MHz, after calibration | 3% | 0.54% | 0.37% | 0.97% | model |
+| Linearity, stretch | | 1% | 1.60% | | | extracted core |
+| THD at 1.5 MHz | after calibration | 3% | 2.10% | 2.68% | 1.54% | extracted core |
+| HD2, HD3 at 1.5 MHz | after calibration | | 1.26 and 1.67% at tt; 1.97 and 1.82% at ss_cold; 0.69 and 1.37% at ff_hot_cells | extracted core |
+| THD, stretch | | 1% | 2.10% | | | extracted core |
+| Peak amplitude at OUT | full search from enable | 50 to 120 mV | 84.6 mV | 93.6 mV | 87.8 mV | extracted core |
+| Peak amplitude at OUT | 100 us after enable, FSM started one code above its final code | 50 to 120 mV | 70.5 mV | 77.1 mV | 70.3 mV | extracted core |
+| Settling into 50 to 120 mV | FSM started one code above its final code | 100 us | 35.9 us | 46.8 us | 16.4 us | extracted core |
+| Search time | from enable | 2000 us | 402.5 us | | | extracted core |
+| Search time | from enable to a calibration that holds | 2 ms | 0.402 ms | 0.411 ms | 0.411 ms | model |
+| Guard against the threshold's rise from 1.5 to 2.2 MHz | FSM guard less the codes asked for | 0 or more | 1 | 1 | 1 | model |
+| Peak amplitude at 1.0 MHz | calibrated at 1.5 MHz, FSM tracking | 50 to 120 mV | 65.2 mV | 66.7 mV | 66.1 mV | extracted core |
+| Peak amplitude at 2.0 MHz | calibrated at 1.5 MHz, FSM tracking | 50 to 120 mV | 90.5 mV | 102.2 mV | 80.9 mV | extracted core |
+| Start-up threshold code | 40 seeds at ss_cold | 2 to 29 | | 5.92 to 13.53 | | extracted core |
 | Seeds calibrated into the window | 40 seeds at ss_cold | every seed | | 40 of 40 | | model fed by the extracted core |
-| Untrimmed seeds in the window, code 16 | 40 seeds at ss_cold | reported | | 19 of 40 | | model fed by the extracted core |
-| Model frequency against transistors | three VCs a corner | 3% | 0.90% | 1.94% | 1.22% | model and extracted core |
-| Supply current | after calibration | 280 uA | 273.7 uA | 260.2 uA (reported) | 286.5 uA (reported) | extracted core |
-| Start-up from rest, code 31 | longer of the start from enable and a kick from rest | 50 us | 2.91 us | 2.29 us | 4.26 us | extracted core |
-| Start-up from rest, code 31 | ff_hot at 1.62 V | 50 us | | | 4.91 us | extracted core |
-| X buffer phase margin | code 31 | 45 deg | 50.8 deg | 48.7 deg | 55.2 deg | extracted core |
-| Follower phase margin | 10 pF and 100 kOhm load | 45 deg | 52.1 deg | 48.9 deg | 57.2 deg | extracted core |
-| VCM buffer phase margin | | 45 deg | 61.9 deg | 65.7 deg | 58.7 deg | schematic |
-| Reading error, detector and comparator | OUT driven, VTHL and VTHH at 1.0 and 2.0 MHz | -7 to 7 mV | -1.29 mV | -2.70 mV | -5.74 mV | schematic |
-| Reading error | as above, 40 seeds at ss_cold | -7 to 7 mV | | -6.68 to 4.81 mV | | schematic |
-| G(R1)/G(R2) sigma | 40 seeds at ss_cold, VC = 1.40 and 1.52 V | 1.5% | | 0.84%, 0.39% | | extracted core |
-| Core area | bounding box of osc_core | reported | 44,323 um2 (159.2 x 278.4 um) | | | layout |
-| FSM bench | failed checks | 0 | 0 of 36 | | | model |
-| FSM reset test | unknown output bits | 0 | 0 in 937 checks | | | RTL |
-| FSM flow, sky130_fd_sc_hd | route violations; setup and hold slack, 5% derate | 0; 0 ns or more | 0; setup 4.59 and 8.43 ns, hold 0.32 and 0.097 ns at the slow and fast views | | | routed netlist |
+| Seeds at 3% THD or less | 40 seeds at ss_cold | 0.9 | | 37 of 40 | | model fed by the extracted core |
+| Time outside 50 to 120 mV after DONE | 40 seeds at ss_cold | 0 us | | 0 to 192 us, 7 seeds outside (missed) | | model fed by the extracted core |
+| Untrimmed seeds in the window, code 16 | 40 seeds at ss_cold | reported | | 26 of 40 | | model fed by the extracted core |
+| Model frequency against transistors | three VCs a corner | 3% | 0.29% | 0.29% | 0.41% | model and extracted core |
+| Supply current | after calibration | 280 uA | 265.5 uA | (252.5 uA) | (276.1 uA) | extracted core |
+| Start-up from rest, code 31 | longer of the start from enable and a kick from rest | 50 us | 3.5 us | 2.2 us | 5.0 us | extracted core |
+| Start-up from rest, code 31 | ff_hot at 1.62 V | 50 us | | | 5.0 us | extracted core |
+| X buffer phase margin | code 31 | 45 deg | 53.7 deg | 51.9 deg | 58.0 deg | extracted core |
+| Follower phase margin | 10 pF and 100 kOhm load | 45 deg | 52.8 deg | 49.0 deg | 58.4 deg | extracted core |
+| VCM buffer phase margin | | 45 deg | 62.8 deg | 67.4 deg | 59.1 deg | schematic |
+| Reading error, detector and comparator | OUT driven, VTHL and VTHH at 1.0 and 2.0 MHz | -7 to 7 mV | -3.8 mV | -3.2 mV | -5.2 mV | schematic |
+| Reading error | as above, 40 seeds at ss_cold | -7 to 7 mV | | -5.25 to +7.0 mV | | schematic |
+| G(R1)/G(R2) sigma | 40 seeds at ss_cold, VC - VDD/2 = 0.64 and 0.76 V | 1.5% | | 0.82%, 0.44% | | extracted core |
+| Each resistor's own HD2 and HD3 | R1 and R2 alone, 75 mV at 100 kHz, 47.7 uS | 1% | HD2 0.18%, HD3 0.72% | HD2 0.72%, HD3 0.78% | HD2 0.47%, HD3 0.73% | extracted core |
+| DC loop trim gate from the nearer rail | 40 seeds at ss_cold | 0.15 V | | 0.45 to 0.75 V | | extracted core |
+| Core area | bounding box of osc_core | reported | 21,869 um2 (132.2 x 165.4 um) | | | layout |
+| FSM bench | failed checks | 0 | 0 of 54 | | | model |
+| FSM reset test | unknown output bits | 0 | 0 in 1237 checks | | | RTL |
+| FSM flow, sky130_fd_sc_hd | route violations; setup and hold slack, 5% derate | 0; 0 ns or more | 0; setup 3.70 and 8.34 ns, hold 0.28 and 0.093 ns at the slow and fast views | | | routed netlist |
 
-The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in the other columns beside them are reported. The supply current is judged at tt alone. At ss_cold THD misses its limit. The second harmonic comes from the square term of the VCRs, whose null moves with the corner, and three attempts to move it are recorded in the design notes. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.70 to 6.47%, above 3% for 21 seeds (seeds bench, read from each draw's two transistor amplitude runs).
+The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in brackets beside them are reported. The supply current is judged at tt alone. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.64 to 4.40%, above 3% for 3 of 40 seeds (seeds bench, read from each draw's two transistor amplitude runs). Seven seeds land above 120 mV for a while after DONE on the model and are stepped down by tracking (signoff/pending).
 
 ## Plots
 
 ![OUT amplitude and THD against code](datasheet_amplitude.png)
 
-OUT peak amplitude about its mean and THD against the C3 code, with VC held for 1.5 MHz, on the extracted core (`make table` on commit 2135c2a, doc/amplitude_table_CORNER.csv; the circuit and the layout are unchanged since then). The shaded band is the reading window.
+OUT peak amplitude about its mean and THD against the C3 code, with VC held for 1.5 MHz, on the extracted core (`make table` on the code of commit 758d3f8, doc/amplitude_table_CORNER.csv). The shaded band is the reading window.
 
 ![OUT spectrum after calibration](datasheet_spectrum.png)
 
@@ -104,13 +109,13 @@ The calibration search at tt on the extracted core in the CI run: OUT peak in 2 
 
 ![Layout of osc_core](osc_core_layout.png)
 
-The drawn core, 159.2 x 278.4 um (44,323 um2).
+The drawn core, 132.2 x 165.4 um (21,869 um2).
 
 `make plots` redraws the first four plots from the last whole `signoff run` (scripts/datasheet_plots.py, which needs matplotlib), and `make plot` redraws the layout picture.
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient run. The only noise figures are estimates from `.noise` on the enabled operating point at code 31 and the VC for 1.5 MHz: 0.58, 0.51 and 0.71 mV rms at OUT at tt, ss_cold and ff_hot (start-up bench). The model bench's own `.noise` run at code 8 gives 0.73, 0.85 and 0.69 mV rms. It sets the kick of the start-up bench's run from rest and the model's starting amplitude. No phase noise figure is given.
+ngspice has no periodic noise analysis, and its devices are silent in a transient run. The only noise figures are estimates from `.noise` on the enabled operating point at code 31 and the VC for 1.5 MHz: 0.57, 0.50 and 0.71 mV rms at OUT at tt, ss_cold and ff_hot (start-up bench, CI run above). It sets the kick of the start-up bench's run from rest and the model's starting amplitude. No phase noise figure is given.
 
 ## Model
 
@@ -120,8 +125,9 @@ model/cintone_model.sv is a real-number SystemVerilog model of the analog part, 
 |---|---|---|
 | frequency | w0 = sqrt(G1 G2 / (C1 C2)), w^2 = w0^2 / (1 + 2 tau w0), tau = T0 + K code | VCR conductances against VC, C1 and C2, lag fitted to kicked runs below threshold |
 | pull | f = f_lin + (onset + per_code d) A / A_ss, with d the codes above threshold | two held codes at 1.5 MHz and one at each band end |
-| envelope | dA/dt = growth d A, compressing logistically to A_ss | kicked runs at two codes either side of threshold |
+| envelope | dA/dt = growth (d - c(A)) A, with c(A) the excess that the settled law needs to hold A, on both sides of threshold | kicked runs at two codes either side of threshold |
 | settled amplitude | the lower of two lines in d, through zero at threshold and through both held codes | two held codes at 1.5 MHz, scaled at the band ends |
-| detector and comparator | decision level = true peak + detector error + comparator offset, bleed 2 mV/us | held runs, a bleed run and the comparator's own bisection |
+| detector and comparator | decision level = true peak + detector error + comparator offset, and the detector's droop | held runs, a droop run and the comparator's own stepped levels |
 
 `make model` fits the model at tt on transistors (about 4 minutes) and keeps its parameters in doc/model_params_tt.txt. `make model-calib` then calibrates on the model from that file in about 7 seconds and prints the search, the calibrated code and amplitude, and the frequency against VC.
+

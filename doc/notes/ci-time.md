@@ -65,3 +65,21 @@ At tt band_low gave 60.13 mV before and 60.23 mV after, and band_high 65.65 mV b
 ## Still open
 
 The seeds and threshold benches simulate the same start-up threshold of each seed, about 50 s a seed twice, and are the next place to cut. band_high saves only 5%, because its time is the search and the band end. The item stays on the pending list (ci_time).
+
+## Clean-clone CI after the resistor and search change
+
+A clean-clone `.ci/run` of 758d3f8 with an empty HOME took 35 min 5 s on 8 cores: 1847 s for the spec check of signoff/cintone.toml, 132 s for its faults, about 2 min of unit tests and about a minute for signoff/core.toml. The run time of each bench, from its run folders' file times with every core busy (so about 1.2 times the CPU time of one run alone):
+
+| Bench | Runs | Run time (s) | Longest run (s) |
+|---|---|---|---|
+| seeds | 40 | 4209 | 122 |
+| calib | 3 | 2658 | 894 |
+| band_low | 3 | 1671 | 571 |
+| band_high | 3 | 1636 | 570 |
+| threshold | 40 | 1552 | 49 |
+| window | 43 | 1498 | 43 |
+| model | 3 | 797 | 267 |
+| startup | 4 | 288 | 82 |
+| flow | 1 | 236 | 236 |
+
+The window bench fell from 5522 s to 1498 s. The calibration bench grew, because its search now runs all its steps (about 0.41 ms against 0.25 ms) and its sweep covers the whole control range. The seeds bench is the largest, and it and the threshold bench still simulate each seed's threshold twice. Two band runs share a search at each corner, so one run that tunes to 1.0 and then to 2.0 MHz would save a search a corner. The item stays on the pending list (ci_time).
