@@ -58,21 +58,21 @@ def save(figure, name):
 
 
 def frequency_plot(spec):
-    """Frequency against VC at the calibrated code, transistors and model."""
+    """Frequency against VC - VDD/2 at the calibrated code, transistors and model."""
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner, _ in CORNERS:
+    for corner, vdd in CORNERS:
         points = read_log(os.path.join(spec, "calib", corner), r"^calib: VC ([0-9.]+) V, ([0-9.]+) MHz")
         vc, f = np.array(points, dtype=float).T
         order = np.argsort(vc)
-        line, = axis.plot(vc[order], f[order], "o-", markersize=3, label=f"{corner}, transistors")
+        line, = axis.plot(vc[order] - vdd / 2, f[order], "o-", markersize=3, label=f"{corner}, transistors")
         model = read_log(os.path.join(spec, "model", corner), r"^model: VC ([0-9.]+) V, ([0-9.]+) MHz, ([0-9.]+) mV")
         model = np.array(model, dtype=float)
         live = model[:, 2] >= 20
-        axis.plot(model[live, 0], model[live, 1], "--", color=line.get_color(), label=f"{corner}, model")
+        axis.plot(model[live, 0] - vdd / 2, model[live, 1], "--", color=line.get_color(), label=f"{corner}, model")
     axis.axhspan(1.0, 2.0, color="0.9", zorder=0)
-    axis.set_xlim(1.33, 1.57)
-    axis.set_ylim(0.4, 2.8)
-    axis.set_xlabel("VC (V)")
+    axis.set_xlim(calib.CONTROL_FROM_V, calib.CONTROL_TO_V)
+    axis.set_ylim(0.2, 3.0)
+    axis.set_xlabel("VC - VDD/2 (V)")
     axis.set_ylabel("frequency (MHz)")
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3)
@@ -87,7 +87,7 @@ def amplitude_plot():
         live = table["amplitude_mv"] > 0
         top.plot(table["code"][live], table["amplitude_mv"][live], "o-", markersize=3, label=corner)
         bottom.plot(table["code"][live], table["thd_pct"][live], "o-", markersize=3, label=corner)
-    top.axhspan(57, 85, color="0.9", zorder=0)
+    top.axhspan(calib.fixture.VTHL * 1e3, calib.fixture.VTHH * 1e3, color="0.9", zorder=0)
     top.set_ylabel("OUT peak (mV)")
     top.legend(fontsize=7)
     bottom.axhline(3, color="0.5", linewidth=0.8)
@@ -132,7 +132,7 @@ def trace_plot(spec):
     axis.plot((edges - calib.ENABLE_S) * 1e6, np.array(envelope) * 1e3, linewidth=0.8, color="tab:blue")
     axis.set_xlabel("time from enable (us)")
     axis.set_ylabel("OUT peak (mV)", color="tab:blue")
-    axis.axhspan(57, 85, color="0.9", zorder=0)
+    axis.axhspan(calib.fixture.VTHL * 1e3, calib.fixture.VTHH * 1e3, color="0.9", zorder=0)
 
     # Clip the enable transient, when OUT is still far from VCM
     axis.set_ylim(0, 250)

@@ -8,7 +8,7 @@ and the resistors enter the oscillation condition only as the ratio R2/R1, so th
 
 ![Frequency against VC](datasheet_frequency.png)
 
-Frequency against VC with the calibrated code held, at the three corners: the calibration bench's sweep on the extracted core (points) and the model bench's sweep on the model (dashed), both from the CI run named under Specification. The shaded band is 1.0 to 2.0 MHz.
+Frequency against VC - VDD/2 with the calibrated code held, at the three corners: the calibration bench's sweep on the extracted core (points, with the code raised as tracking would where the held code stops at an end of the range) and the model bench's sweep on the model (dashed), both from the CI run named under Specification. The shaded band is 1.0 to 2.0 MHz.
 
 ## Ports
 
