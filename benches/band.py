@@ -104,11 +104,7 @@ def tracking_run(name, vcs):
     hold, ramp, dwell = (span * calib.TIMER_V_PER_S for span in (SEARCH_HOLD_S, RAMP_S, TRACK_DWELL_S))
     share = f"min(max((v(timer) - {hold:.6g}) / {ramp:.6g}, 0), 1)"
     vc = f"{vcs[0]:.6g} + ({vcs[1] - vcs[0]:.6g}) * {share}"
-    body = fixture.circuit(calib.FSM_IO + calib.STOP_TIMER)
-    fixed = "vvc vcs 0 {vc}\nvvcb vcbs 0 {vdd-vc}"
-    if fixed not in body:
-        raise fixture.SimulationError("the fixture's fixed VC source is not in the circuit")
-    body = body.replace(fixed, f"bvc vcs 0 v = {vc}\nbvcb vcbs 0 v = {{vdd}} - ({vc})")
+    body = fixture.circuit(calib.FSM_IO + calib.STOP_TIMER, vc_expression=vc)
 
     length = round(calib.ENABLE_S + SEARCH_LIMIT_S + (SEARCH_HOLD_S + RAMP_S + TRACK_DWELL_S), 9)
     params = {"vc": round(vcs[0], 4), "en0": 0, "ten": calib.ENABLE_S, "vthl": fixture.VTHL, "vthh": fixture.VTHH}

@@ -55,7 +55,7 @@ def corner():
     }
 
 
-def circuit(code_source, extra="", vc_wave=None, vc_ac=False):
+def circuit(code_source, extra="", vc_wave=None, vc_ac=False, vc_expression=None):
     """cintone with its specified source impedances and load.
 
     code_source is the netlist that drives code0..code4, sel, sample, latch and clear
@@ -63,8 +63,11 @@ def circuit(code_source, extra="", vc_wave=None, vc_ac=False):
     and ten (enable level at the start, enable time), vthl, vthh. vc_wave, a
     list of (time, volts), replaces the fixed VC with a piecewise-linear one.
     vc_ac gives the fixed VC an AC value of 1, as the input of a .noise run.
+    vc_expression, a behavioural-source expression, replaces the fixed VC too.
     """
-    if vc_wave:
+    if vc_expression:
+        vc_lines = f"bvc vcs 0 v = {vc_expression}\nbvcb vcbs 0 v = {{vdd}} - ({vc_expression})"
+    elif vc_wave:
         points = " ".join(f"{t:.9g} {v:.6g}" for t, v in vc_wave)
         complement = " ".join(f"{t:.9g} {{vdd-{v:.6g}}}" for t, v in vc_wave)
         vc_lines = f"vvc vcs 0 pwl({points})\nvvcb vcbs 0 pwl({complement})"
