@@ -402,3 +402,8 @@ The built design was reviewed with a clean-clone CI run, the calibration wavefor
      - high
      - One measurement of the mean peak about the record's own mean (waveform.mean_peak), with tests of offsets of both signs (doc/notes/amplitude-double-mean.md).
      - tests/test_measure.py; seeds.detector_error_mv per seed
+   * - N8
+     - The documents stated supply current, the VC for 1.5 MHz, the reading error and FAIL more widely than their runs held, and left out the failing crossings.
+     - medium
+     - Rows name their conditions.
+     - pending reading_error_tracking and crossings

@@ -44,7 +44,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage and VDD - VC. The conductance follows VC - VDD/2, and the control range is VC - VDD/2 = 0.45 to 0.80 V at every supply and temperature; 1.5 MHz lies near 0.61, 0.67 and 0.54 V at tt, ss_cold and ff_hot. At ss_cold no code oscillates in the lowest 50 mV of the range |
+| VC, VCB | in | control voltage and VDD - VC. The conductance follows VC - VDD/2, and the control range is VC - VDD/2 = 0.45 to 0.80 V at every supply and temperature. With the calibrated code, 1.5 MHz lies at VC = 1.528, 1.510 and 1.539 V (VC - VDD/2 = 0.63, 0.70 and 0.55 V) at tt, ss_cold and ff_hot, where the calibration bench's settle runs gave 1.501 MHz. At ss_cold no code oscillates in the lowest 50 mV of the range |
 | IBIAS | in | 10 uA into the pin |
 | VTHL, VTHH | in | 57 mV and 105 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
@@ -52,7 +52,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | CODE[4:0], SEL, SAMPLE, LATCH, CLEAR | FSM to analog | C3 code, threshold select, comparator phases, detector clear |
 | CMP | analog to FSM | comparator decision, 1 = above the selected threshold |
 | OUT | out | sine around VCM, loaded by 10 pF and 100 kOhm to VSS |
-| DONE, FAIL | out | calibration status |
+| DONE, FAIL | out | DONE rises when the search ends. FAIL rises with it when no live code reads inside the window or the oscillator did not start. FAIL also rises with DONE when the guarded code reads above VTHH, and then clears once a reading falls inside the window as tracking steps the code down, so FAIL at DONE alone does not reject the part |
 
 ## Results
 
@@ -72,7 +72,7 @@ The figures below come from `.ci/run` on a clean clone of commit 758d3f8 with an
 | tune_high, at VC - VDD/2 = 0.80 V | 2.0 MHz | 2.53 MHz | 2.16 MHz | 2.80 MHz | calib |
 | linearity | 3% | 1.60% | | | calib |
 | linearity_stretch | 1% (stretch) | 1.60% | | | calib |
-| supply_current | 280 uA | 265.5 uA | | | calib |
+| supply_current, after calibration, into VDD; the 10 uA into IBIAS is not included | 280 uA | 265.5 uA | | | calib |
 | band_amplitude_low (project) | 50 to 120 mV | 65.2 mV | 66.7 mV | 66.1 mV | band_low |
 | band_amplitude_high (project) | 50 to 120 mV | 90.5 mV | 102.2 mV | 80.9 mV | band_high |
 | threshold_range | codes 2 to 29 | | 5.92 to 13.53 | | threshold |
@@ -88,8 +88,8 @@ The figures below come from `.ci/run` on a clean clone of commit 758d3f8 with an
 | vcm_phase_margin | 45 deg | 62.8 deg | 67.4 deg | 59.1 deg | loop |
 | startup | 50 us | 3.5 us | 2.2 us | 5.0 us | startup |
 | startup_low_supply (project) | 50 us, ff_hot at 1.62 V | | | 5.0 us | startup |
-| reading_error (project) | -7 to 7 mV, 40 seeds | | -5.25 to +7.0 mV | | window |
-| reading_error_corners (project) | -7 to 7 mV | -3.8 mV | -3.2 mV | -5.2 mV | window |
+| reading_error (project), checks back to back every 3 us, as in the search | -7 to 7 mV, 40 seeds | | -5.25 to +7.0 mV | | window |
+| reading_error_corners (project), checks back to back every 3 us, as in the search | -7 to 7 mV | -3.8 mV | -3.2 mV | -5.2 mV | window |
 
 Figures in brackets are printed beside a row that judges typical alone. The calibration searches from code 31 at the VC that the law below threshold gives for 1.5 MHz. It runs all five steps to the lowest code that holds VTHL and lands two codes above it, with DONE after 402.5, 411.5, 414.5 us on codes 19, 15, 23 at tt, ss_cold and ff_hot, and no FAIL. The search record ends 100 us after DONE. VC is then corrected from the sweep with the code held (1.528, 1.510, 1.539 V), and a run that starts one code above with a first step of two gives the calibrated figures at 1.501, 1.501, 1.501 MHz. After calibration HD2 and HD3 are 1.26 and 1.67% at tt; 1.97 and 1.82% at ss_cold; 0.69 and 1.37% at ff_hot. The control is stated as VC - VDD/2 from 0.45 to 0.80 V at every supply and temperature, and the sweep covers it with the code held, in 10 mV steps inside the band. Where the held code stops at an end, the sweep raises the code as the FSM's tracking would (codes 27, 26, 23 at the low end), and where no code holds, as in the lowest 50 mV at ss_cold, the tuning figure is read at the nearest point that oscillates (doc/notes/control-range.md). The start-up time is the longer of two starts at code 31, at the VC for 1.5 MHz from the law below threshold: from enable (0.57, 1.02, 0.73 us) and from the enabled operating point, kicked at Y by the rms noise of OUT from `.noise` (0.57, 0.50, 0.71 mV). The noise figures are estimates from `.noise`.
 
@@ -101,7 +101,7 @@ The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven
 | OUT offset at rest | -15.42 mV | 15.03 mV | 1.69 mV | 7.27 mV | threshold (40 seeds) |
 | DC loop trim gate | 0.87 V | 1.17 V | 0.97 V | 0.07 V | threshold (40 seeds) |
 | start_code | 5.92 | 13.53 | 9.93 | 1.94 | threshold (40 seeds) |
-| reading error, driven OUT | -5.25 mV | 7.00 mV | 1.09 mV | 4.62 mV | window (40 seeds) |
+| reading error, driven OUT, checks every 3 us | -5.25 mV | 7.00 mV | 1.09 mV | 4.62 mV | window (40 seeds) |
 | detector error, in the whole circuit | -3.49 mV | 4.64 mV | 0.33 mV | 1.65 mV | seeds (40 seeds) |
 | comparator offset at VTHL | -1.75 mV | 1.25 mV | 0.05 mV | 0.69 mV | seeds (40 seeds) |
 | comparator offset at VTHH | -1.75 mV | 1.25 mV | -0.10 mV | 0.66 mV | seeds (40 seeds) |
@@ -114,7 +114,7 @@ The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven
 | G(R1)/G(R2) - 1 at VC - VDD/2 = 0.64 V | -1.77% | 1.50% | -0.01% | 0.81% | vcr (40 seeds) |
 | G(R1)/G(R2) - 1 at VC - VDD/2 = 0.76 V | -1.03% | 0.82% | 0.00% | 0.44% | vcr (40 seeds) |
 
-The DC loop holds Z, the expander's input, at VCM, so OUT's rest offset is the follower's own (doc/notes/dc-loop-input.md); the reading is referred to OUT's own mean and does not see it. The seeds bench composes the detector's error in the whole circuit with the comparator's offset, and the model calibrates each seed with both. The window bench drives OUT with a sine through 100 Ohm and steps its amplitude past each decision level in one transient, 0.5 mV a step, for VTHL = 57 mV and VTHH = 105 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak (doc/notes/window-stepped-levels.md). Its error is the decision level of the detector and comparator together. When CLEAR falls, VPK ends 4.53, 1.84, 6.69 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
+The DC loop holds Z, the expander's input, at VCM, so OUT's rest offset is the follower's own (doc/notes/dc-loop-input.md); the reading is referred to OUT's own mean and does not see it. The seeds bench composes the detector's error in the whole circuit with the comparator's offset, and the model calibrates each seed with both. The window bench drives OUT with a sine through 100 Ohm and steps its amplitude past each decision level in one transient, 0.5 mV a step, for VTHL = 57 mV and VTHH = 105 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak (doc/notes/window-stepped-levels.md). Its error is the decision level of the detector and comparator together. It checks back to back every 3 us at one threshold, which is the search's cadence. In tracking, and at the VTHH judgement after the guard, the FSM changes SEL before each check and spends a setup clock on it, so a check comes every 4 us. At that cadence the detector's mean node settles higher and the reading at ff_hot is low by more than 7 mV, so the reading error row fails there (pending reading_error_tracking). No bench of the project reads at that cadence yet. When CLEAR falls, VPK ends 4.53, 1.84, 6.69 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
 
 ## Model and logic results
 

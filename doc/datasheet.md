@@ -23,7 +23,7 @@ Frequency against VC - VDD/2 with the calibrated code held, at the three corners
 | CLK | in | 1 MHz FSM clock |
 | OUT | out | sine around VCM (half of VDD), for a load of 10 pF in parallel with 100 kOhm |
 | DONE | out | calibration done |
-| FAIL | out | no live code reads inside the window, or the oscillator did not start |
+| FAIL | out | no live code reads inside the window, or the oscillator did not start. FAIL also rises with DONE when the guarded code reads above VTHH, and then clears once a reading falls inside the window as tracking steps the code down, so FAIL at DONE alone does not reject the part |
 
 Inside the macro, the FSM drives CODE[4:0], SEL, SAMPLE, LATCH and CLEAR to the analog blocks and reads CMP back from the comparator.
 
@@ -35,7 +35,7 @@ Inside the macro, the FSM drives CODE[4:0], SEL, SAMPLE, LATCH and CLEAR to the 
 | ss_cold | slow | 1.62 V | 0 C | high |
 | ff_hot | fast | 1.98 V | 70 C | low |
 
-Every figure below is judged at these three corners unless the row names one. Mismatch is judged with 40 fixed seeds at ss_cold. The crossings of the ranges (ff at 70 C and 1.62 V, and the passives moved against the transistors) were run once outside CI on the short benches and are recorded in doc/crossings.md.
+Every figure below is judged at these three corners unless the row names one. Mismatch is judged with 40 fixed seeds at ss_cold. The crossings of the ranges (ff at 70 C and 1.62 V, and the passives moved against the transistors) were run once outside CI on the short benches and are recorded in doc/crossings.md. The calibration bench was run once at the four supply and temperature crossings, on commit 9eb468a. Two rows fail there and are listed as unmet in signoff/pending: settling at ss, 70 C and 1.62 V (108 us against 100 us) and THD at ff, 0 C and 1.98 V (3.29% against 3%). At ss, 70 C and 1.62 V the frequency also reached only 1.93 MHz at VC - VDD/2 = 0.78 V, then the end of the range, and that crossing was not run again to 0.80 V. The reading error at ff, 70 C and 1.62 V last read -7.85 mV against 7 mV, on commit c0a48e1 with the window bench's earlier bisection, and has not been run since.
 
 ## Using the macro
 
@@ -59,7 +59,7 @@ The Source column says whether a figure comes from the real-number model, the sc
 | Linearity | 1.0 to 2.0 MHz, after calibration | 3% | 0.54% | 0.37% | 0.97% | model |
 | Linearity, stretch | | 1% | 1.60% | | | extracted core |
 | THD at 1.5 MHz | after calibration | 3% | 2.10% | 2.68% | 1.54% | extracted core |
-| HD2, HD3 at 1.5 MHz | after calibration | | 1.26 and 1.67% at tt; 1.97 and 1.82% at ss_cold; 0.69 and 1.37% at ff_hot_cells | extracted core |
+| HD2, HD3 at 1.5 MHz | after calibration | | 1.26 and 1.67% at tt; 1.97 and 1.82% at ss_cold; 0.69 and 1.37% at ff_hot | extracted core |
 | THD, stretch | | 1% | 2.10% | | | extracted core |
 | Peak amplitude at OUT | full search from enable | 50 to 120 mV | 84.6 mV | 93.6 mV | 87.8 mV | extracted core |
 | Peak amplitude at OUT | 100 us after enable, FSM started one code above its final code | 50 to 120 mV | 70.5 mV | 77.1 mV | 70.3 mV | extracted core |
@@ -75,13 +75,13 @@ The Source column says whether a figure comes from the real-number model, the sc
 | Time outside 50 to 120 mV after DONE | 40 seeds at ss_cold | 0 us | | 0 to 192 us, 7 seeds outside (missed) | | model fed by the extracted core |
 | Untrimmed seeds in the window, code 16 | 40 seeds at ss_cold | reported | | 26 of 40 | | model fed by the extracted core |
 | Model frequency against transistors | three VCs a corner | 3% | 0.29% | 0.29% | 0.41% | model and extracted core |
-| Supply current | after calibration | 280 uA | 265.5 uA | (252.5 uA) | (276.1 uA) | extracted core |
+| Supply current | after calibration, into VDD; the 10 uA into IBIAS is not included | 280 uA | 265.5 uA | (252.5 uA) | (276.1 uA) | extracted core |
 | Start-up from rest, code 31 | longer of the start from enable and a kick from rest | 50 us | 3.5 us | 2.2 us | 5.0 us | extracted core |
 | Start-up from rest, code 31 | ff_hot at 1.62 V | 50 us | | | 5.0 us | extracted core |
 | X buffer phase margin | code 31 | 45 deg | 53.7 deg | 51.9 deg | 58.0 deg | extracted core |
 | Follower phase margin | 10 pF and 100 kOhm load | 45 deg | 52.8 deg | 49.0 deg | 58.4 deg | extracted core |
 | VCM buffer phase margin | | 45 deg | 62.8 deg | 67.4 deg | 59.1 deg | schematic |
-| Reading error, detector and comparator | OUT driven, VTHL and VTHH at 1.0 and 2.0 MHz | -7 to 7 mV | -3.8 mV | -3.2 mV | -5.2 mV | schematic |
+| Reading error, detector and comparator | OUT driven, VTHL and VTHH at 1.0 and 2.0 MHz, checks back to back every 3 us, as in the search | -7 to 7 mV | -3.8 mV | -3.2 mV | -5.2 mV | schematic |
 | Reading error | as above, 40 seeds at ss_cold | -7 to 7 mV | | -5.25 to +7.0 mV | | schematic |
 | G(R1)/G(R2) sigma | 40 seeds at ss_cold, VC - VDD/2 = 0.64 and 0.76 V | 1.5% | | 0.82%, 0.44% | | extracted core |
 | Each resistor's own HD2 and HD3 | R1 and R2 alone, 75 mV at 100 kHz, 47.7 uS | 1% | HD2 0.18%, HD3 0.72% | HD2 0.72%, HD3 0.78% | HD2 0.47%, HD3 0.73% | extracted core |
@@ -91,7 +91,7 @@ The Source column says whether a figure comes from the real-number model, the sc
 | FSM reset test | unknown output bits | 0 | 0 in 1237 checks | | | RTL |
 | FSM flow, sky130_fd_sc_hd | route violations; setup and hold slack, 5% derate | 0; 0 ns or more | 0; setup 3.70 and 8.34 ns, hold 0.28 and 0.093 ns at the slow and fast views | | | routed netlist |
 
-The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in brackets beside them are reported. The supply current is judged at tt alone. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.64 to 4.40%, above 3% for 3 of 40 seeds (seeds bench, read from each draw's two transistor amplitude runs). Seven seeds land above 120 mV for a while after DONE on the model and are stepped down by tracking (signoff/pending).
+The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in brackets beside them are reported. The supply current is judged at tt alone. It is the current into VDD, because the bench feeds IBIAS from a source to ground, so a reference drawn from the same supply adds its own 10 uA, and the row was not judged that way. The reading error rows check back to back every 3 us at one threshold, which is the search's cadence. In tracking, and at the VTHH judgement after the guard, the FSM changes SEL before each check and spends a setup clock on it, so a check comes every 4 us. At that cadence the reading at ff_hot is low by more than 7 mV, so the row fails there (signoff/pending). No bench of the project reads at that cadence yet. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.64 to 4.40%, above 3% for 3 of 40 seeds (seeds bench, read from each draw's two transistor amplitude runs). Seven seeds land above 120 mV for a while after DONE on the model and are stepped down by tracking (signoff/pending).
 
 ## Plots
 
