@@ -406,4 +406,4 @@ The built design was reviewed with a clean-clone CI run, the calibration wavefor
      - The documents stated supply current, the VC for 1.5 MHz, the reading error and FAIL more widely than their runs held, and left out the failing crossings.
      - medium
      - Rows name their conditions.
-     - pending reading_error_tracking and crossings
+     - None yet (pending reading_error_tracking, crossings)

@@ -44,7 +44,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | Port | Direction | Value |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VC, VCB | in | control voltage and VDD - VC. The conductance follows VC - VDD/2, and the control range is VC - VDD/2 = 0.45 to 0.80 V at every supply and temperature. With the calibrated code, 1.5 MHz lies at VC = 1.528, 1.510 and 1.539 V (VC - VDD/2 = 0.63, 0.70 and 0.55 V) at tt, ss_cold and ff_hot, where the calibration bench's settle runs gave 1.501 MHz. At ss_cold no code oscillates in the lowest 50 mV of the range |
+| VC, VCB | in | control voltage and VDD - VC. The conductance follows VC - VDD/2, and the control range is VC - VDD/2 = 0.45 to 0.80 V at every supply and temperature. With the calibrated code, 1.5 MHz lies at VC = 1.528, 1.510 and 1.539 V (VC - VDD/2 = 0.63, 0.70 and 0.55 V) at tt, ss_cold and ff_hot, where the calibration bench's settle runs gave 1.501 MHz (extracted core, the CI run named under Results). At ss_cold no code oscillates in the lowest 50 mV of the range |
 | IBIAS | in | 10 uA into the pin |
 | VTHL, VTHH | in | 57 mV and 105 mV above VSS |
 | EN | in | enable, and reset of the FSM while low |
@@ -52,7 +52,7 @@ The Z current is a cascoded copy of the X stage current at a ratio of 1, so the 
 | CODE[4:0], SEL, SAMPLE, LATCH, CLEAR | FSM to analog | C3 code, threshold select, comparator phases, detector clear |
 | CMP | analog to FSM | comparator decision, 1 = above the selected threshold |
 | OUT | out | sine around VCM, loaded by 10 pF and 100 kOhm to VSS |
-| DONE, FAIL | out | DONE rises when the search ends. FAIL rises with it when no live code reads inside the window or the oscillator did not start. FAIL also rises with DONE when the guarded code reads above VTHH, and then clears once a reading falls inside the window as tracking steps the code down, so FAIL at DONE alone does not reject the part |
+| DONE, FAIL | out | DONE rises when the search ends. FAIL rises with DONE when no live code reads inside the window, when the oscillator did not start, or when the guarded code reads above VTHH. In the last case it clears once a reading falls inside the window as tracking steps the code down, so FAIL at DONE alone does not reject the part |
 
 ## Results
 
@@ -114,7 +114,7 @@ The threshold bench prints, for each of its 40 seeds at ss_cold, alpha (X driven
 | G(R1)/G(R2) - 1 at VC - VDD/2 = 0.64 V | -1.77% | 1.50% | -0.01% | 0.81% | vcr (40 seeds) |
 | G(R1)/G(R2) - 1 at VC - VDD/2 = 0.76 V | -1.03% | 0.82% | 0.00% | 0.44% | vcr (40 seeds) |
 
-The DC loop holds Z, the expander's input, at VCM, so OUT's rest offset is the follower's own (doc/notes/dc-loop-input.md); the reading is referred to OUT's own mean and does not see it. The seeds bench composes the detector's error in the whole circuit with the comparator's offset, and the model calibrates each seed with both. The window bench drives OUT with a sine through 100 Ohm and steps its amplitude past each decision level in one transient, 0.5 mV a step, for VTHL = 57 mV and VTHH = 105 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak (doc/notes/window-stepped-levels.md). Its error is the decision level of the detector and comparator together. It checks back to back every 3 us at one threshold, which is the search's cadence. In tracking, and at the VTHH judgement after the guard, the FSM changes SEL before each check and spends a setup clock on it, so a check comes every 4 us. At that cadence the detector's mean node settles higher and the reading at ff_hot is low by more than 7 mV, so the reading error row fails there (pending reading_error_tracking). No bench of the project reads at that cadence yet. When CLEAR falls, VPK ends 4.53, 1.84, 6.69 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
+The DC loop holds Z, the expander's input, at VCM, so OUT's rest offset is the follower's own (doc/notes/dc-loop-input.md); the reading is referred to OUT's own mean and does not see it. The seeds bench composes the detector's error in the whole circuit with the comparator's offset, and the model calibrates each seed with both. The window bench drives OUT with a sine through 100 Ohm and steps its amplitude past each decision level in one transient, 0.5 mV a step, for VTHL = 57 mV and VTHH = 105 mV at 1.0 and 2.0 MHz, with the deciding sample just before a peak (doc/notes/window-stepped-levels.md). Its error is the decision level of the detector and comparator together. It checks back to back every 3 us, the search's cadence. Tracking checks every 4 us, where the reading at ff_hot is low by more than 7 mV and the row fails (doc/notes/reading-error-tracking-cadence.md, pending reading_error_tracking). When CLEAR falls, VPK ends 4.53, 1.84, 6.69 mV above the true peak at tt, ss_cold and ff_hot, and VCM moves by less than 1 uV. The two blocks draw 32.2 uA at tt from their own supply.
 
 ## Model and logic results
 

@@ -35,7 +35,7 @@ Inside the macro, the FSM drives CODE[4:0], SEL, SAMPLE, LATCH and CLEAR to the 
 | ss_cold | slow | 1.62 V | 0 C | high |
 | ff_hot | fast | 1.98 V | 70 C | low |
 
-Every figure below is judged at these three corners unless the row names one. Mismatch is judged with 40 fixed seeds at ss_cold. The crossings of the ranges (ff at 70 C and 1.62 V, and the passives moved against the transistors) were run once outside CI on the short benches and are recorded in doc/crossings.md. The calibration bench was run once at the four supply and temperature crossings, on commit 9eb468a. Two rows fail there and are listed as unmet in signoff/pending: settling at ss, 70 C and 1.62 V (108 us against 100 us) and THD at ff, 0 C and 1.98 V (3.29% against 3%). At ss, 70 C and 1.62 V the frequency also reached only 1.93 MHz at VC - VDD/2 = 0.78 V, then the end of the range, and that crossing was not run again to 0.80 V. The reading error at ff, 70 C and 1.62 V last read -7.85 mV against 7 mV, on commit c0a48e1 with the window bench's earlier bisection, and has not been run since.
+Every figure below is judged at these three corners unless the row names one. Mismatch is judged with 40 fixed seeds at ss_cold. The crossings of the ranges (ff at 70 C and 1.62 V, and the passives moved against the transistors) were run once outside CI on the short benches and are recorded in doc/crossings.md. The calibration bench was run once at the four supply and temperature crossings, on commit 9eb468a with the extracted core. Two rows fail there and are listed as unmet in signoff/pending: settling at ss, 70 C and 1.62 V (108 us against 100 us) and THD at ff, 0 C and 1.98 V (3.29% against 3%). At ss, 70 C and 1.62 V the frequency also reached only 1.93 MHz at VC - VDD/2 = 0.78 V, then the end of the range, and that crossing was not run again to 0.80 V. The reading error at ff, 70 C and 1.62 V last read -7.85 mV against 7 mV, on commit c0a48e1 with the window bench's earlier bisection (schematic), and has not been run since.
 
 ## Using the macro
 
@@ -91,7 +91,7 @@ The Source column says whether a figure comes from the real-number model, the sc
 | FSM reset test | unknown output bits | 0 | 0 in 1237 checks | | | RTL |
 | FSM flow, sky130_fd_sc_hd | route violations; setup and hold slack, 5% derate | 0; 0 ns or more | 0; setup 3.70 and 8.34 ns, hold 0.28 and 0.093 ns at the slow and fast views | | | routed netlist |
 
-The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in brackets beside them are reported. The supply current is judged at tt alone. It is the current into VDD, because the bench feeds IBIAS from a source to ground, so a reference drawn from the same supply adds its own 10 uA, and the row was not judged that way. The reading error rows check back to back every 3 us at one threshold, which is the search's cadence. In tracking, and at the VTHH judgement after the guard, the FSM changes SEL before each check and spends a setup clock on it, so a check comes every 4 us. At that cadence the reading at ff_hot is low by more than 7 mV, so the row fails there (signoff/pending). No bench of the project reads at that cadence yet. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.64 to 4.40%, above 3% for 3 of 40 seeds (seeds bench, read from each draw's two transistor amplitude runs). Seven seeds land above 120 mV for a while after DONE on the model and are stepped down by tracking (signoff/pending).
+The tt column's linearity and search time rows on the extracted core judge typical alone, and the figures in brackets beside them are reported. The supply current is judged at tt alone. The bench feeds IBIAS from a source to ground, so a reference drawn from the same supply adds its own 10 uA, and the row was not judged that way. The reading error rows check back to back every 3 us at one threshold, which is the search's cadence. In tracking, and at the VTHH judgement after the guard, the FSM changes SEL before each check and spends a setup clock on it, so a check comes every 4 us. At that cadence the reading at ff_hot is low by more than 7 mV, so the row fails there (signoff/pending, and the note "Reading path: the tracking cadence reads low at ff_hot"). No bench of the project reads at that cadence yet. Over the 40 seeds at ss_cold, the THD at each draw's calibrated amplitude ranges from 1.64 to 4.40%, above 3% for 3 of 40 seeds (seeds bench, read from each draw's two transistor amplitude runs). Seven seeds land above 120 mV for a while after DONE on the model and are stepped down by tracking (signoff/pending).
 
 ## Plots
 
